@@ -1,0 +1,48 @@
+# lorgate build, tests and sign-off
+PYTHON ?= python3
+SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
+export TMPDIR ?= /tmp
+
+.PHONY: all build test signoff macro pending leakage gmid clean
+
+all: build
+
+# Generated netlists and stimulus
+build: cells/core.spice build/seq/sequencer.spice stimulus
+
+cells/core.spice: cells/gen_core.py
+	$(PYTHON) cells/gen_core.py > $@
+
+build/seq/sequencer.spice: rtl/sequencer.sv rtl/synth.ys lorgate/seqspice.py
+	mkdir -p build/seq
+	yosys -q -s rtl/synth.ys -l build/seq/synth.log
+	$(PYTHON) -m lorgate.seqspice build/seq/sequencer.json > $@
+
+.PHONY: stimulus
+stimulus:
+	$(PYTHON) -m lorgate.stimulus build/stim
+
+# Unit tests of the measurement and stimulus code
+test:
+	$(PYTHON) -m pytest -q tests
+
+# The main job: the whole macro at typical writes and reads the checkerboard
+macro: build
+	$(SIGNOFF) sim signoff/lorgate.toml macro --corner typical
+
+signoff: build
+	$(SIGNOFF) run signoff/lorgate.toml -j $(JOBS)
+
+pending:
+	@cat signoff/pending
+
+# Sizing tables (long sweeps, recorded in doc/)
+leakage:
+	$(PYTHON) sizing/leakage.py
+
+gmid:
+	$(PYTHON) sizing/gmid.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Measurement, stimulus and sizing code for the lorgate macro."""

@@ -1,0 +1,76 @@
+"""Tables written by ngspice's wrdata with wr_singlescale and wr_vecnames set."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class WaveError(Exception):
+    """A table is missing, garbled or lacks a signal that a measurement needs."""
+
+
+def read(path):
+    """{name: array} of one wrdata table. The first column is the scale (time or the swept source)."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path}: no such table")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise WaveError(f"{path}: fewer than two rows of data")
+    names = lines[0]
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise WaveError(f"{path}: a row is not numbers ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise WaveError(f"{path}: rows have other than {len(names)} columns")
+    if not np.all(np.isfinite(rows)):
+        raise WaveError(f"{path}: a value is not finite")
+    return {name.lower(): rows[:, column] for column, name in enumerate(names)}
+
+
+def need(table, *names):
+    """The named columns, or WaveError naming the first that is absent."""
+    missing = [name for name in names if name.lower() not in table]
+    if missing:
+        raise WaveError(f"no column {', '.join(missing)} (there are {', '.join(table)})")
+    return [table[name.lower()] for name in names]
+
+
+def run_folder():
+    """The folder of the run that a post script measures."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise WaveError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def crossings(time, signal, level, rising=None):
+    """Times at which signal crosses level, by linear interpolation. rising=True or False keeps one direction."""
+    above = signal > level
+    found = []
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        up = bool(above[index + 1])
+        if rising is not None and up != rising:
+            continue
+        t0, t1, v0, v1 = time[index], time[index + 1], signal[index], signal[index + 1]
+        found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return np.array(found)
+
+
+def report(figures, stream=sys.stdout):
+    """Print each figure as 'name = number', the form that sign-off reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", file=stream)
+
+
+def main(measure):
+    """Run a post script's measure(folder) -> {name: value}; any WaveError exits non-zero with its reason."""
+    try:
+        figures = measure(run_folder())
+    except WaveError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        sys.exit(1)
+    report(figures)
