@@ -1,0 +1,69 @@
+"""Retention leakage per bit of the core and its column circuits, bitlines floating."""
+
+import re
+
+import numpy as np
+
+from lorgate import waves
+
+BITS = 256
+WINDOW = 200e-9
+SETTLED = 1e-3
+SPLIT = 0.8
+
+
+def window(time):
+    start = time[-1] - WINDOW
+    if start <= time[0]:
+        raise waves.WaveError("the run is shorter than the window")
+    return start
+
+
+def check_bitlines(table, start):
+    time = table["time"]
+    lines = [name for name in table if re.fullmatch(r"v\(blb?\d+\)", name)]
+    if not lines:
+        raise waves.WaveError("no bitline in the table")
+    inside = time >= start
+    for name in lines:
+        change = np.ptp(table[name][inside])
+        if change >= SETTLED:
+            raise waves.WaveError(f"{name} moves {1e3 * change:.2f} mV across the window")
+
+
+def check_cells(table, start, supply):
+    """Every cell keeps |q - qb| of at least SPLIT * VDD as the window opens."""
+    time = table["time"]
+    pairs = sorted({name[:-len(".q)")] for name in table if name.endswith(".q)")})
+    if not pairs:
+        raise waves.WaveError("no cell in the table")
+    for pair in pairs:
+        q, qb = waves.need(table, pair + ".q)", pair + ".qb)")
+        split = abs(np.interp(start, time, q) - np.interp(start, time, qb))
+        if split < SPLIT * supply:
+            raise waves.WaveError(f"{pair[2:]} holds only {split:.3f} V between q and qb")
+    return len(pairs)
+
+
+def leakage(table, start):
+    """Mean current drawn from the core and column supplies over the window, in amperes."""
+    time, core, column = waves.need(table, "time", "i(vcore)", "i(vcol)")
+    inside = time >= start
+    drawn = -(core + column)
+    return float(np.trapezoid(drawn[inside], time[inside]) / (time[-1] - time[inside][0]))
+
+
+def measure(folder):
+    supply_table = waves.read(folder / "hold_supply.txt")
+    time = waves.need(supply_table, "time")[0]
+    supply = float(np.median(waves.need(supply_table, "v(vddcore)")[0]))
+    start = window(time)
+    check_bitlines(supply_table, start)
+    cells = check_cells(waves.read(folder / "hold_cells.txt"), start, supply)
+    if cells != BITS:
+        raise waves.WaveError(f"{cells} cells in the table, not {BITS}")
+    return {"leak_per_bit_na": 1e9 * leakage(supply_table, start) / BITS}
+
+
+if __name__ == "__main__":
+    waves.main(measure)

@@ -1,0 +1,61 @@
+"""Write-trip current I_W from the N-curves of one bitcell, plain and with the row supply lowered."""
+
+import numpy as np
+
+from lorgate import waves
+
+Q = "v(xcut.q)"
+QB = "v(xcut.qb)"
+CURRENT = "i(vq)"
+VDDR = "v(vddr)"
+LEVEL_DELAY = 2.5e-9
+
+
+def write_trip(q, qb, current_into_q):
+    """Least current into q from the trip point (q = qb) up to the end of the sweep, in amperes."""
+    if np.any(np.diff(q) <= 0):
+        raise waves.WaveError("q does not rise through the sweep")
+    trips = waves.crossings(q, q - qb, 0.0, rising=True)
+    if trips.size == 0:
+        raise waves.WaveError("q never crosses qb, so the curve has no trip point")
+    trip = trips[0]
+    after = q > trip
+    at_trip = np.interp(trip, q, current_into_q)
+    return float(min(at_trip, current_into_q[after].min()))
+
+
+def curve(table):
+    """(q, qb, current into q). The sweep source sinks current when it is positive, so negate it."""
+    q, qb, current = waves.need(table, Q, QB, CURRENT)
+    return q, qb, -current
+
+
+def lowered_level(table, supply):
+    """VDDR at LEVEL_DELAY after WA rises through half the supply."""
+    time, wa, vddr = waves.need(table, "time", "v(wa)", VDDR)
+    rises = waves.crossings(time, wa, supply / 2, rising=True)
+    if rises.size == 0:
+        raise waves.WaveError("WA never rises")
+    when = rises[0] + LEVEL_DELAY
+    if when > time[-1]:
+        raise waves.WaveError("the transient ends before the level is taken")
+    return float(np.interp(when, time, vddr))
+
+
+def measure(folder):
+    plain = waves.read(folder / "ncurve_plain.txt")
+    assist = waves.read(folder / "ncurve_assist.txt")
+    supply = float(plain[Q.lower()][-1])
+    level = lowered_level(waves.read(folder / "ncurve_tran.txt"), supply)
+    held = waves.need(assist, VDDR)[0]
+    if np.max(np.abs(held - level)) > 2e-3:
+        raise waves.WaveError(f"VDDR in the assisted sweep is not the lowered level {level:.4f} V")
+    return {
+        "iw_assist_ua": 1e6 * write_trip(*curve(assist)),
+        "iw_plain_ua": 1e6 * write_trip(*curve(plain)),
+        "vddr_lowered_v": level,
+    }
+
+
+if __name__ == "__main__":
+    waves.main(measure)

@@ -1,0 +1,40 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from lorgate import hold, waves
+
+CASES = Path(__file__).parent / "cases"
+
+
+def folder(tmp_path, supply="hold_supply.txt", cells="hold_cells.txt"):
+    shutil.copy(CASES / supply, tmp_path / "hold_supply.txt")
+    shutil.copy(CASES / cells, tmp_path / "hold_cells.txt")
+    return tmp_path
+
+
+def test_core_and_columns_add_over_the_window(tmp_path):
+    # 0.9 nA a bit in the core and 0.3 in the columns; the 2 nA start lies before the window
+    assert hold.measure(folder(tmp_path))["leak_per_bit_na"] == pytest.approx(1.2, rel=0.01)
+
+
+def test_collapsed_cell_fails(tmp_path):
+    with pytest.raises(waves.WaveError, match="xr5c9"):
+        hold.measure(folder(tmp_path, cells="hold_cells_collapsed.txt"))
+
+
+def test_drifting_bitline_fails(tmp_path):
+    with pytest.raises(waves.WaveError, match="blb7"):
+        hold.measure(folder(tmp_path, supply="hold_supply_drift.txt"))
+
+
+def test_missing_cells_fail(tmp_path):
+    folder(tmp_path).joinpath("hold_cells.txt").unlink()
+    with pytest.raises(waves.WaveError):
+        hold.measure(tmp_path)
+
+
+def test_garbled_supply_fails(tmp_path):
+    with pytest.raises(waves.WaveError):
+        hold.measure(folder(tmp_path, supply="wrdata_garbled.txt"))

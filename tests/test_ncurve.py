@@ -1,0 +1,65 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from lorgate import ncurve, waves
+
+CASES = Path(__file__).parent / "cases"
+
+
+def trip_current(name):
+    return ncurve.write_trip(*ncurve.curve(waves.read(CASES / f"ncurve_{name}.txt")))
+
+
+def test_rising_after_trip_gives_current_at_trip():
+    assert trip_current("rising") == pytest.approx(5e-6, rel=0.02)
+
+
+def test_dip_below_zero_is_negative():
+    assert trip_current("dip") == pytest.approx(-15e-6, rel=0.02)
+
+
+def test_dip_before_trip_is_ignored():
+    assert trip_current("before_trip") == pytest.approx(8e-6, rel=0.02)
+
+
+@pytest.mark.parametrize("name", ["dips_early", "dips_late"])
+def test_deeper_of_two_dips_either_order(name):
+    assert trip_current(name) == pytest.approx(-7e-6, rel=0.03)
+
+
+def test_no_crossing_fails():
+    with pytest.raises(waves.WaveError):
+        trip_current("no_cross")
+
+
+def folder(tmp_path, assist="ncurve_assist.txt"):
+    shutil.copy(CASES / "ncurve_plain.txt", tmp_path / "ncurve_plain.txt")
+    shutil.copy(CASES / assist, tmp_path / "ncurve_assist.txt")
+    shutil.copy(CASES / "ncurve_tran.txt", tmp_path / "ncurve_tran.txt")
+    return tmp_path
+
+
+def test_measure_figures(tmp_path):
+    figures = ncurve.measure(folder(tmp_path))
+    assert figures["iw_assist_ua"] == pytest.approx(5.0, rel=0.02)
+    assert figures["iw_plain_ua"] == pytest.approx(12.0, rel=0.02)
+    assert figures["vddr_lowered_v"] == pytest.approx(0.6 + 0.4 * 0.0821, abs=2e-3)
+
+
+def test_assist_at_another_level_fails(tmp_path):
+    with pytest.raises(waves.WaveError):
+        ncurve.measure(folder(tmp_path, "ncurve_assist_wrong_level.txt"))
+
+
+def test_missing_transient_fails(tmp_path):
+    folder(tmp_path).joinpath("ncurve_tran.txt").unlink()
+    with pytest.raises(waves.WaveError):
+        ncurve.measure(tmp_path)
+
+
+def test_garbled_curve_fails(tmp_path):
+    shutil.copy(CASES / "wrdata_garbled.txt", folder(tmp_path) / "ncurve_plain.txt")
+    with pytest.raises(waves.WaveError):
+        ncurve.measure(tmp_path)
