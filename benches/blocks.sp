@@ -1,0 +1,133 @@
+* blocks: periphery timing of rowdec, colio and sa
+
+vsup VDD 0 {vdd}
+
+* stimulus through kit buffers
+* rowdec: row 0 selected, WLEN high 1 to 3 ns, WAEN high 5 to 8 ns
+vwlen wlen_src 0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)
+vwaen waen_src 0 pwl(0 0 5n 0 5.05n {vdd} 8n {vdd} 8.05n 0)
+xbwlen WLEN wlen_src VDD 0 sg13g2_buf_2
+xbwaen WAEN waen_src VDD 0 sg13g2_buf_2
+xtielo alo VDD 0 sg13g2_tielo
+xbuf_a0 a0 alo VDD 0 sg13g2_buf_1
+xbuf_a1 a1 alo VDD 0 sg13g2_buf_1
+xbuf_a2 a2 alo VDD 0 sg13g2_buf_1
+xbuf_a3 a3 alo VDD 0 sg13g2_buf_1
+
+xdec a0 a1 a2 a3 WLEN WAEN wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ wa0 wa1 wa2 wa3 wa4 wa5 wa6 wa7 wa8 wa9 wa10 wa11 wa12 wa13 wa14 wa15 VDD 0 rowdec
+
+* row 0 load: 16 cells on precharged bitlines, the row's wire (0.52 fF a cell) and its row
+* supply with its wire (0.45 fF a cell)
+xr0c0 VDD VDD wl0 vddr0 VDD 0 bitcell
+xr0c1 VDD VDD wl0 vddr0 VDD 0 bitcell
+xr0c2 VDD VDD wl0 vddr0 VDD 0 bitcell
+xr0c3 VDD VDD wl0 vddr0 VDD 0 bitcell
+xr0c4 VDD VDD wl0 vddr0 VDD 0 bitcell
+xr0c5 VDD VDD wl0 vddr0 VDD 0 bitcell
+xr0c6 VDD VDD wl0 vddr0 VDD 0 bitcell
+xr0c7 VDD VDD wl0 vddr0 VDD 0 bitcell
+xr0c8 VDD VDD wl0 vddr0 VDD 0 bitcell
+xr0c9 VDD VDD wl0 vddr0 VDD 0 bitcell
+xr0c10 VDD VDD wl0 vddr0 VDD 0 bitcell
+xr0c11 VDD VDD wl0 vddr0 VDD 0 bitcell
+xr0c12 VDD VDD wl0 vddr0 VDD 0 bitcell
+xr0c13 VDD VDD wl0 vddr0 VDD 0 bitcell
+xr0c14 VDD VDD wl0 vddr0 VDD 0 bitcell
+xr0c15 VDD VDD wl0 vddr0 VDD 0 bitcell
+cwl0 wl0 0 8.3f
+cvddr0 vddr0 0 7.2f
+xrs0 wa0 vddr0 VDD 0 rowsupply
+
+* colio: one column, the written cell on wl_col and 15 idle ones
+* PRE_N low 0 to 2 ns, WEN high 3 to 5 ns with D = 0, PRE_N low again 6 to 9 ns
+vpre pre_src 0 pwl(0 0 2n 0 2.05n {vdd} 6n {vdd} 6.05n 0 9n 0 9.05n {vdd})
+vwen wen_src 0 pwl(0 0 3n 0 3.05n {vdd} 5n {vdd} 5.05n 0)
+vwlc wlc_src 0 pwl(0 0 2.5n 0 2.55n {vdd} 4.5n {vdd} 4.55n 0)
+xbpre pre_n pre_src VDD 0 sg13g2_buf_2
+xbwen wen wen_src VDD 0 sg13g2_buf_2
+xbwlc wlc wlc_src VDD 0 sg13g2_buf_4
+xbd dcol alo VDD 0 sg13g2_buf_1
+xcol bl blb pre_n wen dcol VDD 0 colio
+xcc0 bl blb wlc VDD VDD 0 bitcell
+xcc1 bl blb 0 VDD VDD 0 bitcell
+xcc2 bl blb 0 VDD VDD 0 bitcell
+xcc3 bl blb 0 VDD VDD 0 bitcell
+xcc4 bl blb 0 VDD VDD 0 bitcell
+xcc5 bl blb 0 VDD VDD 0 bitcell
+xcc6 bl blb 0 VDD VDD 0 bitcell
+xcc7 bl blb 0 VDD VDD 0 bitcell
+xcc8 bl blb 0 VDD VDD 0 bitcell
+xcc9 bl blb 0 VDD VDD 0 bitcell
+xcc10 bl blb 0 VDD VDD 0 bitcell
+xcc11 bl blb 0 VDD VDD 0 bitcell
+xcc12 bl blb 0 VDD VDD 0 bitcell
+xcc13 bl blb 0 VDD VDD 0 bitcell
+xcc14 bl blb 0 VDD VDD 0 bitcell
+xcc15 bl blb 0 VDD VDD 0 bitcell
+* bitline wire taken at 28 fF, so the bitline sits near the 40 fF ceiling of the plan
+cbl bl 0 28f
+cblb blb 0 28f
+xcsa bl blb 0 qcol VDD 0 sa
+xcq qcolb qcol VDD 0 sg13g2_inv_1
+
+* sa: bitlines set through precharge-like PMOS switches that open before SAE
+* BL high for the first sense (Q = 1), BLB high for the second (Q = 0)
+vlbl lvbl 0 pwl(0 {vdd} 4.5n {vdd} 4.6n {vdd-0.3})
+vlblb lvblb 0 pwl(0 {vdd-0.3} 4.5n {vdd-0.3} 4.6n {vdd})
+vsw sw_src 0 pwl(0 0 1.5n 0 1.55n {vdd} 4.7n {vdd} 4.75n 0 5.5n 0 5.55n {vdd})
+vsae sae_src 0 pwl(0 0 2n 0 2.05n {vdd} 3.5n {vdd} 3.55n 0 6n 0 6.05n {vdd} 7.5n {vdd} 7.55n 0)
+xbsw swn sw_src VDD 0 sg13g2_buf_1
+xbsae sae sae_src VDD 0 sg13g2_buf_4
+xsbl sbl swn lvbl VDD sg13_lv_pmos w=1u l=0.13u
+xsblb sblb swn lvblb VDD sg13_lv_pmos w=1u l=0.13u
+csbl sbl 0 35f
+csblb sblb 0 35f
+xsa sbl sblb sae q VDD 0 sa
+xq qb q VDD 0 sg13g2_inv_1
+
+* defined start: the written column cell holds q = 1, the other cells alternate, the latches
+* hold Q = 0
+.ic v(bl)=0 v(blb)=0 v(xcc0.q)={vdd} v(xcc0.qb)=0
+.ic v(q)=0 v(xsa.qbint)={vdd} v(qcol)=0 v(xcsa.qbint)={vdd}
+.ic v(xcc1.q)={vdd} v(xcc1.qb)=0 v(xcc2.q)=0 v(xcc2.qb)={vdd} v(xcc3.q)={vdd} v(xcc3.qb)=0
++ v(xcc4.q)=0 v(xcc4.qb)={vdd} v(xcc5.q)={vdd} v(xcc5.qb)=0 v(xcc6.q)=0 v(xcc6.qb)={vdd}
++ v(xcc7.q)={vdd} v(xcc7.qb)=0 v(xcc8.q)=0 v(xcc8.qb)={vdd} v(xcc9.q)={vdd} v(xcc9.qb)=0
++ v(xcc10.q)=0 v(xcc10.qb)={vdd} v(xcc11.q)={vdd} v(xcc11.qb)=0 v(xcc12.q)=0 v(xcc12.qb)={vdd}
++ v(xcc13.q)={vdd} v(xcc13.qb)=0 v(xcc14.q)=0 v(xcc14.qb)={vdd} v(xcc15.q)={vdd} v(xcc15.qb)=0
+.ic v(xr0c0.q)=0 v(xr0c0.qb)={vdd} v(xr0c1.q)={vdd} v(xr0c1.qb)=0 v(xr0c2.q)=0 v(xr0c2.qb)={vdd}
++ v(xr0c3.q)={vdd} v(xr0c3.qb)=0 v(xr0c4.q)=0 v(xr0c4.qb)={vdd} v(xr0c5.q)={vdd} v(xr0c5.qb)=0
++ v(xr0c6.q)=0 v(xr0c6.qb)={vdd} v(xr0c7.q)={vdd} v(xr0c7.qb)=0 v(xr0c8.q)=0 v(xr0c8.qb)={vdd}
++ v(xr0c9.q)={vdd} v(xr0c9.qb)=0 v(xr0c10.q)=0 v(xr0c10.qb)={vdd} v(xr0c11.q)={vdd}
++ v(xr0c11.qb)=0 v(xr0c12.q)=0 v(xr0c12.qb)={vdd} v(xr0c13.q)={vdd} v(xr0c13.qb)=0 v(xr0c14.q)=0
++ v(xr0c14.qb)={vdd} v(xr0c15.q)={vdd} v(xr0c15.qb)=0
+
+.control
+set num_threads=1
+save v(VDD) v(WLEN) v(WAEN) v(wl0) v(wa0) v(vddr0) v(pre_n) v(wen) v(bl) v(sae) v(q) v(xcc0.q) v(xcc0.qb)
+tran 2p 10n
+let vhalf = 0.5*v(VDD)[0]
+let vlow = 0.1*v(VDD)[0]
+let vhigh = 0.95*v(VDD)[0]
+meas tran wl_delay trig v(WLEN) val=$&vhalf rise=1 targ v(wl0) val=$&vhalf rise=1
+meas tran wl_off trig v(WLEN) val=$&vhalf fall=1 targ v(wl0) val=$&vhalf fall=1
+meas tran wa_delay trig v(WAEN) val=$&vhalf rise=1 targ v(wa0) val=$&vhalf rise=1
+meas tran vddr_2ns find v(vddr0) at=7.5n
+meas tran vddr_end find v(vddr0) at=8n
+meas tran sense_q1 trig v(sae) val=$&vhalf rise=1 targ v(q) val=$&vhalf rise=1
+meas tran sense_q0 trig v(sae) val=$&vhalf rise=2 targ v(q) val=$&vhalf fall=1
+meas tran write_pull trig v(wen) val=$&vhalf rise=1 targ v(bl) val=$&vlow fall=1
+meas tran restore trig v(pre_n) val=$&vhalf fall=1 targ v(bl) val=$&vhigh rise=1 td=6n
+meas tran cell_q find v(xcc0.q) at=5n
+let t_wl_ns = 1e9*wl_delay
+let t_wl_off_ns = 1e9*wl_off
+let t_wa_ns = 1e9*wa_delay
+let vddr_settle_mv = 1000*(vddr_2ns - vddr_end)
+let t_sae_q1_ns = 1e9*sense_q1
+let t_sae_q0_ns = 1e9*sense_q0
+let t_write_ns = 1e9*write_pull
+let t_restore_ns = 1e9*restore
+let written_q_v = cell_q
+print t_wl_ns t_wl_off_ns t_wa_ns vddr_2ns vddr_settle_mv t_sae_q1_ns t_sae_q0_ns t_write_ns t_restore_ns written_q_v
+.endc
+.end
