@@ -16,8 +16,9 @@ cells/core.spice: cells/gen_core.py
 
 build/seq/sequencer.spice: rtl/sequencer.sv rtl/synth.ys lorgate/seqspice.py
 	mkdir -p build/seq
+	ln -sf $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/seq/stdcell.lib
 	yosys -q -s rtl/synth.ys -l build/seq/synth.log
-	$(PYTHON) -m lorgate.seqspice build/seq/sequencer.json > $@
+	$(PYTHON) -m lorgate.seqspice build/seq/sequencer.json > $@.tmp && mv $@.tmp $@
 
 .PHONY: stimulus
 stimulus:
@@ -29,7 +30,7 @@ test:
 
 # The main job: the whole macro at typical writes and reads the checkerboard
 macro: build
-	$(SIGNOFF) sim signoff/lorgate.toml macro --corner typical
+	$(SIGNOFF) sim signoff/lorgate.toml macro --corner typical --at vdd=1.2
 
 signoff: build
 	$(SIGNOFF) run signoff/lorgate.toml -j $(JOBS)

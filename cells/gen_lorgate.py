@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+"""Types out cells/lorgate.spice, the macro: sequencer, rowdec, core, 16 colio, 16 sa and column buffers."""
+
+BITS = 16
+ROWS = 16
+
+# Estimated wire per column pitch (2.6 um) on each column control line: Metal3, 0.20 um wide, the
+# same area and side-wall estimate as a wordline in cells/gen_core.py.
+WIRE_COLUMN = "0.52f"
+
+# Column control buffers. SAE has its own, the largest, because the sense path budget gives it
+# 0.20 ns at slow into 16 latch tails and reset devices (about 90 fF with wire). PRE_N into 48
+# precharge gates and WEN into 32 write-driver gates have a whole phase, so buf_8 will do.
+BUFFERS = [("pre_n", "pre_n_seq", "sg13g2_buf_8"),
+           ("wen", "wen_seq", "sg13g2_buf_8"),
+           ("sae", "sae_seq", "sg13g2_buf_16")]
+
+
+def names(prefix, count):
+    return " ".join(f"{prefix}{index}" for index in range(count))
+
+
+def main():
+    ports = f"CLK RST_N CE WE A0 A1 A2 A3 {names('D', BITS)} {names('Q', BITS)} VDD VSS"
+    lines = ["* lorgate: typed out by cells/gen_lorgate.py, do not edit",
+             f".subckt lorgate {ports}", ""]
+
+    lines += ["* sequencer, every output straight from a flop",
+              "xseq CLK RST_N CE WE pre_n_seq wlen waen wen_seq sae_seq VDD VSS sequencer", ""]
+
+    lines += ["* row decoder with its own enable buffers",
+              f"xdec A0 A1 A2 A3 wlen waen {names('wl', ROWS)} {names('wa', ROWS)} VDD VSS rowdec", ""]
+
+    lines += ["* array",
+              f"xcore {names('bl', BITS)} {names('blb', BITS)} {names('wl', ROWS)} {names('wa', ROWS)} VDD VSS core", ""]
+
+    lines += ["* column control buffers"]
+    lines += [f"xb{net} {net} {source} VDD VSS {cell}" for net, source, cell in BUFFERS]
+    lines.append("")
+
+    for column in range(BITS):
+        lines += [f"* column {column}",
+                  f"xcol{column} bl{column} blb{column} pre_n wen D{column} VDD VSS colio",
+                  f"xsa{column} bl{column} blb{column} sae Q{column} VDD VSS sa"]
+        lines += [f"c{net}{column} {net} VSS {WIRE_COLUMN}" for net, _, _ in BUFFERS]
+        lines.append("")
+
+    lines.append(".ends lorgate")
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()

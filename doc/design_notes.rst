@@ -1,0 +1,80 @@
+Design notes
+============
+
+Each entry is a failure met while building lorgate, with its cause and the fix. Figures are from
+the schematic unless an entry says otherwise.
+
+Row supply
+----------
+
+Clamp with the switch on top did not lower VDDR at slow
+   The first row supply had the switch on top (drain on VDDR, gate WA) and the diode below it.
+   At slow (ss, 1.0 V, -40 C), with the row's 16 cells and wire on VDDR, VDDR was still 1.014 V
+   2.0 ns after WA rose. The switch's source rides on the diode's drain, so its gate drive is
+   VDD less that node, and both devices stay in subthreshold. Fix: the diode sits on top (gate
+   and drain on VDDR) and the switch below it with its source on VSS. VDDR is then 0.621 V at
+   2.0 ns at slow and 0.437 V at fast (``python3 sizing/rowsupply.py``).
+
+A wide clamp diode let VDDR fall below 0.30 V
+   With a 1.0 um diode, VDDR fell to 0.266 V by 5 ns into a write at fast, 1.32 V, 85 C, because
+   the diode's subthreshold tail keeps discharging the row once it is near its threshold. Fix: a
+   0.3 um diode, whose lowest level over a 6 ns pulse is 0.319 V at fast.
+
+Row decoder and sense latch
+---------------------------
+
+Wordline enable too slow
+   A three-inverter buffer on WLEN gave 0.62 ns from WLEN to WL at 50 % at slow, against a
+   0.45 ns budget, because six stages of about 100 ps each stood between the flop and the
+   wordline. Fix: one skewed buffer stage, the NOR3's enable device at the output end of its
+   stack, and drivers skewed to the rising edge. WLEN to WL is now 0.37 ns at slow.
+
+SR latch too slow
+   The first SR latch had three gates after the latch node, so SAE to Q was 0.53 ns at slow
+   (budget 0.50 ns). Fix: a faster output stage, 0.40 ns.
+
+Latch offset followed the stored Q
+   A NAND SR latch hung on the StrongARM nodes loaded them differently for each held state,
+   which gave about 6 mV of offset that changed sign with Q at typical. Moving the set and reset
+   devices to the bottom of their stacks was not enough. Fix: a small isolation inverter on each
+   latch node, then ratioed NMOS set and reset into cross-coupled inverters. The offset without
+   mismatch is now within 0.1 mV for both held states.
+
+Latch offset sigma 17.9 mV
+   Switching off mismatch one device group at a time showed the cross-coupled NMOS pair alone
+   giving 16.3 mV of the 17.9 mV sigma over 20 samples at slow (input pair 4.9 mV). Fix: the
+   input and cross-coupled NMOS pairs get the same area (4 x 0.26 um). Sigma is 9.34 mV over 100
+   samples at slow.
+
+Hold leakage
+------------
+
+Column precharge leaked onto floating bitlines
+   The hold bench at fast (ff, 1.32 V, 85 C) gave 1.584 nA a bit against 1.5 nA. The cells took
+   0.885 nA a bit, and the column circuits 0.700 nA a bit, mostly through 1.0 um precharge PMOS at
+   L = 0.13 um with the floating bitline near 0.39 V, and through the column's local data gates.
+   PMOS off-current at fast falls from 4.3 nA/um at L = 0.13 um to 1.0 nA/um at L = 0.2 um (NMOS
+   off-current rises with L in this process, so the NMOS stay at minimum length). Fix: every
+   column PMOS at L = 0.2 um, and the precharge at 0.6 um, which still restores a bitline to
+   0.95 VDD in 1.14 ns at slow. The hold bench gives 1.245 nA a bit at fast.
+
+Benches
+-------
+
+ngspice control-language traps
+   In a ``.control`` block, ``<`` and ``>`` are taken as file redirection, ``destroy all``
+   deletes vectors that a later step needs, ``reset`` clears every vector so ``$&name`` fails
+   after it, and a ``.param`` named ``level`` breaks ``alterparam`` ("level equals what?"). The
+   decks compare with ``lt`` and ``gt``, carry values across ``reset`` in ``set`` variables, and
+   name the lowered supply level ``lowered``.
+
+Saving a few nodes dropped the supply
+   ``save`` of a list of nodes dropped ``v(vdd)``, which the N-curve controls read. The deck now
+   saves it too.
+
+Whole-macro transients at reltol 1e-4
+   The read bench at slow took 15 minutes for 55 ns of the whole macro, and a typical macro run
+   had not finished after 55 minutes. At reltol 1e-4 the roughly 2,700 PSP devices took ten
+   times the steps of the default. The macro, read and energy decks set ``reltol=1e-3`` (the
+   default) and the KLU solver, which halves the time again (20 ns in 66 s where 6 ns had taken
+   599 s). The small benches keep ``reltol=1e-4``, which they need against "timestep too small".

@@ -1,0 +1,73 @@
+"""Energy of one write and one read, from the macro's own supply."""
+
+import json
+from pathlib import Path
+
+import numpy as np
+
+from lorgate import waves
+
+STIMULUS = Path("build/stim/energy.json")
+ROWS = 16
+COLUMNS = 16
+HELD = 0.8
+
+
+def load_window(path):
+    path = Path(path)
+    if not path.is_file():
+        raise waves.WaveError(f"{path}: no such stimulus plan")
+    try:
+        start, stop = (float(value) for value in json.loads(path.read_text())["window"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise waves.WaveError(f"{path}: not an energy plan ({error})") from None
+    if not start < stop:
+        raise waves.WaveError(f"{path}: window {start} to {stop} is empty")
+    return start, stop
+
+
+def integral(time, values, start, stop):
+    """Trapezoidal integral of values over [start, stop], with both ends interpolated."""
+    if start < time[0] or stop > time[-1]:
+        raise waves.WaveError(f"window {start * 1e9:.2f} to {stop * 1e9:.2f} ns is outside the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    return np.trapezoid(np.interp(points, time, values), points)
+
+
+def weakest_cell(folder, start, vdd):
+    """The smallest |q - qb| over the array when the window opens, as a share of VDD."""
+    weakest = None
+    for row in range(ROWS):
+        table = waves.read(Path(folder) / f"energy_row{row}.txt")
+        for column in range(COLUMNS):
+            cell = f"xmem.xcore.xr{row}c{column}"
+            q, qb = waves.need(table, f"v({cell}.q)", f"v({cell}.qb)")
+            held = abs(np.interp(start, table["time"], q) - np.interp(start, table["time"], qb)) / vdd
+            if weakest is None or held < weakest[0]:
+                weakest = (held, cell)
+    return weakest
+
+
+def measure(folder, stimulus=STIMULUS):
+    table = waves.read(Path(folder) / "energy.txt")
+    start, stop = load_window(stimulus)
+    time = table["time"]
+    voltage, current = waves.need(table, "v(vddm)", "i(vmem)")
+    vdd = float(np.median(voltage))
+    if vdd <= 0:
+        raise waves.WaveError(f"supply reads {vdd} V")
+
+    held, cell = weakest_cell(folder, start, vdd)
+    if held < HELD:
+        raise waves.WaveError(f"{cell} holds only {held:.2f} VDD between q and qb as the window opens")
+
+    # the source's current flows into its + node, so the macro draws -i
+    energy = -integral(time, voltage * current, start, stop)
+    if energy <= 0:
+        raise waves.WaveError(f"the macro returns {energy:.3g} J to its supply")
+    return {"e_write_read_pj": energy * 1e12}
+
+
+if __name__ == "__main__":
+    waves.main(measure)

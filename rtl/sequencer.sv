@@ -1,0 +1,69 @@
+// lorgate access sequencer.
+// A two-bit phase counter runs on the rising edges of the 400 MHz phase clock CLK, and each access
+// fills one count of four phases. CE and WE are sampled on the phase-0 edge, and every output is
+// the Q of its own flop, so no output can glitch. WAEN is the one output clocked on the falling
+// edge: it rises in the middle of phase 0 and falls in the middle of phase 2, after the wordline
+// is off. With CE low nothing fires and PRE_N stays high, so the bitlines float (retention).
+//
+// Reset: RST_N is asynchronous and active low, and leaves every output in the retention state.
+// The counter resets to phase 3, so the first rising CLK edge after RST_N goes high is a phase-0
+// edge and samples CE and WE. RST_N must rise at least 0.5 ns before that edge (the flop's
+// recovery time, about 0.2 ns at 1.08 V, plus margin).
+
+module sequencer (
+    input  logic CLK,
+    input  logic RST_N,
+    input  logic CE,
+    input  logic WE,
+    output logic PRE_N,
+    output logic WLEN,
+    output logic WAEN,
+    output logic WEN,
+    output logic SAE
+);
+
+    logic [1:0] phase;
+    logic       active;
+    logic       write;
+
+    // phase counter and the sampled request
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            phase  <= 2'd3;
+            active <= 1'b0;
+            write  <= 1'b0;
+        end else begin
+            phase <= phase + 2'd1;
+            if (phase == 2'd3) begin
+                active <= CE;
+                write  <= CE & WE;
+            end
+        end
+    end
+
+    // rising-edge outputs, each set for the phase that the edge starts
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            PRE_N <= 1'b1;
+            WLEN  <= 1'b0;
+            WEN   <= 1'b0;
+            SAE   <= 1'b0;
+        end else begin
+            case (phase)
+                2'd3: PRE_N <= !CE;
+                2'd2: PRE_N <= !active;
+                default: PRE_N <= 1'b1;
+            endcase
+            WLEN <= (phase == 2'd0) && active;
+            WEN  <= (phase == 2'd0) && write;
+            SAE  <= (phase == 2'd1) && active && !write;
+        end
+    end
+
+    // row-supply assist, on the falling edges of phases 0 and 2
+    always_ff @(negedge CLK or negedge RST_N) begin
+        if (!RST_N) WAEN <= 1'b0;
+        else        WAEN <= (phase == 2'd0 || phase == 2'd1) && write;
+    end
+
+endmodule

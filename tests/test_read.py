@@ -1,0 +1,106 @@
+import numpy as np
+import pytest
+
+from lorgate import read, waves
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+PLAN = CASES / "read_plan.json"
+WORD = 0xA5C3
+EDGE = 12.6e-9  # the plan's phase-1 edge at 12.5 ns, 100 ps late through the bench's CLK buffer
+
+
+def ramp(time, start, low, high, width=40e-12):
+    """A 40 ps linear ramp from low to high whose middle is at start."""
+    return np.interp(time, [start - width / 2, start + width / 2], [low, high])
+
+
+def write_table(folder, q_times=None, splits=None, word=WORD, vdd=1.0, drop=()):
+    q_times = q_times or [3.0e-9 + 0.01e-9 * bit for bit in range(16)]
+    splits = splits or [0.30 + 0.01 * bit for bit in range(16)]
+    time = np.union1d(np.linspace(0, 20e-9, 2001), [EDGE + t for t in q_times])
+    columns = {"v(vddm)": np.full_like(time, vdd)}
+    clock = np.zeros_like(time)
+    for edge in np.arange(0.1e-9, 20e-9, 2.5e-9):
+        clock += ramp(time, edge, 0, vdd) - ramp(time, edge + 1.25e-9, 0, vdd)
+    columns["v(clk)"] = clock
+    columns["v(xmem.wl5)"] = ramp(time, EDGE + 0.5e-9, 0, vdd) - ramp(time, EDGE + 2.9e-9, 0, vdd)
+    columns["v(xmem.sae)"] = ramp(time, EDGE + 2.8e-9, 0, vdd) - ramp(time, EDGE + 5.0e-9, 0, vdd)
+    for bit in range(16):
+        value = word >> bit & 1
+        start, stop = (0, vdd) if value else (vdd, 0)
+        columns[f"v(q{bit})"] = ramp(time, EDGE + q_times[bit], start, stop)
+    # the low bitline falls linearly from the wordline on and reaches VDD - split at SAE
+    for bit in range(16):
+        slope = splits[bit] / 2.3e-9
+        fall = np.clip(vdd - slope * np.clip(time - EDGE - 0.5e-9, 0, None), 0, None)
+        high = np.full_like(time, vdd)
+        low_on_bl = not (WORD >> bit & 1)
+        columns[f"v(xmem.bl{bit})"] = fall if low_on_bl else high
+        columns[f"v(xmem.blb{bit})"] = high if low_on_bl else fall
+    for name in drop:
+        del columns[name]
+    names = ["time", *columns]
+    rows = np.column_stack([time, *columns.values()])
+    with open(folder / "read.txt", "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        for row in rows:
+            stream.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+    return folder
+
+
+def test_known_answer(tmp_path):
+    figures = read.measure(write_table(tmp_path), PLAN)
+    assert figures["t_access_ns"] == pytest.approx(3.15, abs=1e-3)
+    assert figures["q_ns"] == pytest.approx(3.00, abs=1e-3)
+    assert figures["wl_ns"] == pytest.approx(0.50, abs=1e-3)
+    assert figures["sae_ns"] == pytest.approx(2.80, abs=1e-3)
+    assert figures["split_mv"] == pytest.approx(300, abs=0.5)
+
+
+@pytest.mark.parametrize("slow_bit", [0, 15])
+def test_slowest_bit_in_either_place(tmp_path, slow_bit):
+    q_times = [3.0e-9] * 16
+    q_times[slow_bit] = 3.4e-9
+    splits = [0.4] * 16
+    splits[15 - slow_bit] = 0.25
+    figures = read.measure(write_table(tmp_path, q_times, splits), PLAN)
+    assert figures["t_access_ns"] == pytest.approx(3.4, abs=1e-3)
+    assert figures["q_ns"] == pytest.approx(3.0, abs=1e-3)
+    assert figures["split_mv"] == pytest.approx(250, abs=0.5)
+
+
+def test_wrong_data_fails(tmp_path):
+    # Q moves to the complement: every bit crosses the wrong way
+    with pytest.raises(waves.WaveError):
+        read.measure(write_table(tmp_path, word=WORD ^ 0xFFFF), PLAN)
+
+
+def test_one_bit_never_crossing_fails(tmp_path):
+    q_times = [3.0e-9] * 16
+    q_times[6] = 9.0e-9  # after the access ends
+    with pytest.raises(waves.WaveError, match="Q6"):
+        read.measure(write_table(tmp_path, q_times), PLAN)
+
+
+def test_missing_signal_fails(tmp_path):
+    with pytest.raises(waves.WaveError):
+        read.measure(write_table(tmp_path, drop=["v(xmem.blb3)"]), PLAN)
+    with pytest.raises(waves.WaveError):
+        read.measure(write_table(tmp_path, drop=["v(xmem.sae)"]), PLAN)
+
+
+def test_garbled_or_missing_input_fails(tmp_path):
+    (tmp_path / "read.txt").write_text((CASES / "read_garbled.txt").read_text())
+    with pytest.raises(waves.WaveError):
+        read.measure(tmp_path, PLAN)
+    with pytest.raises(waves.WaveError):
+        read.measure(tmp_path / "absent", PLAN)
+    with pytest.raises(waves.WaveError):
+        read.measure(write_table(tmp_path), tmp_path / "absent.json")
+
+
+def test_main_exits_non_zero_without_table(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        waves.main(read.measure)
+    assert stop.value.code != 0

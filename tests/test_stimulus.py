@@ -1,0 +1,110 @@
+import json
+import re
+
+import numpy as np
+import pytest
+
+from lorgate import stimulus
+from lorgate.stimulus import Access
+
+VDD = 1.0
+
+
+def parse(text):
+    """{node: (times, levels)} of every PWL source in a stimulus deck, with {vdd} read as VDD."""
+    sources = {}
+    for name, body in re.findall(r"(?m)^v(\w+) s_\w+ 0 pwl\((.*)\)$", text):
+        words = body.replace("{vdd}", str(VDD)).split()
+        times = [float(word.rstrip("n")) * (1e-9 if word.endswith("n") else 1) for word in words[::2]]
+        sources[name] = (np.array(times), np.array([float(word) for word in words[1::2]]))
+    return sources
+
+
+def level(source, time):
+    return np.interp(time, *source)
+
+
+@pytest.mark.parametrize("bench", ["macro", "read", "energy"])
+def test_inputs_hold_through_every_access(bench):
+    accesses, options = stimulus.benches()[bench]
+    text, meta = stimulus.plan(bench, accesses, **options)
+    sources = parse(text)
+    assert set(sources) == {name.lower() for name in stimulus.INPUTS} | {"rst"}
+    previous = Access("idle")
+    for index, access in enumerate(accesses):
+        edge = stimulus.phase0(index)
+        assert meta["accesses"][index]["phase0"] == pytest.approx(edge)
+        # the next change's ramp starts 25 ps before 1.0 ns after the phase-3 edge
+        window = np.linspace(edge - 0.5e-9, edge + 3 * 2.5e-9 + 1.0e-9 - 25e-12, 200)
+        for name, wanted in stimulus.levels(access, previous).items():
+            values = level(sources[name.lower()], window)
+            assert np.allclose(values, wanted * VDD, rtol=0, atol=1e-9), (bench, index, name)
+        if access.op != "idle":
+            previous = access
+
+
+def test_changes_sit_1p5_ns_before_phase0():
+    accesses = [Access("write", 3, 0x00FF), Access("read", 3, 0x00FF), Access("idle")]
+    sources = parse(stimulus.plan("case", accesses)[0])
+    times, levels = sources["ce"]
+    # CE rises for access 0 and falls for access 2, each 1.5 ns ahead of its phase-0 edge
+    rising = (times[1] + times[2]) / 2
+    falling = (times[3] + times[4]) / 2
+    assert rising == pytest.approx(5.0e-9 - 1.5e-9, abs=1e-13)
+    assert falling == pytest.approx(25.0e-9 - 1.5e-9, abs=1e-13)
+    assert list(levels) == [0, 0, VDD, VDD, 0]
+    assert times[2] - times[1] == pytest.approx(50e-12)
+    # WE falls for the read, one access later
+    times, levels = sources["we"]
+    assert (times[3] + times[4]) / 2 == pytest.approx(15.0e-9 - 1.5e-9, abs=1e-13)
+
+
+def test_clock_and_reset_line_up():
+    text, meta = stimulus.plan("case", [Access("write", 1, 1)])
+    delay, rise, fall, width, period = re.search(r"pulse\(0 \{vdd\} (\S+) (\S+) (\S+) (\S+) (\S+)\)", text).groups()
+    seconds = lambda word: float(word.rstrip("n")) * 1e-9
+    first = seconds(delay) + seconds(rise) / 2
+    assert seconds(period) == pytest.approx(2.5e-9)
+    assert seconds(rise) == pytest.approx(50e-12) and seconds(fall) == pytest.approx(50e-12)
+    assert seconds(width) + seconds(rise) == pytest.approx(1.25e-9)
+    # the first access's phase-0 edge is a rising CLK edge, and the first after reset
+    edge = meta["first_edge"]
+    assert ((edge - first) / 2.5e-9) == pytest.approx(round((edge - first) / 2.5e-9))
+    release = meta["reset_release"]
+    assert edge - 2.5e-9 < release < edge - 0.5e-9
+
+
+def test_cells_start_opposite_to_first_write():
+    accesses = [Access("write", 4, 0x8001), Access("write", 4, 0xFFFF), Access("read", 4, 0xFFFF)]
+    text, _ = stimulus.plan("case", accesses)
+    assert ".ic v(xmem.xcore.xr4c0.q)={0*vdd} v(xmem.xcore.xr4c0.qb)={1*vdd}" in text
+    assert ".ic v(xmem.xcore.xr4c1.q)={1*vdd} v(xmem.xcore.xr4c1.qb)={0*vdd}" in text
+    assert ".ic v(xmem.xcore.xr4c15.q)={0*vdd} v(xmem.xcore.xr4c15.qb)={1*vdd}" in text
+    # Q starts opposite to the first read
+    assert ".ic v(q0)={0*vdd} v(xmem.xsa0.qbint)={1*vdd}" in text
+    assert len(re.findall(r"(?m)^\.ic v\(xmem\.xcore\.", text)) == 256
+
+
+def test_macro_plan_reads_512_bits():
+    accesses, options = stimulus.benches()["macro"]
+    _, meta = stimulus.plan("macro", accesses, **options)
+    assert len(meta["reads"]) == 32
+    assert meta["accesses"][0]["op"] == "write" and meta["accesses"][0]["phase0"] == meta["first_edge"]
+    assert meta["reads"][0]["word"] == 0x5555 and meta["reads"][1]["word"] == 0xAAAA
+    assert meta["reads"][16]["word"] == 0xAAAA
+    assert meta["stop"] >= meta["reads"][-1]["sample"]
+
+
+@pytest.mark.parametrize("access", [Access("write", 16, 0), Access("read", -1, 0),
+                                    Access("write", 0, 0x10000), Access("write", 0, -1), Access("erase", 0, 0)])
+def test_requests_outside_the_macro_fail(access):
+    with pytest.raises(stimulus.StimulusError):
+        stimulus.plan("case", [Access("write", 0, 0), access])
+
+
+def test_main_writes_every_bench(tmp_path):
+    assert stimulus.main([str(tmp_path)]) == 0
+    for name in ("macro", "read", "energy"):
+        assert (tmp_path / f"{name}.spice").read_text().startswith(f"* stimulus of bench {name}")
+        assert json.loads((tmp_path / f"{name}.json").read_text())["bench"] == name
+    assert stimulus.main([]) != 0
