@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 export TMPDIR ?= /tmp
 
-.PHONY: all build test signoff macro pending leakage gmid clean
+.PHONY: all build test check signoff macro pending leakage gmid clean
 
 all: build
 
@@ -34,6 +34,15 @@ macro: build
 
 signoff: build
 	$(SIGNOFF) run signoff/lorgate.toml -j $(JOBS)
+
+# What CI runs: unit tests, sign-off of every configuration, then the open items
+check: build
+	$(PYTHON) -m pytest -q tests
+	status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	done; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 pending:
 	@cat signoff/pending

@@ -46,6 +46,32 @@ Latch offset sigma 17.9 mV
    input and cross-coupled NMOS pairs get the same area (4 x 0.26 um). Sigma is 9.34 mV over 100
    samples at slow.
 
+Sequencer and macro
+-------------------
+
+Yosys did not expand $PDK_ROOT in the Liberty path
+   ``read_liberty`` and ``abc -liberty`` in the synthesis script took ``$PDK_ROOT`` literally and
+   found no file. Fix: the Makefile links the kit's typical Liberty to ``build/seq/stdcell.lib``
+   and the script reads that link.
+
+An inverter after the precharge flop
+   The flop mapping gave PRE_N a reset flop with only a Q output, followed by an inverter, so
+   PRE_N did not come straight from a flop. Fix: the synthesis script forbids the Q-only reset flops
+   (``-dont_use sg13g2_dfrbpq*``), and PRE_N comes from the Q_N pin of ``sg13g2_dfrbp_1``.
+
+Sense latches without a defined start
+   The operating point leaves a symmetric latch with both held nodes at the same voltage (the
+   case of review finding R3), so each sense latch's Q started undefined before the first read.
+   Fix: ``.ic`` on every Q and on each latch's inner node ``xsaN.qbint``, as on every cell's q and
+   qb.
+
+Whole-macro transients stopped
+   The first typical macro runs were stopped unfinished (see "Whole-macro transients at reltol
+   1e-4" above). Each clock edge costs about 40 time points across the 2,700 devices. With
+   reltol 1e-3 and KLU, 30 ns of macro take about 110 s at typical and 125 s at slow, and a whole
+   typical macro run took 1,778 s on one core (``signoff sim signoff/lorgate.toml macro --corner
+   typical --at vdd=1.2 -j 1``).
+
 Hold leakage
 ------------
 
@@ -60,6 +86,14 @@ Column precharge leaked onto floating bitlines
 
 Benches
 -------
+
+The hold bench passed without its ``.ic`` lines
+   With the ``.ic`` lines removed, the operating point did not leave the cells at q = qb. It
+   put every cell at q = VDD, every cell passed the 0.8 VDD split check, and the hold bench
+   reported 1.110 nA a bit at fast against 1.245 nA for the checkerboard, so a bench that lost
+   its start state would still have passed. Fix: the measurement also checks that each cell
+   holds the checkerboard that the bench sets (q high where row plus column is even). The same
+   run now fails with "xr0c1 holds 1, not the checkerboard's 0".
 
 ngspice control-language traps
    In a ``.control`` block, ``<`` and ``>`` are taken as file redirection, ``destroy all``

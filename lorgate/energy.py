@@ -1,6 +1,5 @@
 """Energy of one write and one read, from the macro's own supply."""
 
-import json
 from pathlib import Path
 
 import numpy as np
@@ -14,13 +13,8 @@ HELD = 0.8
 
 
 def load_window(path):
-    path = Path(path)
-    if not path.is_file():
-        raise waves.WaveError(f"{path}: no such stimulus plan")
-    try:
-        start, stop = (float(value) for value in json.loads(path.read_text())["window"])
-    except (ValueError, KeyError, TypeError) as error:
-        raise waves.WaveError(f"{path}: not an energy plan ({error})") from None
+    """(start, stop) of the energy window in the stimulus plan."""
+    start, stop = waves.plan(path, "energy", lambda plan: tuple(float(value) for value in plan["window"]))
     if not start < stop:
         raise waves.WaveError(f"{path}: window {start} to {stop} is empty")
     return start, stop
@@ -53,10 +47,8 @@ def measure(folder, stimulus=STIMULUS):
     table = waves.read(Path(folder) / "energy.txt")
     start, stop = load_window(stimulus)
     time = table["time"]
+    vdd = waves.supply(table)
     voltage, current = waves.need(table, "v(vddm)", "i(vmem)")
-    vdd = float(np.median(voltage))
-    if vdd <= 0:
-        raise waves.WaveError(f"supply reads {vdd} V")
 
     held, cell = weakest_cell(folder, start, vdd)
     if held < HELD:

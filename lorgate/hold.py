@@ -32,17 +32,23 @@ def check_bitlines(table, start):
 
 
 def check_cells(table, start, supply):
-    """Every cell keeps |q - qb| of at least SPLIT * VDD as the window opens."""
+    """Every cell holds the bench's checkerboard (q high where row + column is even) with |q - qb| of
+    at least SPLIT * VDD as the window opens."""
     time = table["time"]
-    pairs = sorted({name[:-len(".q)")] for name in table if name.endswith(".q)")})
-    if not pairs:
+    cells = sorted({name[len("v(xcore."):-len(".q)")] for name in table if name.endswith(".q)")})
+    if not cells:
         raise waves.WaveError("no cell in the table")
-    for pair in pairs:
-        q, qb = waves.need(table, pair + ".q)", pair + ".qb)")
-        split = abs(np.interp(start, time, q) - np.interp(start, time, qb))
-        if split < SPLIT * supply:
-            raise waves.WaveError(f"{pair[2:]} holds only {split:.3f} V between q and qb")
-    return len(pairs)
+    for cell in cells:
+        place = re.fullmatch(r"xr(\d+)c(\d+)", cell)
+        if not place:
+            raise waves.WaveError(f"cell {cell} is not named xr<row>c<column>")
+        q, qb = (np.interp(start, time, values)
+                 for values in waves.need(table, f"v(xcore.{cell}.q)", f"v(xcore.{cell}.qb)"))
+        if abs(q - qb) < SPLIT * supply:
+            raise waves.WaveError(f"{cell} holds only {abs(q - qb):.3f} V between q and qb")
+        if (q > qb) != (sum(map(int, place.groups())) % 2 == 0):
+            raise waves.WaveError(f"{cell} holds {int(q > qb)}, not the checkerboard's {int(q <= qb)}")
+    return len(cells)
 
 
 def leakage(table, start):
@@ -56,7 +62,7 @@ def leakage(table, start):
 def measure(folder):
     supply_table = waves.read(folder / "hold_supply.txt")
     time = waves.need(supply_table, "time")[0]
-    supply = float(np.median(waves.need(supply_table, "v(vddcore)")[0]))
+    supply = waves.supply(supply_table, "v(vddcore)")
     start = window(time)
     check_bitlines(supply_table, start)
     cells = check_cells(waves.read(folder / "hold_cells.txt"), start, supply)

@@ -1,6 +1,5 @@
 """Bits read back correctly over the checkerboard and its inverse."""
 
-import json
 from pathlib import Path
 
 import numpy as np
@@ -13,15 +12,9 @@ BITS = 16
 
 def load_plan(path):
     """(first phase-0 edge, phase, [(sample time, word)]) of the checkerboard run."""
-    path = Path(path)
-    if not path.is_file():
-        raise waves.WaveError(f"{path}: no such stimulus plan")
-    try:
-        plan = json.loads(path.read_text())
-        reads = [(float(read["sample"]), int(read["word"])) for read in plan["reads"]]
-        first, phase = float(plan["first_edge"]), float(plan["phase"])
-    except (ValueError, KeyError, TypeError) as error:
-        raise waves.WaveError(f"{path}: not a macro plan ({error})") from None
+    first, phase, reads = waves.plan(path, "macro", lambda plan: (
+        float(plan["first_edge"]), float(plan["phase"]),
+        [(float(read["sample"]), int(read["word"])) for read in plan["reads"]]))
     if not reads:
         raise waves.WaveError(f"{path}: no read in the plan")
     return first, phase, reads
@@ -42,11 +35,9 @@ def measure(folder, stimulus=STIMULUS):
     table = waves.read(Path(folder) / "macro.txt")
     first, phase, reads = load_plan(stimulus)
     time = table["time"]
-    level, clock, wordline = waves.need(table, "v(vddm)", "v(clk)", "v(xmem.wl0)")
-    vdd = float(np.median(level))
+    vdd = waves.supply(table)
+    clock, wordline = waves.need(table, "v(clk)", "v(xmem.wl0)")
     outputs = waves.need(table, *(f"v(q{bit})" for bit in range(BITS)))
-    if vdd <= 0:
-        raise waves.WaveError(f"supply reads {vdd} V")
     check_alignment(time, clock, wordline, first, phase, vdd)
     if reads[-1][0] > time[-1]:
         raise waves.WaveError(f"the run stops at {time[-1] * 1e9:.1f} ns, before the last read is sampled")

@@ -1,6 +1,5 @@
 """Read access and bitline split of the timed read (W after its complement)."""
 
-import json
 from pathlib import Path
 
 import numpy as np
@@ -12,23 +11,9 @@ BITS = 16
 
 
 def load_plan(path):
-    path = Path(path)
-    if not path.is_file():
-        raise waves.WaveError(f"{path}: no such stimulus plan")
-    try:
-        plan = json.loads(path.read_text())
-        timed = plan["timed"]
-        return plan, timed["phase1"], timed["address"], timed["word"], plan["phase"]
-    except (ValueError, KeyError, TypeError) as error:
-        raise waves.WaveError(f"{path}: not a read plan ({error})") from None
-
-
-def supply(table):
-    (level,) = waves.need(table, "v(vddm)")
-    vdd = float(np.median(level))
-    if vdd <= 0:
-        raise waves.WaveError(f"supply reads {vdd} V")
-    return vdd
+    """(plan, phase-1 edge, address, word, phase) of the timed read."""
+    return waves.plan(path, "read", lambda plan: (
+        plan, plan["timed"]["phase1"], plan["timed"]["address"], plan["timed"]["word"], plan["phase"]))
 
 
 def first_after(time, signal, level, start, stop, rising):
@@ -40,7 +25,7 @@ def measure(folder, stimulus=STIMULUS):
     table = waves.read(Path(folder) / "read.txt")
     plan, phase1, address, word, phase = load_plan(stimulus)
     time = table["time"]
-    vdd = supply(table)
+    vdd = waves.supply(table)
     half = vdd / 2
     clock, wordline, sense = waves.need(table, "v(clk)", f"v(xmem.wl{address})", "v(xmem.sae)")
 

@@ -1,5 +1,6 @@
 """Tables written by ngspice's wrdata with wr_singlescale and wr_vecnames set."""
 
+import json
 import os
 import sys
 from pathlib import Path
@@ -37,6 +38,26 @@ def need(table, *names):
     if missing:
         raise WaveError(f"no column {', '.join(missing)} (there are {', '.join(table)})")
     return [table[name.lower()] for name in names]
+
+
+def supply(table, name="v(vddm)"):
+    """The supply level of a run: the median of its supply node, which must be positive."""
+    (level,) = need(table, name)
+    vdd = float(np.median(level))
+    if vdd <= 0:
+        raise WaveError(f"{name} reads {vdd} V")
+    return vdd
+
+
+def plan(path, kind, read):
+    """read(the JSON of a stimulus plan), with a missing or garbled plan raising WaveError."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path}: no such stimulus plan")
+    try:
+        return read(json.loads(path.read_text()))
+    except (ValueError, KeyError, TypeError) as error:
+        raise WaveError(f"{path}: not a {kind} plan ({error})") from None
 
 
 def run_folder():

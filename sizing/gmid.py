@@ -154,6 +154,14 @@ wrdata edge.txt v(a) v(y)
     return (y_rise[0] - a_fall[0]) / 1e-12, (y_fall[0] - a_rise[0]) / 1e-12
 
 
+def smallest_driver(delays, load_ff, edge, limit_ps):
+    """The smallest driver width whose rise (edge 0) or fall (edge 1) is under limit_ps into the
+    nearest tabled load at or above load_ff, and that load."""
+    nearest = min(LOADS_FF, key=lambda load: abs(load - load_ff) if load >= load_ff else 1e9)
+    times = [delays[width, nearest][edge] for width in DRIVER_WIDTHS]
+    return smallest(DRIVER_WIDTHS, times, limit_ps), nearest
+
+
 def smallest(widths, delays, target):
     """The smallest width whose delay meets the target, or the largest width."""
     for width, delay in zip(widths, delays):
@@ -209,17 +217,13 @@ def main():
 
     access_ff = 32 * 0.15 * caps["nmos", "slow"]
     wordline_ff = access_ff + 16 * 0.52
-    nearest = min(LOADS_FF, key=lambda load: abs(load - wordline_ff) if load >= wordline_ff else 1e9)
-    rises = [delays[width, nearest][0] for width in DRIVER_WIDTHS]
-    width_wl = smallest(DRIVER_WIDTHS, rises, 80)
+    width_wl, nearest = smallest_driver(delays, wordline_ff, 0, 80)
     lines.append(("wordline driver PMOS", f"W = {width_wl} um",
                   f"WL carries {wordline_ff:.1f} fF (32 access gates at {caps['nmos', 'slow']:.2f} fF/um "
                   f"and 8.3 fF of wire); the smallest PMOS with a rise under 80 ps into {nearest} fF at slow"))
 
     select_ff = 16 * (1.2 * caps["pmos", "slow"] + 0.3 * caps["nmos", "slow"]) + 6
-    nearest = min(LOADS_FF, key=lambda load: abs(load - select_ff) if load >= select_ff else 1e9)
-    falls = [delays[width, nearest][1] for width in DRIVER_WIDTHS]
-    width_en = smallest(DRIVER_WIDTHS, falls, 100)
+    width_en, nearest = smallest_driver(delays, select_ff, 1, 100)
     lines.append(("enable buffer NMOS", f"W = {width_en / 2} um",
                   f"enb carries {select_ff:.1f} fF (16 select gates and 6 fF of wire); the smallest NMOS "
                   f"with a fall under 100 ps into {nearest} fF at slow"))

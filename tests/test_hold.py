@@ -24,6 +24,21 @@ def test_collapsed_cell_fails(tmp_path):
         hold.measure(folder(tmp_path, cells="hold_cells_collapsed.txt"))
 
 
+def test_cell_off_the_checkerboard_fails(tmp_path):
+    # every cell at q = 1, as an operating point without .ic can leave them
+    text = (CASES / "hold_cells.txt").read_text().splitlines()
+    names = text[0].split()
+    rows = [line.split() for line in text[1:]]
+    for column, name in enumerate(names):
+        if name.endswith(".q)") or name.endswith(".qb)"):
+            for row in rows:
+                row[column] = "1.32" if name.endswith(".q)") else "0"
+    (tmp_path / "hold_cells.txt").write_text("\n".join(" ".join(line) for line in [names, *rows]) + "\n")
+    shutil.copy(CASES / "hold_supply.txt", tmp_path / "hold_supply.txt")
+    with pytest.raises(waves.WaveError, match="xr0c1 holds 1"):
+        hold.measure(tmp_path)
+
+
 def test_drifting_bitline_fails(tmp_path):
     with pytest.raises(waves.WaveError, match="blb7"):
         hold.measure(folder(tmp_path, supply="hold_supply_drift.txt"))

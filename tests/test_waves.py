@@ -34,3 +34,23 @@ def test_crossings_direction_and_time():
     down = waves.crossings(time, signal, 0.6, rising=False)
     assert up == pytest.approx([1e-9], abs=1.1e-11)
     assert down == pytest.approx([3e-9], abs=1.1e-11)
+
+
+def test_supply_is_the_median_and_must_be_positive():
+    table = {"v(vddm)": np.array([1.2, 1.2, 0.0, 1.2, 2.4])}
+    assert waves.supply(table) == pytest.approx(1.2)
+    with pytest.raises(waves.WaveError):
+        waves.supply({"v(vddm)": np.array([0.0, -0.1, 0.0])})
+    with pytest.raises(waves.WaveError):
+        waves.supply({"v(vdd)": np.array([1.2])})
+
+
+def test_plan_reads_its_fields_and_fails_on_a_bad_plan(tmp_path):
+    good = tmp_path / "good.json"
+    good.write_text('{"phase": 2.5e-9}')
+    assert waves.plan(good, "test", lambda plan: float(plan["phase"])) == pytest.approx(2.5e-9)
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"phase": ')
+    for path in (garbled, good, tmp_path / "absent.json"):
+        with pytest.raises(waves.WaveError):
+            waves.plan(path, "test", lambda plan: plan["window"])
