@@ -119,8 +119,10 @@ make check
 whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict
 is SIGNOFF OPEN.
 
-The sign-off run of 2026-12-25 on commit 0c5f260 took 45 minutes on 8 cores, over CI's aim of
-30 minutes, because its eleven whole-macro transients of 18 to 24 minutes each run in two waves.
+`bash .ci/run` on a clean clone of commit 13693ab, with an empty HOME, took 2,544 s (42 minutes) on
+8 cores on 2026-12-25 and ended SIGNOFF OPEN, with the same figures as the table above. That is
+over CI's aim of 30 minutes, because its eleven whole-macro transients of 18 to 24 minutes each
+run in two waves.
 
 ## Layout of the repository
 
