@@ -9,10 +9,16 @@ export TMPDIR ?= /tmp
 all: build
 
 # Generated netlists and stimulus
-build: cells/core.spice build/seq/sequencer.spice stimulus
+build: cells/core.spice cells/lorgate.spice benches/hold.sp benches/energy.sp build/seq/sequencer.spice stimulus
 
 cells/core.spice: cells/gen_core.py
 	$(PYTHON) cells/gen_core.py > $@
+
+cells/lorgate.spice: cells/gen_lorgate.py
+	$(PYTHON) cells/gen_lorgate.py > $@
+
+benches/hold.sp benches/energy.sp &: benches/gen_benches.py
+	$(PYTHON) benches/gen_benches.py
 
 build/seq/sequencer.spice: rtl/sequencer.sv rtl/synth.ys lorgate/seqspice.py
 	mkdir -p build/seq

@@ -1,4 +1,5 @@
 lorgate energy of one write and one read
+* typed out by benches/gen_benches.py, do not edit
 * The bench's drivers and Q loads sit on vdrv, so vmem feeds the macro alone.
 
 .include cells/core.spice

@@ -1,4 +1,5 @@
 * hold: retention leakage of the core and its column circuits, bitlines floating
+* typed out by benches/gen_benches.py, do not edit
 
 * core and column circuits each on their own source, so their current can be told from the drivers'
 vcore vddcore 0 {vdd}

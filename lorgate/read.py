@@ -11,9 +11,10 @@ BITS = 16
 
 
 def load_plan(path):
-    """(plan, phase-1 edge, address, word, phase) of the timed read."""
+    """(phase-1 edge, address, word, phase) of the timed read."""
     return waves.plan(path, "read", lambda plan: (
-        plan, plan["timed"]["phase1"], plan["timed"]["address"], plan["timed"]["word"], plan["phase"]))
+        float(plan["timed"]["phase1"]), int(plan["timed"]["address"]), int(plan["timed"]["word"]),
+        float(plan["phase"])))
 
 
 def first_after(time, signal, level, start, stop, rising):
@@ -23,7 +24,7 @@ def first_after(time, signal, level, start, stop, rising):
 
 def measure(folder, stimulus=STIMULUS):
     table = waves.read(Path(folder) / "read.txt")
-    plan, phase1, address, word, phase = load_plan(stimulus)
+    phase1, address, word, phase = load_plan(stimulus)
     time = table["time"]
     vdd = waves.supply(table)
     half = vdd / 2

@@ -10,7 +10,6 @@ from pathlib import Path
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 SEQUENCER_PORTS = "CLK RST_N CE WE PRE_N WLEN WAEN WEN SAE".split()
 SUPPLIES = ("VDD", "VSS")
-TIE = {"0": ("sg13g2_tielo", "L_LO"), "1": ("sg13g2_tiehi", "L_HI")}
 
 
 class NetlistError(Exception):
@@ -113,7 +112,6 @@ def convert(module, top, port_order, cells, outputs):
     lines = []
     drivers = {}
     readers = []
-    constants = set()
     for number, (cell_name, cell) in enumerate(sorted(module.get("cells", {}).items())):
         kind = cell.get("type", "")
         if kind not in cells:
@@ -132,14 +130,9 @@ def convert(module, top, port_order, cells, outputs):
             if not bits or len(bits) != 1:
                 raise NetlistError(f"pin {pin} of cell {cell_name} ({kind}) is not connected")
             bit = bits[0]
-            if bit in TIE:
-                if pin in outputs.get(kind, ()):
-                    raise NetlistError(f"output {pin} of cell {cell_name} drives a constant")
-                constants.add(bit)
-                words.append(f"tie{bit}")
-                continue
             if not isinstance(bit, int):
-                raise NetlistError(f"pin {pin} of cell {cell_name} ({kind}) is tied to {bit!r}")
+                raise NetlistError(f"pin {pin} of cell {cell_name} ({kind}) is tied to the constant {bit!r}; "
+                                   "synthesis must map constants to tie cells (hilomap)")
             if pin in outputs.get(kind, ()):
                 if bit in drivers:
                     raise NetlistError(f"net {net(bit)} has two drivers, {drivers[bit]} and {cell_name}")
@@ -157,13 +150,6 @@ def convert(module, top, port_order, cells, outputs):
     for port in port_order:
         if ports[port]["direction"] == "output" and ports[port]["bits"][0] not in drivers:
             raise NetlistError(f"output {port} has no driver")
-
-    for value in sorted(constants):
-        kind, pin = TIE[value]
-        if kind not in cells:
-            raise NetlistError(f"no {kind} in the cell library to tie a constant {value}")
-        words = ["VDD" if port == "VDD" else "VSS" if port == "VSS" else f"tie{value}" for port in cells[kind]]
-        lines.append(f"xtie{value} {' '.join(words)} {kind}")
 
     header = f".subckt {top} {' '.join(port_order)} {' '.join(SUPPLIES)}"
     return "\n".join([f"* {top}: sg13g2_stdcell netlist from Yosys", header, *lines, f".ends {top}", ""])

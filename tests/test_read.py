@@ -97,6 +97,10 @@ def test_garbled_or_missing_input_fails(tmp_path):
         read.measure(tmp_path / "absent", PLAN)
     with pytest.raises(waves.WaveError):
         read.measure(write_table(tmp_path), tmp_path / "absent.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text(PLAN.read_text().replace("1.25e-08", '"soon"'))
+    with pytest.raises(waves.WaveError, match="not a read plan"):
+        read.measure(write_table(tmp_path), garbled)
 
 
 def test_main_exits_non_zero_without_table(tmp_path, monkeypatch):

@@ -34,7 +34,7 @@ def test_kit_port_order(capsys):
     assert seqspice.main([str(CASES / "seq_tiny.json"), *options]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert "x0 Q count_1 CLK next RST_N VDD VSS sg13g2_dfrbp_1" in lines
-    assert "xtie1 tie1 VDD VSS sg13g2_tiehi" in lines
+    assert "x3 n8 VDD VSS sg13g2_tiehi" in lines
 
 
 def test_unknown_cell_fails(tmp_path, capsys):
@@ -51,18 +51,13 @@ def test_unconnected_pin_fails(tmp_path, capsys):
     assert code != 0 and "not connected" in out.err
 
 
-def test_unknown_constant_fails(tmp_path, capsys):
-    design = tiny()
-    design["modules"]["toggle"]["cells"]["$gate"]["connections"]["B"] = ["x"]
-    code, out = run(tmp_path, design, capsys)
-    assert code != 0
-
-
-def test_constant_without_tie_cell_fails(tmp_path, capsys):
-    design = tiny()
-    design["modules"]["toggle"]["cells"]["$gate"]["connections"]["B"] = ["0"]
-    code, out = run(tmp_path, design, capsys)
-    assert code != 0 and "sg13g2_tielo" in out.err
+def test_constant_fails(tmp_path, capsys):
+    # constants must reach the converter as tie cells from synthesis
+    for constant in ("1", "0", "x"):
+        design = tiny()
+        design["modules"]["toggle"]["cells"]["$gate"]["connections"]["B"] = [constant]
+        code, out = run(tmp_path, design, capsys)
+        assert code != 0 and "hilomap" in out.err and out.out == ""
 
 
 def test_undriven_net_fails(tmp_path, capsys):
