@@ -53,8 +53,9 @@ did not drop at slow, 1.0 V, -40 C (see the design review).
 
 ## Results
 
-Every figure below is from the schematic, as no layout is drawn yet. "Sign-off" names the run
-`signoff run signoff/lorgate.toml -j 8` of 2026-12-25 on a clone of commit 0c5f260, and `sim`
+Every figure below is from the schematic, as no layout is drawn yet. "Sign-off" names the
+`signoff run signoff/lorgate.toml` in `bash .ci/run` of 2026-12-25 on a clean clone of commit
+a7ae5dd, and `sim`
 stands for `signoff sim signoff/lorgate.toml` with the bench and corner that follow. The limits
 are the specification's, in `signoff/lorgate.limits.toml`. Corners: typical (tt, 1.2 V, 27 C),
 slow (ss, 1.0 V, -40 C), fast (ff, 1.32 V, 85 C), sf_cold (sf, 1.0 V, -40 C) and fs_hot
@@ -119,10 +120,9 @@ make check
 whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict
 is SIGNOFF OPEN.
 
-`bash .ci/run` on a clean clone of commit 13693ab, with an empty HOME, took 2,544 s (42 minutes) on
-8 cores on 2026-12-25 and ended SIGNOFF OPEN, with the same figures as the table above. That is
-over CI's aim of 30 minutes, because its eleven whole-macro transients of 18 to 24 minutes each
-run in two waves.
+`bash .ci/run` on a clean clone of commit a7ae5dd, with an empty HOME, took 2,456 s (41 minutes)
+on 8 cores on 2026-12-25 and ended SIGNOFF OPEN. That is over CI's aim of 30 minutes, because its
+eleven whole-macro transients of 18 to 24 minutes each run in two waves.
 
 ## Layout of the repository
 
