@@ -122,7 +122,7 @@ is SIGNOFF OPEN.
 
 `bash .ci/run` on a clean clone of commit a7ae5dd, with an empty HOME, took 2,456 s (41 minutes)
 on 8 cores on 2026-12-25 and ended SIGNOFF OPEN. That is over CI's aim of 30 minutes, because its
-eleven whole-macro transients of 18 to 24 minutes each run in two waves.
+eleven whole-macro transients of 17 to 21 minutes each run in two waves.
 
 ## Layout of the repository
 
