@@ -19,22 +19,22 @@ xdec a0 a1 a2 a3 WLEN WAEN wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl1
 
 * row 0 load: 16 cells on precharged bitlines, the row's wire (0.52 fF a cell) and its row
 * supply with its wire (0.45 fF a cell)
-xr0c0 VDD VDD wl0 vddr0 VDD 0 bitcell
-xr0c1 VDD VDD wl0 vddr0 VDD 0 bitcell
-xr0c2 VDD VDD wl0 vddr0 VDD 0 bitcell
-xr0c3 VDD VDD wl0 vddr0 VDD 0 bitcell
-xr0c4 VDD VDD wl0 vddr0 VDD 0 bitcell
-xr0c5 VDD VDD wl0 vddr0 VDD 0 bitcell
-xr0c6 VDD VDD wl0 vddr0 VDD 0 bitcell
-xr0c7 VDD VDD wl0 vddr0 VDD 0 bitcell
-xr0c8 VDD VDD wl0 vddr0 VDD 0 bitcell
-xr0c9 VDD VDD wl0 vddr0 VDD 0 bitcell
-xr0c10 VDD VDD wl0 vddr0 VDD 0 bitcell
-xr0c11 VDD VDD wl0 vddr0 VDD 0 bitcell
-xr0c12 VDD VDD wl0 vddr0 VDD 0 bitcell
-xr0c13 VDD VDD wl0 vddr0 VDD 0 bitcell
-xr0c14 VDD VDD wl0 vddr0 VDD 0 bitcell
-xr0c15 VDD VDD wl0 vddr0 VDD 0 bitcell
+xr0c0 VDD VDD wl0 vddr0 VDD 0 xr0c0_q xr0c0_qb bitcell
+xr0c1 VDD VDD wl0 vddr0 VDD 0 xr0c1_q xr0c1_qb bitcell
+xr0c2 VDD VDD wl0 vddr0 VDD 0 xr0c2_q xr0c2_qb bitcell
+xr0c3 VDD VDD wl0 vddr0 VDD 0 xr0c3_q xr0c3_qb bitcell
+xr0c4 VDD VDD wl0 vddr0 VDD 0 xr0c4_q xr0c4_qb bitcell
+xr0c5 VDD VDD wl0 vddr0 VDD 0 xr0c5_q xr0c5_qb bitcell
+xr0c6 VDD VDD wl0 vddr0 VDD 0 xr0c6_q xr0c6_qb bitcell
+xr0c7 VDD VDD wl0 vddr0 VDD 0 xr0c7_q xr0c7_qb bitcell
+xr0c8 VDD VDD wl0 vddr0 VDD 0 xr0c8_q xr0c8_qb bitcell
+xr0c9 VDD VDD wl0 vddr0 VDD 0 xr0c9_q xr0c9_qb bitcell
+xr0c10 VDD VDD wl0 vddr0 VDD 0 xr0c10_q xr0c10_qb bitcell
+xr0c11 VDD VDD wl0 vddr0 VDD 0 xr0c11_q xr0c11_qb bitcell
+xr0c12 VDD VDD wl0 vddr0 VDD 0 xr0c12_q xr0c12_qb bitcell
+xr0c13 VDD VDD wl0 vddr0 VDD 0 xr0c13_q xr0c13_qb bitcell
+xr0c14 VDD VDD wl0 vddr0 VDD 0 xr0c14_q xr0c14_qb bitcell
+xr0c15 VDD VDD wl0 vddr0 VDD 0 xr0c15_q xr0c15_qb bitcell
 cwl0 wl0 0 8.3f
 cvddr0 vddr0 0 7.2f
 xrs0 wa0 vddr0 VDD 0 rowsupply
@@ -49,22 +49,22 @@ xbwen wen wen_src VDD 0 sg13g2_buf_2
 xbwlc wlc wlc_src VDD 0 sg13g2_buf_4
 xbd dcol alo VDD 0 sg13g2_buf_1
 xcol bl blb pre_n wen dcol VDD 0 colio
-xcc0 bl blb wlc VDD VDD 0 bitcell
-xcc1 bl blb 0 VDD VDD 0 bitcell
-xcc2 bl blb 0 VDD VDD 0 bitcell
-xcc3 bl blb 0 VDD VDD 0 bitcell
-xcc4 bl blb 0 VDD VDD 0 bitcell
-xcc5 bl blb 0 VDD VDD 0 bitcell
-xcc6 bl blb 0 VDD VDD 0 bitcell
-xcc7 bl blb 0 VDD VDD 0 bitcell
-xcc8 bl blb 0 VDD VDD 0 bitcell
-xcc9 bl blb 0 VDD VDD 0 bitcell
-xcc10 bl blb 0 VDD VDD 0 bitcell
-xcc11 bl blb 0 VDD VDD 0 bitcell
-xcc12 bl blb 0 VDD VDD 0 bitcell
-xcc13 bl blb 0 VDD VDD 0 bitcell
-xcc14 bl blb 0 VDD VDD 0 bitcell
-xcc15 bl blb 0 VDD VDD 0 bitcell
+xcc0 bl blb wlc VDD VDD 0 xcc0_q xcc0_qb bitcell
+xcc1 bl blb 0 VDD VDD 0 xcc1_q xcc1_qb bitcell
+xcc2 bl blb 0 VDD VDD 0 xcc2_q xcc2_qb bitcell
+xcc3 bl blb 0 VDD VDD 0 xcc3_q xcc3_qb bitcell
+xcc4 bl blb 0 VDD VDD 0 xcc4_q xcc4_qb bitcell
+xcc5 bl blb 0 VDD VDD 0 xcc5_q xcc5_qb bitcell
+xcc6 bl blb 0 VDD VDD 0 xcc6_q xcc6_qb bitcell
+xcc7 bl blb 0 VDD VDD 0 xcc7_q xcc7_qb bitcell
+xcc8 bl blb 0 VDD VDD 0 xcc8_q xcc8_qb bitcell
+xcc9 bl blb 0 VDD VDD 0 xcc9_q xcc9_qb bitcell
+xcc10 bl blb 0 VDD VDD 0 xcc10_q xcc10_qb bitcell
+xcc11 bl blb 0 VDD VDD 0 xcc11_q xcc11_qb bitcell
+xcc12 bl blb 0 VDD VDD 0 xcc12_q xcc12_qb bitcell
+xcc13 bl blb 0 VDD VDD 0 xcc13_q xcc13_qb bitcell
+xcc14 bl blb 0 VDD VDD 0 xcc14_q xcc14_qb bitcell
+xcc15 bl blb 0 VDD VDD 0 xcc15_q xcc15_qb bitcell
 * bitline wire taken at 28 fF, so the bitline sits near the 40 fF ceiling of the plan
 cbl bl 0 28f
 cblb blb 0 28f
@@ -88,23 +88,23 @@ xq qb q VDD 0 sg13g2_inv_1
 
 * defined start: the written column cell holds q = 1, the other cells alternate, the latches
 * hold Q = 0
-.ic v(bl)=0 v(blb)=0 v(xcc0.q)={vdd} v(xcc0.qb)=0
+.ic v(bl)=0 v(blb)=0 v(xcc0_q)={vdd} v(xcc0_qb)=0
 .ic v(q)=0 v(xsa.qbint)={vdd} v(qcol)=0 v(xcsa.qbint)={vdd}
-.ic v(xcc1.q)={vdd} v(xcc1.qb)=0 v(xcc2.q)=0 v(xcc2.qb)={vdd} v(xcc3.q)={vdd} v(xcc3.qb)=0
-+ v(xcc4.q)=0 v(xcc4.qb)={vdd} v(xcc5.q)={vdd} v(xcc5.qb)=0 v(xcc6.q)=0 v(xcc6.qb)={vdd}
-+ v(xcc7.q)={vdd} v(xcc7.qb)=0 v(xcc8.q)=0 v(xcc8.qb)={vdd} v(xcc9.q)={vdd} v(xcc9.qb)=0
-+ v(xcc10.q)=0 v(xcc10.qb)={vdd} v(xcc11.q)={vdd} v(xcc11.qb)=0 v(xcc12.q)=0 v(xcc12.qb)={vdd}
-+ v(xcc13.q)={vdd} v(xcc13.qb)=0 v(xcc14.q)=0 v(xcc14.qb)={vdd} v(xcc15.q)={vdd} v(xcc15.qb)=0
-.ic v(xr0c0.q)=0 v(xr0c0.qb)={vdd} v(xr0c1.q)={vdd} v(xr0c1.qb)=0 v(xr0c2.q)=0 v(xr0c2.qb)={vdd}
-+ v(xr0c3.q)={vdd} v(xr0c3.qb)=0 v(xr0c4.q)=0 v(xr0c4.qb)={vdd} v(xr0c5.q)={vdd} v(xr0c5.qb)=0
-+ v(xr0c6.q)=0 v(xr0c6.qb)={vdd} v(xr0c7.q)={vdd} v(xr0c7.qb)=0 v(xr0c8.q)=0 v(xr0c8.qb)={vdd}
-+ v(xr0c9.q)={vdd} v(xr0c9.qb)=0 v(xr0c10.q)=0 v(xr0c10.qb)={vdd} v(xr0c11.q)={vdd}
-+ v(xr0c11.qb)=0 v(xr0c12.q)=0 v(xr0c12.qb)={vdd} v(xr0c13.q)={vdd} v(xr0c13.qb)=0 v(xr0c14.q)=0
-+ v(xr0c14.qb)={vdd} v(xr0c15.q)={vdd} v(xr0c15.qb)=0
+.ic v(xcc1_q)={vdd} v(xcc1_qb)=0 v(xcc2_q)=0 v(xcc2_qb)={vdd} v(xcc3_q)={vdd} v(xcc3_qb)=0
++ v(xcc4_q)=0 v(xcc4_qb)={vdd} v(xcc5_q)={vdd} v(xcc5_qb)=0 v(xcc6_q)=0 v(xcc6_qb)={vdd}
++ v(xcc7_q)={vdd} v(xcc7_qb)=0 v(xcc8_q)=0 v(xcc8_qb)={vdd} v(xcc9_q)={vdd} v(xcc9_qb)=0
++ v(xcc10_q)=0 v(xcc10_qb)={vdd} v(xcc11_q)={vdd} v(xcc11_qb)=0 v(xcc12_q)=0 v(xcc12_qb)={vdd}
++ v(xcc13_q)={vdd} v(xcc13_qb)=0 v(xcc14_q)=0 v(xcc14_qb)={vdd} v(xcc15_q)={vdd} v(xcc15_qb)=0
+.ic v(xr0c0_q)=0 v(xr0c0_qb)={vdd} v(xr0c1_q)={vdd} v(xr0c1_qb)=0 v(xr0c2_q)=0 v(xr0c2_qb)={vdd}
++ v(xr0c3_q)={vdd} v(xr0c3_qb)=0 v(xr0c4_q)=0 v(xr0c4_qb)={vdd} v(xr0c5_q)={vdd} v(xr0c5_qb)=0
++ v(xr0c6_q)=0 v(xr0c6_qb)={vdd} v(xr0c7_q)={vdd} v(xr0c7_qb)=0 v(xr0c8_q)=0 v(xr0c8_qb)={vdd}
++ v(xr0c9_q)={vdd} v(xr0c9_qb)=0 v(xr0c10_q)=0 v(xr0c10_qb)={vdd} v(xr0c11_q)={vdd}
++ v(xr0c11_qb)=0 v(xr0c12_q)=0 v(xr0c12_qb)={vdd} v(xr0c13_q)={vdd} v(xr0c13_qb)=0 v(xr0c14_q)=0
++ v(xr0c14_qb)={vdd} v(xr0c15_q)={vdd} v(xr0c15_qb)=0
 
 .control
 set num_threads=1
-save v(VDD) v(WLEN) v(WAEN) v(wl0) v(wa0) v(vddr0) v(pre_n) v(wen) v(bl) v(sae) v(q) v(xcc0.q) v(xcc0.qb)
+save v(VDD) v(WLEN) v(WAEN) v(wl0) v(wa0) v(vddr0) v(pre_n) v(wen) v(bl) v(sae) v(q) v(xcc0_q) v(xcc0_qb)
 tran 2p 10n
 let vhalf = 0.5*v(VDD)[0]
 let vlow = 0.1*v(VDD)[0]
@@ -118,7 +118,7 @@ meas tran sense_q1 trig v(sae) val=$&vhalf rise=1 targ v(q) val=$&vhalf rise=1
 meas tran sense_q0 trig v(sae) val=$&vhalf rise=2 targ v(q) val=$&vhalf fall=1
 meas tran write_pull trig v(wen) val=$&vhalf rise=1 targ v(bl) val=$&vlow fall=1
 meas tran restore trig v(pre_n) val=$&vhalf fall=1 targ v(bl) val=$&vhigh rise=1 td=6n
-meas tran cell_q find v(xcc0.q) at=5n
+meas tran cell_q find v(xcc0_q) at=5n
 let t_wl_ns = 1e9*wl_delay
 let t_wl_off_ns = 1e9*wl_off
 let t_wa_ns = 1e9*wa_delay

@@ -2,12 +2,11 @@
 
 vdd vdd 0 {vdd}
 xsupply 0 vddr vdd 0 rowsupply
-xcell vdd vdd vdd vddr vdd 0 bitcell
-
+xcell vdd vdd vdd vddr vdd 0 xcell_q xcell_qb bitcell
 * forcing paths: one side at a time is tied to its sweep source, the other is left open
 .param rq=1m rqb=1e15
-rforceq xcell.q fq r={rq}
-rforceqb xcell.qb fqb r={rqb}
+rforceq xcell_q fq r={rq}
+rforceqb xcell_qb fqb r={rqb}
 vq fq 0 0
 vqb fqb 0 0
 
@@ -18,11 +17,11 @@ op
 let supply = v(vdd)
 set top = $&supply
 dc vq 0 $top 2m
-wrdata butterfly_q.txt v(xcell.q) v(xcell.qb)
+wrdata butterfly_q.txt v(xcell_q) v(xcell_qb)
 alterparam rq=1e15
 alterparam rqb=1m
 reset
 dc vqb 0 $top 2m
-wrdata butterfly_qb.txt v(xcell.q) v(xcell.qb)
+wrdata butterfly_qb.txt v(xcell_q) v(xcell_qb)
 .endc
 .end

@@ -18,42 +18,41 @@ xbd d d_in vdd 0 sg13g2_buf_1
 
 * the row of the cell under test: its rowsupply, 15 more cells on VDDR and the row wire
 xsupply wa vddr vdd 0 rowsupply
-xcut bl blb wl vddr vdd 0 bitcell
+xcut bl blb wl vddr vdd 0 xcut_q xcut_qb bitcell
 cwirewl wl 0 8.3f
 cwirevddr vddr 0 7.2f
-xrow1 rbl1 rblb1 0 vddr vdd 0 bitcell
-xrow2 rbl2 rblb2 0 vddr vdd 0 bitcell
-xrow3 rbl3 rblb3 0 vddr vdd 0 bitcell
-xrow4 rbl4 rblb4 0 vddr vdd 0 bitcell
-xrow5 rbl5 rblb5 0 vddr vdd 0 bitcell
-xrow6 rbl6 rblb6 0 vddr vdd 0 bitcell
-xrow7 rbl7 rblb7 0 vddr vdd 0 bitcell
-xrow8 rbl8 rblb8 0 vddr vdd 0 bitcell
-xrow9 rbl9 rblb9 0 vddr vdd 0 bitcell
-xrow10 rbl10 rblb10 0 vddr vdd 0 bitcell
-xrow11 rbl11 rblb11 0 vddr vdd 0 bitcell
-xrow12 rbl12 rblb12 0 vddr vdd 0 bitcell
-xrow13 rbl13 rblb13 0 vddr vdd 0 bitcell
-xrow14 rbl14 rblb14 0 vddr vdd 0 bitcell
-xrow15 rbl15 rblb15 0 vddr vdd 0 bitcell
-
+xrow1 rbl1 rblb1 0 vddr vdd 0 xrow1_q xrow1_qb bitcell
+xrow2 rbl2 rblb2 0 vddr vdd 0 xrow2_q xrow2_qb bitcell
+xrow3 rbl3 rblb3 0 vddr vdd 0 xrow3_q xrow3_qb bitcell
+xrow4 rbl4 rblb4 0 vddr vdd 0 xrow4_q xrow4_qb bitcell
+xrow5 rbl5 rblb5 0 vddr vdd 0 xrow5_q xrow5_qb bitcell
+xrow6 rbl6 rblb6 0 vddr vdd 0 xrow6_q xrow6_qb bitcell
+xrow7 rbl7 rblb7 0 vddr vdd 0 xrow7_q xrow7_qb bitcell
+xrow8 rbl8 rblb8 0 vddr vdd 0 xrow8_q xrow8_qb bitcell
+xrow9 rbl9 rblb9 0 vddr vdd 0 xrow9_q xrow9_qb bitcell
+xrow10 rbl10 rblb10 0 vddr vdd 0 xrow10_q xrow10_qb bitcell
+xrow11 rbl11 rblb11 0 vddr vdd 0 xrow11_q xrow11_qb bitcell
+xrow12 rbl12 rblb12 0 vddr vdd 0 xrow12_q xrow12_qb bitcell
+xrow13 rbl13 rblb13 0 vddr vdd 0 xrow13_q xrow13_qb bitcell
+xrow14 rbl14 rblb14 0 vddr vdd 0 xrow14_q xrow14_qb bitcell
+xrow15 rbl15 rblb15 0 vddr vdd 0 xrow15_q xrow15_qb bitcell
 * the column: 15 cells of other rows, each row supply held at VDD, and the bitline wire
 xheld 0 vddh vdd 0 rowsupply
-xcol1 bl blb 0 vddh vdd 0 bitcell
-xcol2 bl blb 0 vddh vdd 0 bitcell
-xcol3 bl blb 0 vddh vdd 0 bitcell
-xcol4 bl blb 0 vddh vdd 0 bitcell
-xcol5 bl blb 0 vddh vdd 0 bitcell
-xcol6 bl blb 0 vddh vdd 0 bitcell
-xcol7 bl blb 0 vddh vdd 0 bitcell
-xcol8 bl blb 0 vddh vdd 0 bitcell
-xcol9 bl blb 0 vddh vdd 0 bitcell
-xcol10 bl blb 0 vddh vdd 0 bitcell
-xcol11 bl blb 0 vddh vdd 0 bitcell
-xcol12 bl blb 0 vddh vdd 0 bitcell
-xcol13 bl blb 0 vddh vdd 0 bitcell
-xcol14 bl blb 0 vddh vdd 0 bitcell
-xcol15 bl blb 0 vddh vdd 0 bitcell
+xcol1 bl blb 0 vddh vdd 0 xcol1_q xcol1_qb bitcell
+xcol2 bl blb 0 vddh vdd 0 xcol2_q xcol2_qb bitcell
+xcol3 bl blb 0 vddh vdd 0 xcol3_q xcol3_qb bitcell
+xcol4 bl blb 0 vddh vdd 0 xcol4_q xcol4_qb bitcell
+xcol5 bl blb 0 vddh vdd 0 xcol5_q xcol5_qb bitcell
+xcol6 bl blb 0 vddh vdd 0 xcol6_q xcol6_qb bitcell
+xcol7 bl blb 0 vddh vdd 0 xcol7_q xcol7_qb bitcell
+xcol8 bl blb 0 vddh vdd 0 xcol8_q xcol8_qb bitcell
+xcol9 bl blb 0 vddh vdd 0 xcol9_q xcol9_qb bitcell
+xcol10 bl blb 0 vddh vdd 0 xcol10_q xcol10_qb bitcell
+xcol11 bl blb 0 vddh vdd 0 xcol11_q xcol11_qb bitcell
+xcol12 bl blb 0 vddh vdd 0 xcol12_q xcol12_qb bitcell
+xcol13 bl blb 0 vddh vdd 0 xcol13_q xcol13_qb bitcell
+xcol14 bl blb 0 vddh vdd 0 xcol14_q xcol14_qb bitcell
+xcol15 bl blb 0 vddh vdd 0 xcol15_q xcol15_qb bitcell
 cwirebl bl 0 5.8f
 cwireblb blb 0 5.8f
 
@@ -62,20 +61,20 @@ xsa bl blb sae dout vdd 0 sa
 xload dload dout vdd 0 sg13g2_buf_1
 
 * the cell under test holds 1 and Q starts at 1, so every access must move something
-.ic v(xcut.q)={vdd} v(xcut.qb)=0 v(dout)={vdd} v(xsa.qbint)=0 v(xrow1.q)={vdd} v(xrow1.qb)=0 v(xrow2.q)=0 v(xrow2.qb)={vdd}
-.ic v(xrow3.q)={vdd} v(xrow3.qb)=0 v(xrow4.q)=0 v(xrow4.qb)={vdd} v(xrow5.q)={vdd} v(xrow5.qb)=0 v(xrow6.q)=0 v(xrow6.qb)={vdd}
-.ic v(xrow7.q)={vdd} v(xrow7.qb)=0 v(xrow8.q)=0 v(xrow8.qb)={vdd} v(xrow9.q)={vdd} v(xrow9.qb)=0 v(xrow10.q)=0 v(xrow10.qb)={vdd}
-.ic v(xrow11.q)={vdd} v(xrow11.qb)=0 v(xrow12.q)=0 v(xrow12.qb)={vdd} v(xrow13.q)={vdd} v(xrow13.qb)=0 v(xrow14.q)=0 v(xrow14.qb)={vdd}
-.ic v(xrow15.q)={vdd} v(xrow15.qb)=0 v(xcol1.q)={vdd} v(xcol1.qb)=0 v(xcol2.q)=0 v(xcol2.qb)={vdd} v(xcol3.q)={vdd} v(xcol3.qb)=0
-.ic v(xcol4.q)=0 v(xcol4.qb)={vdd} v(xcol5.q)={vdd} v(xcol5.qb)=0 v(xcol6.q)=0 v(xcol6.qb)={vdd} v(xcol7.q)={vdd} v(xcol7.qb)=0
-.ic v(xcol8.q)=0 v(xcol8.qb)={vdd} v(xcol9.q)={vdd} v(xcol9.qb)=0 v(xcol10.q)=0 v(xcol10.qb)={vdd} v(xcol11.q)={vdd} v(xcol11.qb)=0
-.ic v(xcol12.q)=0 v(xcol12.qb)={vdd} v(xcol13.q)={vdd} v(xcol13.qb)=0 v(xcol14.q)=0 v(xcol14.qb)={vdd} v(xcol15.q)={vdd} v(xcol15.qb)=0
+.ic v(xcut_q)={vdd} v(xcut_qb)=0 v(dout)={vdd} v(xsa.qbint)=0 v(xrow1_q)={vdd} v(xrow1_qb)=0 v(xrow2_q)=0 v(xrow2_qb)={vdd}
+.ic v(xrow3_q)={vdd} v(xrow3_qb)=0 v(xrow4_q)=0 v(xrow4_qb)={vdd} v(xrow5_q)={vdd} v(xrow5_qb)=0 v(xrow6_q)=0 v(xrow6_qb)={vdd}
+.ic v(xrow7_q)={vdd} v(xrow7_qb)=0 v(xrow8_q)=0 v(xrow8_qb)={vdd} v(xrow9_q)={vdd} v(xrow9_qb)=0 v(xrow10_q)=0 v(xrow10_qb)={vdd}
+.ic v(xrow11_q)={vdd} v(xrow11_qb)=0 v(xrow12_q)=0 v(xrow12_qb)={vdd} v(xrow13_q)={vdd} v(xrow13_qb)=0 v(xrow14_q)=0 v(xrow14_qb)={vdd}
+.ic v(xrow15_q)={vdd} v(xrow15_qb)=0 v(xcol1_q)={vdd} v(xcol1_qb)=0 v(xcol2_q)=0 v(xcol2_qb)={vdd} v(xcol3_q)={vdd} v(xcol3_qb)=0
+.ic v(xcol4_q)=0 v(xcol4_qb)={vdd} v(xcol5_q)={vdd} v(xcol5_qb)=0 v(xcol6_q)=0 v(xcol6_qb)={vdd} v(xcol7_q)={vdd} v(xcol7_qb)=0
+.ic v(xcol8_q)=0 v(xcol8_qb)={vdd} v(xcol9_q)={vdd} v(xcol9_qb)=0 v(xcol10_q)=0 v(xcol10_qb)={vdd} v(xcol11_q)={vdd} v(xcol11_qb)=0
+.ic v(xcol12_q)=0 v(xcol12_qb)={vdd} v(xcol13_q)={vdd} v(xcol13_qb)=0 v(xcol14_q)=0 v(xcol14_qb)={vdd} v(xcol15_q)={vdd} v(xcol15_qb)=0
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(xcut.q) v(xcut.qb) v(bl) v(blb) v(wa) v(sae) v(dout) v(vddr)
+save v(vdd) v(xcut_q) v(xcut_qb) v(bl) v(blb) v(wa) v(sae) v(dout) v(vddr)
 tran 10p 41n
-wrdata cellrw.txt v(vdd) v(xcut.q) v(xcut.qb) v(bl) v(blb) v(wa) v(sae) v(dout) v(vddr)
+wrdata cellrw.txt v(vdd) v(xcut_q) v(xcut_qb) v(bl) v(blb) v(wa) v(sae) v(dout) v(vddr)
 .endc
 .end

@@ -14,7 +14,7 @@ def cells(prefix, row):
 
 
 def nodes(prefix, row):
-    return " ".join(f"v({cell}.q) v({cell}.qb)" for cell in cells(prefix, row))
+    return " ".join(f"v({cell}_q) v({cell}_qb)" for cell in cells(prefix, row))
 
 
 def hold():
@@ -47,7 +47,7 @@ def hold():
             for column in range(first, first + 4):
                 high = (row + column) % 2 == 0
                 cell = f"xcore.xr{row}c{column}"
-                words.append(f"v({cell}.q)={'{vdd}' if high else '0'} v({cell}.qb)={'0' if high else '{vdd}'}")
+                words.append(f"v({cell}_q)={'{vdd}' if high else '0'} v({cell}_qb)={'0' if high else '{vdd}'}")
             lines.append(".ic " + " ".join(words))
     lines += ["", "* saved nets", f".save {supply}"]
     lines += [f".save {nodes('', row)}" for row in range(ROWS)]

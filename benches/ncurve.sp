@@ -13,34 +13,32 @@ cwire vddr 0 7.2f
 .param wlen=0
 vwl wlin 0 {wlen}
 xwlbuf wl wlin vdd 0 sg13g2_buf_4
-xcut 0 vdd wl vddr vdd 0 bitcell
-
-xc1 vdd vdd 0 vddr vdd 0 bitcell
-xc2 vdd vdd 0 vddr vdd 0 bitcell
-xc3 vdd vdd 0 vddr vdd 0 bitcell
-xc4 vdd vdd 0 vddr vdd 0 bitcell
-xc5 vdd vdd 0 vddr vdd 0 bitcell
-xc6 vdd vdd 0 vddr vdd 0 bitcell
-xc7 vdd vdd 0 vddr vdd 0 bitcell
-xc8 vdd vdd 0 vddr vdd 0 bitcell
-xc9 vdd vdd 0 vddr vdd 0 bitcell
-xc10 vdd vdd 0 vddr vdd 0 bitcell
-xc11 vdd vdd 0 vddr vdd 0 bitcell
-xc12 vdd vdd 0 vddr vdd 0 bitcell
-xc13 vdd vdd 0 vddr vdd 0 bitcell
-xc14 vdd vdd 0 vddr vdd 0 bitcell
-xc15 vdd vdd 0 vddr vdd 0 bitcell
-
-.ic v(xcut.q)={vdd} v(xcut.qb)=0
-.ic v(xc1.q)=0 v(xc1.qb)={vdd} v(xc2.q)={vdd} v(xc2.qb)=0 v(xc3.q)=0 v(xc3.qb)={vdd}
-.ic v(xc4.q)={vdd} v(xc4.qb)=0 v(xc5.q)=0 v(xc5.qb)={vdd} v(xc6.q)={vdd} v(xc6.qb)=0
-.ic v(xc7.q)=0 v(xc7.qb)={vdd} v(xc8.q)={vdd} v(xc8.qb)=0 v(xc9.q)=0 v(xc9.qb)={vdd}
-.ic v(xc10.q)={vdd} v(xc10.qb)=0 v(xc11.q)=0 v(xc11.qb)={vdd} v(xc12.q)={vdd} v(xc12.qb)=0
-.ic v(xc13.q)=0 v(xc13.qb)={vdd} v(xc14.q)={vdd} v(xc14.qb)=0 v(xc15.q)=0 v(xc15.qb)={vdd}
+xcut 0 vdd wl vddr vdd 0 xcut_q xcut_qb bitcell
+xc1 vdd vdd 0 vddr vdd 0 xc1_q xc1_qb bitcell
+xc2 vdd vdd 0 vddr vdd 0 xc2_q xc2_qb bitcell
+xc3 vdd vdd 0 vddr vdd 0 xc3_q xc3_qb bitcell
+xc4 vdd vdd 0 vddr vdd 0 xc4_q xc4_qb bitcell
+xc5 vdd vdd 0 vddr vdd 0 xc5_q xc5_qb bitcell
+xc6 vdd vdd 0 vddr vdd 0 xc6_q xc6_qb bitcell
+xc7 vdd vdd 0 vddr vdd 0 xc7_q xc7_qb bitcell
+xc8 vdd vdd 0 vddr vdd 0 xc8_q xc8_qb bitcell
+xc9 vdd vdd 0 vddr vdd 0 xc9_q xc9_qb bitcell
+xc10 vdd vdd 0 vddr vdd 0 xc10_q xc10_qb bitcell
+xc11 vdd vdd 0 vddr vdd 0 xc11_q xc11_qb bitcell
+xc12 vdd vdd 0 vddr vdd 0 xc12_q xc12_qb bitcell
+xc13 vdd vdd 0 vddr vdd 0 xc13_q xc13_qb bitcell
+xc14 vdd vdd 0 vddr vdd 0 xc14_q xc14_qb bitcell
+xc15 vdd vdd 0 vddr vdd 0 xc15_q xc15_qb bitcell
+.ic v(xcut_q)={vdd} v(xcut_qb)=0
+.ic v(xc1_q)=0 v(xc1_qb)={vdd} v(xc2_q)={vdd} v(xc2_qb)=0 v(xc3_q)=0 v(xc3_qb)={vdd}
+.ic v(xc4_q)={vdd} v(xc4_qb)=0 v(xc5_q)=0 v(xc5_qb)={vdd} v(xc6_q)={vdd} v(xc6_qb)=0
+.ic v(xc7_q)=0 v(xc7_qb)={vdd} v(xc8_q)={vdd} v(xc8_qb)=0 v(xc9_q)=0 v(xc9_qb)={vdd}
+.ic v(xc10_q)={vdd} v(xc10_qb)=0 v(xc11_q)=0 v(xc11_qb)={vdd} v(xc12_q)={vdd} v(xc12_qb)=0
+.ic v(xc13_q)=0 v(xc13_qb)={vdd} v(xc14_q)={vdd} v(xc14_qb)=0 v(xc15_q)=0 v(xc15_qb)={vdd}
 
 * sweep paths, open through the transient: q from its source, VDDR held at the lowered level
 .param rq=1e15 rassist=1e15 lowered=0
-rforce xcut.q fq r={rq}
+rforce xcut_q fq r={rq}
 vq fq 0 0
 rhold vddr fassist r={rassist}
 vassist fassist 0 {lowered}
@@ -63,16 +61,16 @@ wrdata ncurve_tran.txt v(wa) v(vddr)
 alterparam wlen = $top
 alterparam rq = 1m
 reset
-save v(xcut.q) v(xcut.qb) i(vq) v(vddr)
+save v(xcut_q) v(xcut_qb) i(vq) v(vddr)
 dc vq 0 $top 2m
-wrdata ncurve_plain.txt v(xcut.q) v(xcut.qb) i(vq) v(vddr)
+wrdata ncurve_plain.txt v(xcut_q) v(xcut_qb) i(vq) v(vddr)
 
 * assist: VDDR at the level of the transient
 alterparam rassist = 1m
 alterparam lowered = $lowered
 reset
-save v(xcut.q) v(xcut.qb) i(vq) v(vddr)
+save v(xcut_q) v(xcut_qb) i(vq) v(vddr)
 dc vq 0 $top 2m
-wrdata ncurve_assist.txt v(xcut.q) v(xcut.qb) i(vq) v(vddr)
+wrdata ncurve_assist.txt v(xcut_q) v(xcut_qb) i(vq) v(vddr)
 .endc
 .end

@@ -2,7 +2,9 @@
 * Planned layout 2.6 um (along WL) by 1.8 um (along BL) under the logic rules. Every drain and
 * source is shared with one neighbour (the other device on the node, or the mirrored cell), so each
 * device gets half of a 0.48 um contacted diffusion: as = ad = W * 0.24 um, ps = pd = 0.48 um.
-.subckt bitcell BL BLB WL VDDR VDD VSS
+* The storage nets q and qb are ports, so that the core can give them names that a bench
+* reaches alike in the schematic and in the flat extracted core.
+.subckt bitcell BL BLB WL VDDR VDD VSS q qb
 
 * pull-down: minimum length, the least off-current of any NMOS length here. W = 0.30 gives a beta
 * ratio of 2 over the access device, so read SNM mean over sigma is 8 at fast, 1.0 V, 85 C, for

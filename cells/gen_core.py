@@ -30,7 +30,8 @@ def main():
     for row in range(ROWS):
         lines += ["", f"* row {row}", f"xs{row} WA{row} vddr{row} VDD VSS rowsupply"]
         for column in range(COLUMNS):
-            lines.append(f"xr{row}c{column} BL{column} BLB{column} WL{row} vddr{row} VDD VSS bitcell")
+            cell = f"xr{row}c{column}"
+            lines.append(f"{cell} BL{column} BLB{column} WL{row} vddr{row} VDD VSS {cell}_q {cell}_qb bitcell")
         for column in range(COLUMNS):
             lines.append(f"cwl{row}c{column} WL{row} VSS {WIRE_WL}")
             lines.append(f"cvddr{row}c{column} vddr{row} VSS {WIRE_VDDR}")

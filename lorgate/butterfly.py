@@ -4,8 +4,8 @@ import numpy as np
 
 from lorgate import waves
 
-Q = "v(xcell.q)"
-QB = "v(xcell.qb)"
+Q = "v(xcell_q)"
+QB = "v(xcell_qb)"
 
 
 def forced(table, node, other):

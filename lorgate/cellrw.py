@@ -19,7 +19,7 @@ def edges(time, signal, supply, rising, count, name):
 
 def measure_table(table):
     time, supply, q, qb, bl, blb, wa, sae, dout = waves.need(
-        table, "time", "v(vdd)", "v(xcut.q)", "v(xcut.qb)", "v(bl)", "v(blb)", "v(wa)", "v(sae)", "v(dout)")
+        table, "time", "v(vdd)", "v(xcut_q)", "v(xcut_qb)", "v(bl)", "v(blb)", "v(wa)", "v(sae)", "v(dout)")
     supply = float(np.median(supply))
     at = lambda signal, when: float(np.interp(when, time, signal))
     ok = True

@@ -36,7 +36,7 @@ def weakest_cell(folder, start, vdd):
         table = waves.read(Path(folder) / f"energy_row{row}.txt")
         for column in range(COLUMNS):
             cell = f"xmem.xcore.xr{row}c{column}"
-            q, qb = waves.need(table, f"v({cell}.q)", f"v({cell}.qb)")
+            q, qb = waves.need(table, f"v({cell}_q)", f"v({cell}_qb)")
             held = abs(np.interp(start, table["time"], q) - np.interp(start, table["time"], qb)) / vdd
             if weakest is None or held < weakest[0]:
                 weakest = (held, cell)

@@ -31,19 +31,28 @@ def check_bitlines(table, start):
             raise waves.WaveError(f"{name} moves {1e3 * change:.2f} mV across the window")
 
 
+def storage_nets(table):
+    """{cell: (q column, qb column)}. A cell's storage net is xcore.xr0c0_q in the core's own net
+    names, and xcore.xr0c0.q where a probe reaches inside a bitcell instance; both are read."""
+    found = {}
+    for name in table:
+        match = re.fullmatch(r"v\(xcore\.(xr\d+c\d+)([._])q\)", name)
+        if match:
+            cell, joint = match.groups()
+            found[cell] = (name, f"v(xcore.{cell}{joint}qb)")
+    return found
+
+
 def check_cells(table, start, supply):
     """Every cell holds the bench's checkerboard (q high where row + column is even) with |q - qb| of
     at least SPLIT * VDD as the window opens."""
     time = table["time"]
-    cells = sorted({name[len("v(xcore."):-len(".q)")] for name in table if name.endswith(".q)")})
+    cells = storage_nets(table)
     if not cells:
         raise waves.WaveError("no cell in the table")
-    for cell in cells:
+    for cell, names in sorted(cells.items()):
         place = re.fullmatch(r"xr(\d+)c(\d+)", cell)
-        if not place:
-            raise waves.WaveError(f"cell {cell} is not named xr<row>c<column>")
-        q, qb = (np.interp(start, time, values)
-                 for values in waves.need(table, f"v(xcore.{cell}.q)", f"v(xcore.{cell}.qb)"))
+        q, qb = (np.interp(start, time, values) for values in waves.need(table, *names))
         if abs(q - qb) < SPLIT * supply:
             raise waves.WaveError(f"{cell} holds only {abs(q - qb):.3f} V between q and qb")
         if (q > qb) != (sum(map(int, place.groups())) % 2 == 0):

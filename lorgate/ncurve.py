@@ -4,8 +4,8 @@ import numpy as np
 
 from lorgate import waves
 
-Q = "v(xcut.q)"
-QB = "v(xcut.qb)"
+Q = "v(xcut_q)"
+QB = "v(xcut_qb)"
 CURRENT = "i(vq)"
 VDDR = "v(vddr)"
 LEVEL_DELAY = 2.5e-9

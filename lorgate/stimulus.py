@@ -128,7 +128,7 @@ def deck_text(name, accesses, stop):
         for column in range(BITS):
             bit = word >> column & 1
             cell = f"{MACRO}.xcore.xr{row}c{column}"
-            lines.append(f".ic v({cell}.q)={{{bit}*vdd}} v({cell}.qb)={{{1 - bit}*vdd}}")
+            lines.append(f".ic v({cell}_q)={{{bit}*vdd}} v({cell}_qb)={{{1 - bit}*vdd}}")
     word = ~first_read(accesses) & (1 << BITS) - 1
     for column in range(BITS):
         bit = word >> column & 1

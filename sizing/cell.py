@@ -40,7 +40,7 @@ def leakage(text):
     deck = "\n".join([
         "cell leakage", spice.header("mos_ff", 85), text,
         "vdd vdd 0 1.32", "vwl wl 0 0", "cbl bl 0 10f", "cblb blb 0 10f",
-        "xcell bl blb wl vdd vdd 0 bitcell", ".nodeset v(xcell.q)=1.32 v(xcell.qb)=0",
+        "xcell bl blb wl vdd vdd 0 q qb bitcell", ".nodeset v(q)=1.32 v(qb)=0",
         ".control", "set num_threads=1", "op", "let leak = -i(vdd)", "print leak", ".endc", ".end"])
     return spice.printed(spice.run(deck))["leak"]
 
@@ -48,7 +48,7 @@ def leakage(text):
 def read_current(text):
     deck = "\n".join([
         "read current", spice.header("mos_ss", -40), text,
-        "vdd vdd 0 1.0", "vbl bl 0 1.0", "xcell bl vdd vdd vdd vdd 0 bitcell", "vqb xcell.qb 0 1.0",
+        "vdd vdd 0 1.0", "vbl bl 0 1.0", "xcell bl vdd vdd vdd vdd 0 q qb bitcell", "vqb qb 0 1.0",
         ".control", "set num_threads=1", "op", "let read = -i(vbl)", "print read", ".endc", ".end"])
     return spice.printed(spice.run(deck))["read"]
 

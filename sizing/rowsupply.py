@@ -33,8 +33,8 @@ def run(model, vdd, temp, rowsupply):
              "xbuf wa in vdd 0 sg13g2_buf_4", "xsupply wa vddr vdd 0 rowsupply", f"cwire vddr 0 {WIRE}"]
     for cell in range(16):
         one = cell % 2
-        lines.append(f"xc{cell} vdd vdd 0 vddr vdd 0 bitcell")
-        lines.append(f".ic v(xc{cell}.q)={vdd if one else 0} v(xc{cell}.qb)={0 if one else vdd}")
+        lines.append(f"xc{cell} vdd vdd 0 vddr vdd 0 xc{cell}_q xc{cell}_qb bitcell")
+        lines.append(f".ic v(xc{cell}_q)={vdd if one else 0} v(xc{cell}_qb)={0 if one else vdd}")
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save v(wa) v(vddr)", "tran 10p 12n", "wrdata supply.txt v(wa) v(vddr)", ".endc", ".end"]
     folder = Path(spice.tempfile.mkdtemp(prefix="lorgate_rowsupply_"))

@@ -26,8 +26,8 @@ def make_run(folder, current, weak=None, drop_row=None):
         columns = {}
         for column in range(16):
             held = weak[2] if weak and weak[:2] == (row, column) else 1.0
-            columns[f"v(xmem.xcore.xr{row}c{column}.q)"] = np.full_like(TIME, VDD * (0.5 + held / 2))
-            columns[f"v(xmem.xcore.xr{row}c{column}.qb)"] = np.full_like(TIME, VDD * (0.5 - held / 2))
+            columns[f"v(xmem.xcore.xr{row}c{column}_q)"] = np.full_like(TIME, VDD * (0.5 + held / 2))
+            columns[f"v(xmem.xcore.xr{row}c{column}_qb)"] = np.full_like(TIME, VDD * (0.5 - held / 2))
         write(folder / f"energy_row{row}.txt", columns)
     return folder
 

@@ -19,6 +19,14 @@ def test_core_and_columns_add_over_the_window(tmp_path):
     assert hold.measure(folder(tmp_path))["leak_per_bit_na"] == pytest.approx(1.2, rel=0.01)
 
 
+def test_core_net_names_read_alike(tmp_path):
+    # the core's own names (xcore.xr0c0_q), as the flat extracted core has them
+    text = (CASES / "hold_cells.txt").read_text()
+    (tmp_path / "hold_cells.txt").write_text(text.replace(".q)", "_q)").replace(".qb)", "_qb)"))
+    shutil.copy(CASES / "hold_supply.txt", tmp_path / "hold_supply.txt")
+    assert hold.measure(tmp_path)["leak_per_bit_na"] == pytest.approx(1.2, rel=0.01)
+
+
 def test_collapsed_cell_fails(tmp_path):
     with pytest.raises(waves.WaveError, match="xr5c9"):
         hold.measure(folder(tmp_path, cells="hold_cells_collapsed.txt"))

@@ -77,9 +77,9 @@ def test_clock_and_reset_line_up():
 def test_cells_start_opposite_to_first_write():
     accesses = [Access("write", 4, 0x8001), Access("write", 4, 0xFFFF), Access("read", 4, 0xFFFF)]
     text, _ = stimulus.plan("case", accesses)
-    assert ".ic v(xmem.xcore.xr4c0.q)={0*vdd} v(xmem.xcore.xr4c0.qb)={1*vdd}" in text
-    assert ".ic v(xmem.xcore.xr4c1.q)={1*vdd} v(xmem.xcore.xr4c1.qb)={0*vdd}" in text
-    assert ".ic v(xmem.xcore.xr4c15.q)={0*vdd} v(xmem.xcore.xr4c15.qb)={1*vdd}" in text
+    assert ".ic v(xmem.xcore.xr4c0_q)={0*vdd} v(xmem.xcore.xr4c0_qb)={1*vdd}" in text
+    assert ".ic v(xmem.xcore.xr4c1_q)={1*vdd} v(xmem.xcore.xr4c1_qb)={0*vdd}" in text
+    assert ".ic v(xmem.xcore.xr4c15_q)={0*vdd} v(xmem.xcore.xr4c15_qb)={1*vdd}" in text
     # Q starts opposite to the first read
     assert ".ic v(q0)={0*vdd} v(xmem.xsa0.qbint)={1*vdd}" in text
     assert len(re.findall(r"(?m)^\.ic v\(xmem\.xcore\.", text)) == 256
