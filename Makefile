@@ -3,13 +3,16 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 export TMPDIR ?= /tmp
+SHELL = /bin/bash
 
 .PHONY: all build test check signoff macro pending leakage gmid clean
 
 all: build
 
+KIT = $(PDK_ROOT)/ihp-sg13g2
+
 # Generated netlists and stimulus
-build: cells/core.spice cells/lorgate.spice benches/hold.sp benches/energy.sp build/seq/sequencer.spice stimulus
+build: kit cells/core.spice cells/lorgate.spice benches/hold.sp benches/energy.sp build/seq/sequencer.spice stimulus
 
 cells/core.spice: cells/gen_core.py
 	$(PYTHON) cells/gen_core.py > $@
@@ -22,9 +25,15 @@ benches/hold.sp benches/energy.sp &: benches/gen_benches.py
 
 build/seq/sequencer.spice: rtl/sequencer.sv rtl/synth.ys lorgate/seqspice.py
 	mkdir -p build/seq
-	ln -sf $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/seq/stdcell.lib
+	ln -sf $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/seq/stdcell.lib
 	yosys -q -s rtl/synth.ys -l build/seq/synth.log
 	$(PYTHON) -m lorgate.seqspice build/seq/sequencer.json > $@.tmp && mv $@.tmp $@
+
+# The sequencer's synthesis and every simulation read the kit from $PDK_ROOT.
+.PHONY: kit
+kit:
+	@if [ -z "$(PDK_ROOT)" ] || [ ! -d "$(KIT)/libs.ref/sg13g2_stdcell/lib" ]; then \
+	  echo "Error: PDK_ROOT must name the folder that holds ihp-sg13g2 (now '$(PDK_ROOT)')" >&2; exit 1; fi
 
 .PHONY: stimulus
 stimulus:
@@ -34,9 +43,16 @@ stimulus:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The main job: the whole macro at typical writes and reads the checkerboard
+# The main job: the whole macro at typical (1.2 V) writes and reads the checkerboard. signoff empties
+# its run folder on every call, so each finished run is copied to a folder of its own.
 macro: build
-	$(SIGNOFF) sim signoff/lorgate.toml macro --corner typical --at vdd=1.2
+	@stamp=$$(date +%Y%m%d-%H%M%S); kept=build/runs/macro-$$stamp; \
+	echo "The whole macro at typical runs for about 35 minutes on one core."; \
+	echo "Its waveforms, deck and log will be kept in $$kept."; \
+	$(SIGNOFF) sim signoff/lorgate.toml macro --corner typical | tee build/macro.log; \
+	status=$${PIPESTATUS[0]}; mkdir -p $$kept; \
+	cp -r build/signoff/lorgate.sim.macro/spec/macro/. $$kept/; mv build/macro.log $$kept/sim.log; \
+	echo "Kept in $$kept"; exit $$status
 
 signoff: build
 	$(SIGNOFF) run signoff/lorgate.toml -j $(JOBS)

@@ -21,12 +21,13 @@ def read(path):
     if len(lines) < 3:
         raise WaveError(f"{path}: fewer than two rows of data")
     names = lines[0]
+    for number, line in enumerate(lines[1:], start=2):
+        if len(line) != len(names):
+            raise WaveError(f"{path}: line {number} has {len(line)} values, not {len(names)} (cut short or garbled)")
     try:
         rows = np.array([[float(word) for word in line] for line in lines[1:]])
     except ValueError as error:
         raise WaveError(f"{path}: a row is not numbers ({error})") from None
-    if rows.ndim != 2 or rows.shape[1] != len(names):
-        raise WaveError(f"{path}: rows have other than {len(names)} columns")
     if not np.all(np.isfinite(rows)):
         raise WaveError(f"{path}: a value is not finite")
     return {name.lower(): rows[:, column] for column, name in enumerate(names)}
@@ -60,11 +61,18 @@ def plan(path, kind, read):
         raise WaveError(f"{path}: not a {kind} plan ({error})") from None
 
 
-def run_folder():
-    """The folder of the run that a post script measures."""
+def run_folder(argv):
+    """The folder of the run that a post script measures: its one argument, else $SIGNOFF_DIR."""
+    if len(argv) > 1:
+        raise WaveError("give one run folder at most")
+    if argv:
+        folder = Path(argv[0])
+        if not folder.is_dir():
+            raise WaveError(f"{folder}: not a folder (give the run folder that holds the bench's tables)")
+        return folder
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
-        raise WaveError("SIGNOFF_DIR is not set")
+        raise WaveError("no run folder given and SIGNOFF_DIR is not set")
     return Path(folder)
 
 
@@ -81,16 +89,18 @@ def crossings(time, signal, level, rising=None):
     return np.array(found)
 
 
-def report(figures, stream=sys.stdout):
+def report(figures, stream=None):
     """Print each figure as 'name = number', the form that sign-off reads."""
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}", file=stream)
+        print(f"{name} = {value:.6g}", file=stream or sys.stdout)
 
 
-def main(measure):
-    """Run a post script's measure(folder) -> {name: value}; any WaveError exits non-zero with its reason."""
+def main(measure, argv=None):
+    """Run a post script's measure(folder) -> {name: value}; any WaveError exits non-zero with its reason.
+    The folder is the one argument (python3 -m lorgate.macro FOLDER), or $SIGNOFF_DIR under sign-off."""
+    argv = sys.argv[1:] if argv is None else argv
     try:
-        figures = measure(run_folder())
+        figures = measure(run_folder(argv))
     except WaveError as error:
         print(f"Error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -54,3 +54,27 @@ def test_plan_reads_its_fields_and_fails_on_a_bad_plan(tmp_path):
     for path in (garbled, good, tmp_path / "absent.json"):
         with pytest.raises(waves.WaveError):
             waves.plan(path, "test", lambda plan: plan["window"])
+
+
+def test_table_cut_mid_line_fails_with_its_line(tmp_path):
+    lines = (CASES / "wrdata_ok.txt").read_text().splitlines()
+    cut = tmp_path / "cut.txt"
+    cut.write_text("\n".join(lines[:-1] + [lines[-1][:25]]) + "\n")
+    with pytest.raises(waves.WaveError, match=f"line {len(lines)} has 2 values, not 3"):
+        waves.read(cut)
+
+
+def test_main_measures_the_folder_it_is_given(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    seen = []
+    waves.main(lambda folder: seen.append(folder) or {"x": 1.5}, [str(tmp_path)])
+    assert seen == [tmp_path]
+    assert capsys.readouterr().out == "x = 1.5\n"
+
+
+def test_main_fails_without_a_folder(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    for argv in ([], [str(tmp_path / "absent")], [str(tmp_path), str(tmp_path)]):
+        with pytest.raises(SystemExit) as stop:
+            waves.main(lambda folder: {"x": 1.0}, argv)
+        assert stop.value.code == 1
