@@ -150,6 +150,14 @@ path is the first place to recover time.
 Run time (R9)
 -------------
 
+One typical macro transient of the checkerboard stimulus before its reads were doubled (655 ns,
+65 accesses) was profiled with ``rusage all`` on one core, from the deck that ``signoff sim
+signoff/lorgate.toml macro --corner typical`` writes, on the schematic core at commit 9f7215b. It
+took 1,204 s: 16,914 time points of which 2,843 were rejected, 76,378 Newton iterations (4.5 a
+point), 10,745 circuit equations, and 1.80 s of CPU per simulated ns. Device evaluation took 1,078 s
+of the 1,178 s of transient analysis, and factoring and solving the matrix only 60 s, so a faster
+solver would not help. Q read back 512 bits (``python3 -m lorgate.macro`` on the run folder).
+
 A typical macro transient took 1,778 s on one core with ``signoff sim signoff/lorgate.toml macro
 --corner typical --at vdd=1.2 -j 1``. In the sign-off run of 2026-12-25 on commit 0c5f260, eight macro transients ran at once on
 eight cores and each took 1,087 s to 1,434 s. The eleven transients ran in two waves, and the spec
