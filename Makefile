@@ -4,15 +4,22 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 export TMPDIR ?= /tmp
 
-.PHONY: all build test check signoff macro pending leakage gmid clean
+.PHONY: all build test check signoff macro pending leakage gmid clean layout layout-png
 
 all: build
 
 # Generated netlists and stimulus
-build: cells/core.spice cells/lorgate.spice benches/hold.sp benches/energy.sp build/seq/sequencer.spice stimulus
+build: cells/core.spice cells/lorgate.spice benches/hold.sp benches/energy.sp build/seq/sequencer.spice stimulus layout
 
 cells/core.spice: cells/gen_core.py
 	$(PYTHON) cells/gen_core.py > $@
+
+# The core's layout, and the pictures of it in doc/
+layout:
+	$(PYTHON) layout/core.py build/gds
+
+layout-png: layout
+	$(PYTHON) layout/plot.py build/gds/core.gds doc
 
 cells/lorgate.spice: cells/gen_lorgate.py
 	$(PYTHON) cells/gen_lorgate.py > $@
