@@ -112,3 +112,56 @@ Whole-macro transients at reltol 1e-4
    times the steps of the default. The macro, read and energy decks set ``reltol=1e-3`` (the
    default) and the KLU solver, which halves the time again (20 ns in 66 s where 6 ns had taken
    599 s). The small benches keep ``reltol=1e-4``, which they need against "timestep too small".
+
+Layout
+------
+
+The core is drawn by ``layout/core.py`` (``make layout``) and checked by ``signoff run
+signoff/core.toml``. Figures in this section are from the kit's KLayout deck and from Magic's
+extraction of the whole core (``signoff extract signoff/core.toml core``).
+
+The bitcell came out 3.19 um wide, not 2.9 um
+   Mirrored columns put the pull-down gates of two neighbours end to end across the column edge.
+   Each needs 0.18 um of poly past its diffusion (Gat.c) and the two ends need 0.18 um between
+   them (Gat.b), so the NMOS diffusion starts 0.27 um from the edge instead of the 0.105 um that
+   Act.b alone asks. With NW.d and NW.c (0.31 um each) between the NMOS and PMOS diffusions and
+   0.21 um between the two pull-ups, the cell is 3.19 um along WL. The wordline poly of the two
+   neighbours is joined instead and shares one contact on the edge.
+
+A narrowed diffusion costs 0.03 um on each side of the gate
+   The 0.15 um access and pull-up devices have 0.30 um wide diffusion where it is contacted. The
+   step from 0.30 to 0.15 um must stay 0.07 um from the gate (Gat.d), and the contact 0.07 um
+   inside the wide part (Cnt.c), so contact to gate is 0.14 um rather than Cnt.f's 0.11 um. With
+   the cross-coupling gate contacted above the pull-up drain the cell would be 1.99 um tall. Fix:
+   the gate pad sits beside the pull-up drain, which keeps the cell at 1.91 um along BL.
+
+Switch diffusion too short before it narrows (Act.c)
+   In the row supply the switch (W 0.5 um) and the diode (W 0.3 um) share one strip. The strip
+   narrowed 0.135 um above the switch gate, and Act.c asks for 0.23 um of diffusion beyond a gate
+   across its whole width. Fix: the step sits 0.235 um above the switch gate, and the diode's gate
+   contact moved left so its pad stays 0.07 um clear of the wider part.
+
+Via1 not enclosed in the tap rows (V1.c), and small Metal2 pieces (M2.d)
+   The tie rails in the tap rows were 0.20 um of Metal1 over a 0.19 um via, 0.005 um a side
+   against 0.01 um. The VDDR stub in the cell (0.098 um2) and a tie stub in the tap row
+   (0.141 um2) were under the 0.144 um2 minimum area. Fix: 0.22 um rails, a 0.30 um wide VDDR
+   stub and a longer tie stub.
+
+Wordline and VDDR wires coupled to each other over the whole row
+   The first drawing had two WL wires a row on Metal3 with VDDR between them and VSS on the row
+   edges, all at 0.275 um spacing. Extraction gave WL 2.8 fF and VDDR 1.65 fF a cell, 17 fF of it
+   between WL and VDDR in each row. Fix: one WL wire on Metal3 along the row's centre line,
+   reached from the access gates' contacts through Metal2 pads, and VDDR and VSS on Metal4. WL is
+   now 1.13 fF and VDDR 1.41 fF a cell.
+
+VSS rows left open in LVS
+   With VSS moved to Metal4, the rows of VSS contacts whose pads sit on the far column edge were
+   no longer joined to the VSS strap in the row supply column, which still ended on Metal3, and
+   LVS found eight unmatched nets of 32 pull-down sources each. Fix: Via3 on the strap at every
+   row edge.
+
+BL and BLB differed by 2 % in the tap rows
+   The substrate tie and its Metal2 stub sat only on the column edges next to BL, so BL extracted
+   8.83 fF against 8.65 fF for BLB. Fix: a tie and stub on both edges. The pair is now 8.83 and
+   8.91 fF in every inner column. BL0 (8.41 fF) and BL15 (8.17 fF) have no bitline beside them
+   at the ends of the array.

@@ -43,7 +43,7 @@ def bitcell():
         (ACTIV, 1.19, 0.105, 1.49, 0.405),
         (ACTIV, 1.265, 0.405, 1.415, 0.845),
         (ACTIV, 1.19, 0.845, 1.49, 1.145),
-        # gate of the q-side inverter (driven by qb), ending in a pad under the qb-side pull-up
+        # gate of the q-side inverter (driven by qb), ending in a pad beside the qb-side pull-up
         (GATPOLY, 0.09, 0.56, 1.085, 0.69),
         (GATPOLY, 1.085, 0.475, 1.595, 0.775),
         (GATPOLY, 1.595, 0.56, 2.08, 0.69),

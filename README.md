@@ -131,6 +131,7 @@ eleven whole-macro transients of 17 to 21 minutes each run in two waves.
 | cells/ | one block a file: bitcell, rowsupply, core (typed out by `gen_core.py`), rowdec, colio, sa, and the macro (typed out by `gen_lorgate.py`) |
 | rtl/ | the sequencer in SystemVerilog and its Yosys script |
 | benches/ | ngspice decks, one a bench; hold and energy are typed out by `gen_benches.py` |
+| layout/ | the core's layout, drawn by `core.py` with gdstk (`make layout` writes build/gds/core.gds), and `plot.py` for the pictures in doc/ |
 | lorgate/ | measurements, stimulus generator, and the sequencer netlist converter |
 | sizing/ | sizing sweeps; `make leakage` and `make gmid` write the tables in doc/ |
 | doc/ | design review, design notes, leakage and gm/ID tables |
