@@ -67,6 +67,7 @@ signoff: build
 # What CI runs: unit tests, sign-off of every configuration, then the open items
 check: build
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) layout/rules.py build/gds/core.gds
 	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
