@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lorgate import waves
+from lorgate import hold, waves
 
 STIMULUS = Path("build/stim/energy.json")
 ROWS = 16
@@ -34,12 +34,14 @@ def weakest_cell(folder, start, vdd):
     weakest = None
     for row in range(ROWS):
         table = waves.read(Path(folder) / f"energy_row{row}.txt")
-        for column in range(COLUMNS):
-            cell = f"xmem.xcore.xr{row}c{column}"
-            q, qb = waves.need(table, f"v({cell}_q)", f"v({cell}_qb)")
+        cells = hold.storage_nets(table, "xmem.xcore.")
+        if len(cells) != COLUMNS:
+            raise waves.WaveError(f"energy_row{row}.txt holds {len(cells)} cells, not {COLUMNS}")
+        for cell, names in cells.items():
+            q, qb = waves.need(table, *names)
             held = abs(np.interp(start, table["time"], q) - np.interp(start, table["time"], qb)) / vdd
             if weakest is None or held < weakest[0]:
-                weakest = (held, cell)
+                weakest = (held, f"xmem.xcore.{cell}")
     return weakest
 
 

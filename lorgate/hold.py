@@ -31,15 +31,16 @@ def check_bitlines(table, start):
             raise waves.WaveError(f"{name} moves {1e3 * change:.2f} mV across the window")
 
 
-def storage_nets(table):
-    """{cell: (q column, qb column)}. A cell's storage net is xcore.xr0c0_q in the core's own net
-    names, and xcore.xr0c0.q where a probe reaches inside a bitcell instance; both are read."""
+def storage_nets(table, prefix="xcore."):
+    """{cell: (q column, qb column)} of the cells under prefix. A cell's storage net is xcore.xr0c0_q
+    in the core's own net names, and xcore.xr0c0.q where a probe reaches inside a bitcell instance;
+    both are read."""
     found = {}
     for name in table:
-        match = re.fullmatch(r"v\(xcore\.(xr\d+c\d+)([._])q\)", name)
+        match = re.fullmatch(r"v\(" + re.escape(prefix) + r"(xr\d+c\d+)([._])q\)", name)
         if match:
             cell, joint = match.groups()
-            found[cell] = (name, f"v(xcore.{cell}{joint}qb)")
+            found[cell] = (name, f"v({prefix}{cell}{joint}qb)")
     return found
 
 

@@ -81,3 +81,13 @@ def test_garbled_or_missing_input_fails(tmp_path):
         energy.measure(tmp_path, PLAN)
     with pytest.raises(waves.WaveError):
         energy.measure(tmp_path / "absent", PLAN)
+
+
+def test_probes_inside_the_bitcell_read_alike(tmp_path):
+    # xmem.xcore.xr0c0.q, as a probe into a bitcell instance names the storage net
+    current = -np.where((TIME >= 10e-9) & (TIME <= 30e-9), 1e-3, 0.0)
+    make_run(tmp_path, current)
+    for row in range(16):
+        path = tmp_path / f"energy_row{row}.txt"
+        path.write_text(path.read_text().replace("_q)", ".q)").replace("_qb)", ".qb)"))
+    assert energy.measure(tmp_path, PLAN)["e_write_read_pj"] == pytest.approx(24.0, rel=2e-3)
