@@ -9,7 +9,7 @@ export TMPDIR ?= /tmp
 all: build
 
 # Generated netlists and stimulus
-build: cells/core.spice cells/lorgate.spice benches/hold.sp benches/energy.sp build/seq/sequencer.spice stimulus
+build: cells/core.spice cells/lorgate.spice benches/hold.sp benches/corehold.sp benches/energy.sp benches/retention.sp build/seq/sequencer.spice stimulus
 
 cells/core.spice: cells/gen_core.py
 	$(PYTHON) cells/gen_core.py > $@
@@ -17,7 +17,7 @@ cells/core.spice: cells/gen_core.py
 cells/lorgate.spice: cells/gen_lorgate.py
 	$(PYTHON) cells/gen_lorgate.py > $@
 
-benches/hold.sp benches/energy.sp &: benches/gen_benches.py
+benches/hold.sp benches/corehold.sp benches/energy.sp benches/retention.sp &: benches/gen_benches.py cells/gen_lorgate.py
 	$(PYTHON) benches/gen_benches.py
 
 build/seq/sequencer.spice: rtl/sequencer.sv rtl/synth.ys lorgate/seqspice.py

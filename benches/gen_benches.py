@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Types out benches/hold.sp and benches/energy.sp, whose per-cell .ic and save lines are regular."""
+"""Types out the hold, corehold, energy and retention decks, whose per-cell lines are regular and whose
+retention macro comes from the same block list as cells/lorgate.spice."""
 
 import sys
 from pathlib import Path
@@ -7,6 +8,9 @@ from pathlib import Path
 ROWS = 16
 COLUMNS = 16
 HERE = Path(__file__).parent
+sys.path.insert(0, str(HERE.parent / "cells"))
+
+import gen_lorgate  # noqa: E402
 
 
 def cells(prefix, row):
@@ -17,12 +21,42 @@ def nodes(prefix, row):
     return " ".join(f"v({cell}_q) v({cell}_qb)" for cell in cells(prefix, row))
 
 
-def hold():
-    bitlines = " ".join(f"v(bl{column}) v(blb{column})" for column in range(COLUMNS))
-    supply = f"i(vcore) i(vcol) v(vddcore) {bitlines}"
-    every_cell = " ".join(nodes("", row) for row in range(ROWS))
+def checkerboard(prefix):
+    """.ic lines that start every cell in a checkerboard, q high where row + column is even."""
+    lines = []
+    for row in range(ROWS):
+        for first in range(0, COLUMNS, 4):
+            words = []
+            for column in range(first, first + 4):
+                high = (row + column) % 2 == 0
+                cell = f"{prefix}xcore.xr{row}c{column}"
+                words.append(f"v({cell}_q)={'{vdd}' if high else '0'} v({cell}_qb)={'0' if high else '{vdd}'}")
+            lines.append(".ic " + " ".join(words))
+    return lines
 
-    lines = ["* hold: retention leakage of the core and its column circuits, bitlines floating",
+
+def retention_run(bench, currents):
+    """Saves, the transient and the tables of a retention bench."""
+    bitlines = " ".join(f"v(bl{column}) v(blb{column})" for column in range(COLUMNS))
+    supply = f"{' '.join(currents)} v(vddcore) {bitlines}"
+    every_cell = " ".join(nodes("", row) for row in range(ROWS))
+    lines = ["", "* saved nets", f".save {supply}"]
+    lines += [f".save {nodes('', row)}" for row in range(ROWS)]
+    lines += ["",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "tran 1n 400n",
+              f"wrdata {bench}_supply.txt {supply}",
+              f"wrdata {bench}_cells.txt {every_cell}",
+              ".endc",
+              ".end"]
+    return lines
+
+
+def core_in_retention(bench, title):
+    """The core in retention with its 16 column circuits, each on a supply of its own."""
+    lines = [f"* {bench}: {title}",
              "* typed out by benches/gen_benches.py, do not edit",
              "",
              "* core and column circuits each on their own source, so their current can be told from the drivers'",
@@ -31,6 +65,7 @@ def hold():
              "vdrv vdddrv 0 {vdd}",
              "",
              ".include ../cells/core.spice",
+             ".include ../cells/colio.spice",
              "",
              "* retention: every WL and WA low, PRE_N released, WEN low",
              "xlow low 0 vdddrv 0 sg13g2_buf_4",
@@ -40,26 +75,50 @@ def hold():
              f"{' '.join(['low'] * 2 * ROWS)} vddcore 0 core",
              ""]
     lines += [f"xcol{c} bl{c} blb{c} high low low vddcol 0 colio" for c in range(COLUMNS)]
-    lines += ["", "* checkerboard"]
-    for row in range(ROWS):
-        for first in range(0, COLUMNS, 4):
-            words = []
-            for column in range(first, first + 4):
-                high = (row + column) % 2 == 0
-                cell = f"xcore.xr{row}c{column}"
-                words.append(f"v({cell}_q)={'{vdd}' if high else '0'} v({cell}_qb)={'0' if high else '{vdd}'}")
-            lines.append(".ic " + " ".join(words))
-    lines += ["", "* saved nets", f".save {supply}"]
-    lines += [f".save {nodes('', row)}" for row in range(ROWS)]
-    lines += ["",
-              ".control",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "tran 1n 400n",
-              f"wrdata hold_supply.txt {supply}",
-              f"wrdata hold_cells.txt {every_cell}",
-              ".endc",
-              ".end"]
+    lines += ["", "* checkerboard"] + checkerboard("")
+    lines += retention_run(bench, ["i(vcore)", "i(vcol)"])
+    return "\n".join(lines) + "\n"
+
+
+def hold():
+    return core_in_retention("hold", "retention leakage of the core and its column circuits, bitlines floating")
+
+
+def corehold():
+    return core_in_retention("corehold", "retention leakage of the core alone, bitlines floating on the column circuits")
+
+
+def retention():
+    """The macro's blocks at the top level of the deck, each on a supply of its own, in retention:
+    reset once, then CE low and the clock stopped."""
+    supplies = {"core": "vddcore", "colio": "vddcol", "sa": "vddsa", "rowdec": "vdddec",
+                "buffers": "vddbuf", "sequencer": "vddseq"}
+    sources = [("vcore", "vddcore"), ("vcol", "vddcol"), ("vsa", "vddsa"), ("vdec", "vdddec"),
+               ("vbuf", "vddbuf"), ("vseq", "vddseq"), ("vdrv", "vdddrv")]
+    inputs = ["CLK", "CE", "WE", "A0", "A1", "A2", "A3"] + [f"D{bit}" for bit in range(COLUMNS)]
+    lines = ["* retention: current of each block of the macro with CE low and the clock stopped",
+             "* typed out by benches/gen_benches.py, do not edit",
+             "",
+             "* each block on its own source; the bench's drivers and Q loads on vdrv",
+             *[f"{name} {net} 0 {{vdd}}" for name, net in sources],
+             "vgnd VSS 0 0",
+             "",
+             ".include ../cells/core.spice",
+             ".include ../build/seq/sequencer.spice",
+             "",
+             "* inputs through kit buffers: one reset pulse, every other input low",
+             "vrst rstin 0 pwl(0 0 5n 0 5.1n {vdd})",
+             "xrst RST_N rstin vdddrv 0 sg13g2_buf_4",
+             ]
+    lines += [f"xin{net.lower()} {net} 0 vdddrv 0 sg13g2_buf_1" for net in inputs]
+    lines += ["", "* Q loads"]
+    lines += [f"xload{bit} qload{bit} Q{bit} vdddrv 0 sg13g2_inv_1" for bit in range(COLUMNS)]
+    lines.append("")
+    lines += gen_lorgate.blocks(supplies)
+    lines += ["* checkerboard, and every sense latch's SR latch holding Q = 0"] + checkerboard("")
+    for first in range(0, COLUMNS, 8):
+        lines.append(".ic " + " ".join(f"v(Q{bit})=0 v(xsa{bit}.qbint)={{vdd}}" for bit in range(first, first + 8)))
+    lines += retention_run("retention", [f"i({name})" for name, _ in sources[:-1]])
     return "\n".join(lines) + "\n"
 
 
@@ -94,7 +153,8 @@ def energy():
 
 
 def main():
-    for name, text in (("hold.sp", hold()), ("energy.sp", energy())):
+    for name, text in (("hold.sp", hold()), ("corehold.sp", corehold()), ("energy.sp", energy()),
+                       ("retention.sp", retention())):
         (HERE / name).write_text(text)
     return 0
 

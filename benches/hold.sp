@@ -7,6 +7,7 @@ vcol vddcol 0 {vdd}
 vdrv vdddrv 0 {vdd}
 
 .include ../cells/core.spice
+.include ../cells/colio.spice
 
 * retention: every WL and WA low, PRE_N released, WEN low
 xlow low 0 vdddrv 0 sg13g2_buf_4

@@ -20,31 +20,38 @@ def names(prefix, count):
     return " ".join(f"{prefix}{index}" for index in range(count))
 
 
-def main():
-    ports = f"CLK RST_N CE WE A0 A1 A2 A3 {names('D', BITS)} {names('Q', BITS)} VDD VSS"
-    lines = ["* lorgate: typed out by cells/gen_lorgate.py, do not edit",
-             f".subckt lorgate {ports}", ""]
-
-    lines += ["* sequencer, every output straight from a flop",
-              "xseq CLK RST_N CE WE pre_n_seq wlen waen wen_seq sae_seq VDD VSS sequencer", ""]
+def blocks(supply=None):
+    """Instance lines of the macro's blocks. supply maps a block (sequencer, rowdec, core, buffers,
+    colio, sa) to its supply net, VDD where it is not named."""
+    supply = supply or {}
+    vdd = {block: supply.get(block, "VDD") for block in ("sequencer", "rowdec", "core", "buffers", "colio", "sa")}
+    lines = ["* sequencer, every output straight from a flop",
+             f"xseq CLK RST_N CE WE pre_n_seq wlen waen wen_seq sae_seq {vdd['sequencer']} VSS sequencer", ""]
 
     lines += ["* row decoder with its own enable buffers",
-              f"xdec A0 A1 A2 A3 wlen waen {names('wl', ROWS)} {names('wa', ROWS)} VDD VSS rowdec", ""]
+              f"xdec A0 A1 A2 A3 wlen waen {names('wl', ROWS)} {names('wa', ROWS)} {vdd['rowdec']} VSS rowdec", ""]
 
     lines += ["* array",
-              f"xcore {names('bl', BITS)} {names('blb', BITS)} {names('wl', ROWS)} {names('wa', ROWS)} VDD VSS core", ""]
+              f"xcore {names('bl', BITS)} {names('blb', BITS)} {names('wl', ROWS)} {names('wa', ROWS)} {vdd['core']} VSS core", ""]
 
     lines += ["* column control buffers"]
-    lines += [f"xb{net} {net} {source} VDD VSS {cell}" for net, source, cell in BUFFERS]
+    lines += [f"xb{net} {net} {source} {vdd['buffers']} VSS {cell}" for net, source, cell in BUFFERS]
     lines.append("")
 
     for column in range(BITS):
         lines += [f"* column {column}",
-                  f"xcol{column} bl{column} blb{column} pre_n wen D{column} VDD VSS colio",
-                  f"xsa{column} bl{column} blb{column} sae Q{column} VDD VSS sa"]
+                  f"xcol{column} bl{column} blb{column} pre_n wen D{column} {vdd['colio']} VSS colio",
+                  f"xsa{column} bl{column} blb{column} sae Q{column} {vdd['sa']} VSS sa"]
         lines += [f"c{net}{column} {net} VSS {WIRE_COLUMN}" for net, _, _ in BUFFERS]
         lines.append("")
+    return lines
 
+
+def main():
+    ports = f"CLK RST_N CE WE A0 A1 A2 A3 {names('D', BITS)} {names('Q', BITS)} VDD VSS"
+    lines = ["* lorgate: typed out by cells/gen_lorgate.py, do not edit",
+             f".subckt lorgate {ports}", ""]
+    lines += blocks()
     lines.append(".ends lorgate")
     print("\n".join(lines))
 

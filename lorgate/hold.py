@@ -44,11 +44,11 @@ def storage_nets(table, prefix="xcore."):
     return found
 
 
-def check_cells(table, start, supply):
+def check_cells(table, start, supply, prefix="xcore."):
     """Every cell holds the bench's checkerboard (q high where row + column is even) with |q - qb| of
     at least SPLIT * VDD as the window opens."""
     time = table["time"]
-    cells = storage_nets(table)
+    cells = storage_nets(table, prefix)
     if not cells:
         raise waves.WaveError("no cell in the table")
     for cell, names in sorted(cells.items()):
@@ -61,24 +61,31 @@ def check_cells(table, start, supply):
     return len(cells)
 
 
-def leakage(table, start):
-    """Mean current drawn from the core and column supplies over the window, in amperes."""
-    time, core, column = waves.need(table, "time", "i(vcore)", "i(vcol)")
+def leakage(table, start, sources=("i(vcore)", "i(vcol)")):
+    """Mean current drawn from the named supply sources over the window, in amperes."""
+    time, *currents = waves.need(table, "time", *sources)
     inside = time >= start
-    drawn = -(core + column)
+    drawn = -np.sum(currents, axis=0)
     return float(np.trapezoid(drawn[inside], time[inside]) / (time[-1] - time[inside][0]))
 
 
-def measure(folder):
-    supply_table = waves.read(folder / "hold_supply.txt")
+def settled(folder, bench, prefix="xcore."):
+    """(supply table, start of the window) of a retention run whose bitlines have settled and whose
+    256 cells hold the checkerboard. The run wrote BENCH_supply.txt and BENCH_cells.txt."""
+    supply_table = waves.read(folder / f"{bench}_supply.txt")
     time = waves.need(supply_table, "time")[0]
     supply = waves.supply(supply_table, "v(vddcore)")
     start = window(time)
     check_bitlines(supply_table, start)
-    cells = check_cells(waves.read(folder / "hold_cells.txt"), start, supply)
+    cells = check_cells(waves.read(folder / f"{bench}_cells.txt"), start, supply, prefix)
     if cells != BITS:
         raise waves.WaveError(f"{cells} cells in the table, not {BITS}")
-    return {"leak_per_bit_na": 1e9 * leakage(supply_table, start) / BITS}
+    return supply_table, start
+
+
+def measure(folder, bench="hold", sources=("i(vcore)", "i(vcol)")):
+    table, start = settled(folder, bench)
+    return {"leak_per_bit_na": 1e9 * leakage(table, start, sources) / BITS}
 
 
 if __name__ == "__main__":

@@ -32,7 +32,7 @@ def probes(deck, prefix):
 
 
 @pytest.mark.parametrize("deck, prefix", [("hold.sp", "xcore."), ("energy.sp", "xmem.xcore."),
-                                          ("corehold.sp", "xcore."), ("retention.sp", "xmem.xcore.")])
+                                          ("corehold.sp", "xcore."), ("retention.sp", "xcore.")])
 def test_core_probes_exist_in_schematic_and_flat_core(deck, prefix):
     found = probes(deck, prefix)
     assert len(found) == 512
