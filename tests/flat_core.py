@@ -72,8 +72,11 @@ def flat_core():
 
 
 def configuration(netlist):
-    """The project's configuration with the core listed as a cell of the given netlist."""
+    """The project's configuration with the core listed as a cell of the given netlist, and the
+    core's own hold bench of signoff/core.toml."""
     text = (ROOT / "signoff" / "lorgate.toml").read_text()
+    text += ('\n[[bench]]\nname = "corehold"\ndeck = "benches/corehold.sp"\n'
+             'post = "python3 -m lorgate.corehold"\nminutes = 20\n')
     return text + f'\n[[cell]]\nname = "core"\nnetlist = "{netlist}"\n'
 
 
