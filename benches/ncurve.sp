@@ -3,10 +3,11 @@
 vdd vdd 0 {vdd}
 
 * wordline-assist driver and the row: the cell under test, 15 more cells and the row wire
+* (22.5 fF, the extracted VDDR wire of a row of the drawn core)
 vwa wain 0 pwl(0 0 0.5n 0 0.55n {vdd})
 xwabuf wa wain vdd 0 sg13g2_buf_4
 xsupply wa vddr vdd 0 rowsupply
-cwire vddr 0 7.2f
+cwire vddr 0 22.5f
 
 * cell under test: BL at 0 V, BLB at VDD, its wordline low through the transient and at VDD
 * for the sweeps

@@ -15,9 +15,10 @@ xbsae sae sae_src VDD 0 sg13g2_buf_4
 xsbl bl swn lvbl VDD sg13_lv_pmos w=1u l=0.13u
 xsblb blb swn lvblb VDD sg13_lv_pmos w=1u l=0.13u
 
-* 16 cells and wire on each bitline
-cbl bl 0 35f
-cblb blb 0 35f
+* each bitline without the latch: 8.9 fF of extracted wire in the drawn core, with the 16 access
+* junctions and the column circuits about 13 fF
+cbl bl 0 13f
+cblb blb 0 13f
 
 xsa bl blb sae q VDD 0 sa
 xload qn q VDD 0 sg13g2_inv_1

@@ -7,9 +7,10 @@
 * reaches alike in the schematic and in the flat extracted core.
 .subckt bitcell BL BLB WL VDDR VDD VSS q qb
 
-* pull-down: minimum length, the least off-current of any NMOS length here. W = 0.30 gives a beta
-* ratio of 2 over the access device, so read SNM mean over sigma is 8 at fast, 1.0 V, 85 C, for
-* 0.1 nA more leakage than W = 0.20 (mean over sigma 5.8)
+* pull-down: minimum length, the least off-current of any NMOS length here. W = 0.30 is twice the
+* access width but carries only 1.29 times its current at VGS = VDS = 1.0 V (1.19 at VDS = 0.1 V)
+* at fast, 85 C, because the narrow access device carries more per um. It gives read SNM mean over
+* sigma of 8 at fast, 1.0 V, 85 C, for 0.1 nA more leakage than W = 0.20 (mean over sigma 5.8)
 xpd1 q qb VSS VSS sg13_lv_nmos w=0.30u l=0.13u ad=0.096p pd=0.975u as=0.168p ps=1.42u
 xpd2 qb q VSS VSS sg13_lv_nmos w=0.30u l=0.13u ad=0.096p pd=0.975u as=0.168p ps=1.42u
 

@@ -6,7 +6,8 @@
 
 * precharge and equalize
 * PMOS at L = 0.2 um leak a quarter of L = 0.13 at fast, 1.32 V, 85 C (1.0 against 4.3 nA/um).
-* 0.6 um restores a written bitline (40 fF) to 0.95 VDD well inside the 2.5 ns phase at slow.
+* 0.6 um restores a written bitline (sized for 40 fF, against about 18 fF with the latch in the
+* drawn core) to 0.95 VDD well inside the 2.5 ns phase at slow.
 * Wider devices would only leak more onto the floating bitlines in retention.
 xpbl BL PRE_N VDD VDD sg13_lv_pmos w=0.6u l=0.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xpblb BLB PRE_N VDD VDD sg13_lv_pmos w=0.6u l=0.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u
