@@ -142,10 +142,15 @@ def deck_text(name, accesses, stop):
 def plan(name, accesses, window=None, timed=None):
     """The stimulus deck and what the measurement needs to know about it."""
     reads = []
+    written = {}
     for index, access in enumerate(accesses):
+        if access.op == "write":
+            written[access.address] = index
         if access.op == "read":
-            # Q holds until the next read's latch fires, after the following access's phase-2 edge.
+            # Q moves after the read's own phase-2 edge and holds until the next read's latch fires,
+            # after the following access's phase-2 edge.
             reads.append({"access": index, "address": access.address, "word": access.data,
+                          "written": written.get(access.address), "fire": phase0(index) + 2 * PHASE,
                           "sample": phase0(index + 1) + 2 * PHASE})
     stop = max([phase0(len(accesses))] + [read["sample"] + PHASE / 2 for read in reads])
     meta = {"bench": name, "phase": PHASE, "first_edge": FIRST_EDGE, "reset_release": RESET_RELEASE,
@@ -164,12 +169,22 @@ def checkerboard(row, inverse=False):
     return word ^ 0xFFFF if inverse else word
 
 
+def complementary(accesses):
+    """True when every read expects the complement of the read before it in every bit."""
+    words = [access.data for access in accesses if access.op == "read"]
+    return all(word ^ before == (1 << BITS) - 1 for before, word in zip(words, words[1:]))
+
+
 def benches():
     """{bench: (accesses, options)} for every bench that runs the whole macro."""
-    macro = ([Access("write", row, checkerboard(row)) for row in range(WORDS)]
-             + [Access("read", row, checkerboard(row)) for row in range(WORDS)]
-             + [Access("write", row, checkerboard(row, True)) for row in range(WORDS)]
-             + [Access("read", row, checkerboard(row, True)) for row in range(WORDS)]
+    # Each pass reads every word twice. Reading the checkerboard upwards ends on 0xAAAA (row 15), so
+    # the inverse is read downwards from row 15 (0x5555), and every read then moves every Q bit.
+    upwards = range(WORDS)
+    downwards = range(WORDS - 1, -1, -1)
+    macro = ([Access("write", row, checkerboard(row)) for row in upwards]
+             + [Access("read", row, checkerboard(row)) for row in [*upwards, *upwards]]
+             + [Access("write", row, checkerboard(row, True)) for row in downwards]
+             + [Access("read", row, checkerboard(row, True)) for row in [*downwards, *downwards]]
              + [Access("idle")])
 
     # W and its complement in rows 5 and 10; the second read makes every Q bit toggle

@@ -85,14 +85,57 @@ def test_cells_start_opposite_to_first_write():
     assert len(re.findall(r"(?m)^\.ic v\(xmem\.xcore\.", text)) == 256
 
 
-def test_macro_plan_reads_512_bits():
+def test_macro_plan_reads_every_word_twice_a_pass():
     accesses, options = stimulus.benches()["macro"]
     _, meta = stimulus.plan("macro", accesses, **options)
-    assert len(meta["reads"]) == 32
+    reads = meta["reads"]
+    assert len(reads) == 64
     assert meta["accesses"][0]["op"] == "write" and meta["accesses"][0]["phase0"] == meta["first_edge"]
-    assert meta["reads"][0]["word"] == 0x5555 and meta["reads"][1]["word"] == 0xAAAA
-    assert meta["reads"][16]["word"] == 0xAAAA
-    assert meta["stop"] >= meta["reads"][-1]["sample"]
+    # checkerboard upwards twice, then its inverse downwards twice
+    assert [read["address"] for read in reads] == [*range(16), *range(16), *range(15, -1, -1), *range(15, -1, -1)]
+    assert [read["word"] for read in reads[:3]] == [0x5555, 0xAAAA, 0x5555]
+    assert [read["word"] for read in reads[30:34]] == [0x5555, 0xAAAA, 0x5555, 0xAAAA]
+    assert reads[32]["address"] == 15 and reads[63]["address"] == 0
+    # every word was written in its own pass, and each write is read back exactly twice
+    for read in reads:
+        write = meta["accesses"][read["written"]]
+        assert write["op"] == "write" and write["address"] == read["address"] and write["data"] == read["word"]
+        assert read["written"] < read["access"] < read["written"] + 64
+    counts = {}
+    for read in reads:
+        counts[read["written"]] = counts.get(read["written"], 0) + 1
+    assert len(counts) == 32 and set(counts.values()) == {2}
+    assert meta["stop"] >= reads[-1]["sample"]
+
+
+@pytest.mark.parametrize("bench", ["macro", "read", "energy"])
+def test_every_read_moves_every_q_bit(bench):
+    accesses, options = stimulus.benches()[bench]
+    text, meta = stimulus.plan(bench, accesses, **options)
+    words = [read["word"] for read in meta["reads"]]
+    assert all(word ^ before == 0xFFFF for before, word in zip(words, words[1:]))
+    # Q starts opposite to the first read
+    for bit in range(16):
+        assert f".ic v(q{bit})={{{1 - (words[0] >> bit & 1)}*vdd}}" in text
+    assert stimulus.complementary(accesses)
+
+
+def test_read_windows():
+    accesses = [Access("write", 2, 0x00FF), Access("read", 2, 0x00FF), Access("idle"), Access("read", 2, 0xFF00)]
+    _, meta = stimulus.plan("case", accesses)
+    first, second = meta["reads"]
+    # the latch fires after the read's phase-2 edge; Q is sampled at the next access's phase-2 edge
+    assert first["fire"] == pytest.approx(20.0e-9) and first["sample"] == pytest.approx(30.0e-9)
+    assert second["fire"] == pytest.approx(40.0e-9) and second["sample"] == pytest.approx(50.0e-9)
+    assert first["written"] == 0 and second["written"] == 0
+
+
+@pytest.mark.parametrize("words", [(0x5555, 0x5555), (0x5555, 0xAAAB), (0xAAAB, 0x5555), (0x0001, 0xFFFE, 0xFFFE)])
+def test_reads_that_leave_a_bit_still_are_not_complementary(words):
+    accesses = [Access("write", 0, 0)] + [Access("read", 0, word) for word in words]
+    assert not stimulus.complementary(accesses)
+    assert stimulus.complementary([Access("write", 0, 0), Access("read", 0, 0x1234), Access("idle"),
+                                   Access("write", 1, 0), Access("read", 1, 0x1234 ^ 0xFFFF)])
 
 
 @pytest.mark.parametrize("access", [Access("write", 16, 0), Access("read", -1, 0),
