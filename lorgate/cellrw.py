@@ -32,7 +32,8 @@ def measure_table(table):
         held = at(q, when) - at(qb, when)
         ok &= (held if value else -held) >= SPLIT * supply
 
-    # each read: bitline split as the latch fires, and Q just before SAE falls
+    # each read: bitline split as the latch fires, Q just before SAE falls, and the cell still
+    # holding its value then, so that a read which disturbs the cell is not ok
     splits = []
     fires = edges(time, sae, supply, True, len(READS), "SAE")
     releases = edges(time, sae, supply, False, len(READS), "SAE")
@@ -41,6 +42,8 @@ def measure_table(table):
         splits.append(split if value else -split)
         out = at(dout, release - 0.1e-9)
         ok &= (out > 0.9 * supply) if value else (out < 0.1 * supply)
+        held = at(q, release) - at(qb, release)
+        ok &= (held if value else -held) >= SPLIT * supply
     return {"ok": int(ok), "split_mv": 1e3 * min(splits)}
 
 

@@ -1,4 +1,4 @@
-"""Read access and bitline split of the timed read (W after its complement)."""
+"""Read access, bitline split and control timing of the timed read (W after its complement)."""
 
 from pathlib import Path
 
@@ -8,6 +8,16 @@ from lorgate import waves
 
 STIMULUS = Path("build/stim/read.json")
 BITS = 16
+
+# Precharge off and access device on are taken 0.15 VDD from the rail that each device's source sits
+# on. That is below the constant-current threshold (100 nA W/L) of the precharge PMOS and of the
+# access NMOS at every corner, the lowest being at fast (0.28 V and 0.24 V, 0.21 and 0.18 VDD).
+PRECHARGE_OFF = 0.85
+ACCESS_ON = 0.15
+# wordline off and sense enable on
+CONTROL = 0.10
+# a cell holds when its nodes are this far apart, the right way round, as the next access starts
+HOLD = 0.8
 
 
 def load_plan(path):
@@ -28,7 +38,8 @@ def measure(folder, stimulus=STIMULUS):
     time = table["time"]
     vdd = waves.supply(table)
     half = vdd / 2
-    clock, wordline, sense = waves.need(table, "v(clk)", f"v(xmem.wl{address})", "v(xmem.sae)")
+    clock, precharge, wordline, sense = waves.need(table, "v(clk)", "v(xmem.pre_n)", f"v(xmem.wl{address})",
+                                                   "v(xmem.sae)")
 
     # the timed read's phase-1 edge at the macro's CLK pin
     edge = first_after(time, clock, half, phase1 - phase / 2, phase1 + phase / 2, True)
@@ -40,6 +51,22 @@ def measure(folder, stimulus=STIMULUS):
     sae = first_after(time, sense, half, edge, stop, True)
     if wl is None or sae is None:
         raise waves.WaveError(f"{'WL' if wl is None else 'SAE'} never rises after the phase-1 edge")
+
+    # precharge released before the wordline turns the access devices on
+    released = first_after(time, precharge, PRECHARGE_OFF * vdd, edge - phase, stop, True)
+    if released is None:
+        raise waves.WaveError("PRE_N is not released in the timed read")
+    opened = first_after(time, wordline, ACCESS_ON * vdd, edge - phase, stop, True)
+    if opened is None or opened > wl:
+        raise waves.WaveError(f"WL{address} is already on as the timed read starts")
+
+    # wordline off before the latch fires
+    closed = first_after(time, wordline, CONTROL * vdd, wl, edge + 3 * phase, False)
+    if closed is None:
+        raise waves.WaveError(f"WL{address} does not fall within the timed read")
+    fired = first_after(time, sense, CONTROL * vdd, edge, stop, True)
+    if fired is None or fired > sae:
+        raise waves.WaveError("SAE is already on as the timed read's phase 1 starts")
 
     # every Q bit toggles to the word's value
     times = []
@@ -61,8 +88,23 @@ def measure(folder, stimulus=STIMULUS):
         difference = np.interp(sae, time, bl) - np.interp(sae, time, blb)
         splits.append(difference if word >> bit & 1 else -difference)
 
+    # every cell of the read row still holds its word as the next access starts
+    end = edge + 3 * phase
+    if end > time[-1]:
+        raise waves.WaveError(f"the run stops at {time[-1] * 1e9:.2f} ns, before the timed read ends")
+    held = []
+    for bit in range(BITS):
+        q, qb = waves.need(table, *(f"v(xmem.xcore.xr{address}c{bit}_{node})" for node in ("q", "qb")))
+        difference = np.interp(end, time, q) - np.interp(end, time, qb)
+        held.append(difference if word >> bit & 1 else -difference)
+        if held[-1] < HOLD * vdd:
+            raise waves.WaveError(f"cell xr{address}c{bit} lost its {word >> bit & 1} in the read "
+                                  f"(q - qb = {difference:.3f} V at {end * 1e9:.2f} ns)")
+
     return {"split_mv": min(splits) * 1e3, "t_access_ns": (max(times) - edge) * 1e9,
-            "wl_ns": (wl - edge) * 1e9, "sae_ns": (sae - edge) * 1e9, "q_ns": (min(times) - edge) * 1e9}
+            "wl_ns": (wl - edge) * 1e9, "sae_ns": (sae - edge) * 1e9, "q_ns": (min(times) - edge) * 1e9,
+            "wl_sae_margin_ps": (fired - closed) * 1e12, "precharge_wl_gap_ps": (opened - released) * 1e12,
+            "cell_hold_v": min(held)}
 
 
 if __name__ == "__main__":

@@ -14,21 +14,31 @@ def ramp(time, start, low, high, width=40e-12):
     return np.interp(time, [start - width / 2, start + width / 2], [low, high])
 
 
-def write_table(folder, q_times=None, splits=None, word=WORD, vdd=1.0, drop=()):
+def write_table(folder, q_times=None, splits=None, word=WORD, vdd=1.0, drop=(), release=0.2e-9,
+                wl_fall=2.0e-9, flipped=(), sae_rise=2.8e-9):
     q_times = q_times or [3.0e-9 + 0.01e-9 * bit for bit in range(16)]
     splits = splits or [0.30 + 0.01 * bit for bit in range(16)]
-    time = np.union1d(np.linspace(0, 20e-9, 2001), [EDGE + t for t in q_times])
+    time = np.union1d(np.linspace(0, 25e-9, 2501), [EDGE + t for t in q_times])
     columns = {"v(vddm)": np.full_like(time, vdd)}
     clock = np.zeros_like(time)
-    for edge in np.arange(0.1e-9, 20e-9, 2.5e-9):
+    for edge in np.arange(0.1e-9, 25e-9, 2.5e-9):
         clock += ramp(time, edge, 0, vdd) - ramp(time, edge + 1.25e-9, 0, vdd)
     columns["v(clk)"] = clock
-    columns["v(xmem.wl5)"] = ramp(time, EDGE + 0.5e-9, 0, vdd) - ramp(time, EDGE + 2.9e-9, 0, vdd)
-    columns["v(xmem.sae)"] = ramp(time, EDGE + 2.8e-9, 0, vdd) - ramp(time, EDGE + 5.0e-9, 0, vdd)
+    # precharge from the phase-0 edge, released after the phase-1 edge
+    columns["v(xmem.pre_n)"] = (vdd - ramp(time, EDGE - 2.5e-9 + 0.2e-9, 0, vdd)
+                                + ramp(time, EDGE + release, 0, vdd))
+    columns["v(xmem.wl5)"] = ramp(time, EDGE + 0.5e-9, 0, vdd) - ramp(time, EDGE + wl_fall, 0, vdd)
+    columns["v(xmem.sae)"] = ramp(time, EDGE + sae_rise, 0, vdd) - ramp(time, EDGE + 5.0e-9, 0, vdd)
     for bit in range(16):
         value = word >> bit & 1
         start, stop = (0, vdd) if value else (vdd, 0)
         columns[f"v(q{bit})"] = ramp(time, EDGE + q_times[bit], start, stop)
+    # the cells of row 5 hold WORD, except flipped ones, which lose it just after SAE
+    for bit in range(16):
+        high = WORD >> bit & 1
+        level = ramp(time, EDGE + 3.0e-9, vdd, 0) if bit in flipped else np.full_like(time, vdd)
+        columns[f"v(xmem.xcore.xr5c{bit}_q)"] = level if high else vdd - level
+        columns[f"v(xmem.xcore.xr5c{bit}_qb)"] = vdd - level if high else level
     # the low bitline falls linearly from the wordline on and reaches VDD - split at SAE
     for bit in range(16):
         slope = splits[bit] / 2.3e-9
@@ -55,6 +65,30 @@ def test_known_answer(tmp_path):
     assert figures["wl_ns"] == pytest.approx(0.50, abs=1e-3)
     assert figures["sae_ns"] == pytest.approx(2.80, abs=1e-3)
     assert figures["split_mv"] == pytest.approx(300, abs=0.5)
+    # 40 ps ramps: PRE_N at 85 % 14 ps after its middle, WL at 15 % 14 ps before its own
+    assert figures["precharge_wl_gap_ps"] == pytest.approx(500 - 14 - 200 - 14, abs=0.5)
+    # WL at 10 % 16 ps after the middle of its fall, SAE at 10 % 16 ps before the middle of its rise
+    assert figures["wl_sae_margin_ps"] == pytest.approx(2800 - 16 - 2000 - 16, abs=0.5)
+    assert figures["cell_hold_v"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_late_edges_give_negative_figures(tmp_path):
+    # the wordline still on as SAE fires, and the precharge released after the wordline rises
+    figures = read.measure(write_table(tmp_path, release=0.6e-9, wl_fall=2.9e-9), PLAN)
+    assert figures["wl_sae_margin_ps"] == pytest.approx(2800 - 16 - 2900 - 16, abs=0.5)
+    assert figures["precharge_wl_gap_ps"] == pytest.approx(500 - 14 - 600 - 14, abs=0.5)
+
+
+@pytest.mark.parametrize("bit", [0, 2, 15])
+def test_cell_that_flips_in_the_read_fails(tmp_path, bit):
+    # bit 0 and bit 2 hold 1 and bit 15 holds 0 in 0xA5C3
+    with pytest.raises(waves.WaveError, match=f"xr5c{bit} lost"):
+        read.measure(write_table(tmp_path, flipped=[bit]), PLAN)
+
+
+def test_wordline_that_never_falls_fails(tmp_path):
+    with pytest.raises(waves.WaveError, match="does not fall"):
+        read.measure(write_table(tmp_path, wl_fall=9.0e-9), PLAN)
 
 
 @pytest.mark.parametrize("slow_bit", [0, 15])
@@ -85,8 +119,9 @@ def test_one_bit_never_crossing_fails(tmp_path):
 def test_missing_signal_fails(tmp_path):
     with pytest.raises(waves.WaveError):
         read.measure(write_table(tmp_path, drop=["v(xmem.blb3)"]), PLAN)
-    with pytest.raises(waves.WaveError):
-        read.measure(write_table(tmp_path, drop=["v(xmem.sae)"]), PLAN)
+    for name in ("v(xmem.sae)", "v(xmem.pre_n)", "v(xmem.xcore.xr5c9_qb)"):
+        with pytest.raises(waves.WaveError, match="no column"):
+            read.measure(write_table(tmp_path, drop=[name]), PLAN)
 
 
 def test_garbled_or_missing_input_fails(tmp_path):
