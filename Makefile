@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 export TMPDIR ?= /tmp
 
-.PHONY: all build test check signoff macro pending leakage gmid clean
+.PHONY: all build test check signoff macro crossings pending leakage gmid clean
 
 all: build
 
@@ -37,6 +37,16 @@ test:
 # The main job: the whole macro at typical writes and reads the checkerboard
 macro: build
 	$(SIGNOFF) sim signoff/lorgate.toml macro --corner typical --at vdd=1.2
+
+# Each block's shortest bench at the 16 crossings of the specification's ranges (outside CI)
+CROSSING_JOBS ?= 3
+CROSSINGS = $(SIGNOFF) sim build/crossings/crossings.toml butterfly ncurve blocks offset read --samples 0 --out build/crossings/run
+crossings: build
+	$(PYTHON) benches/gen_crossings.py config build/crossings/crossings.toml
+	status=0; $(CROSSINGS) -j $(CROSSING_JOBS) || status=1; \
+	$(PYTHON) benches/gen_crossings.py table build/crossings/run/spec/values.csv "$(CROSSINGS)" > build/crossings/table.rst \
+	  && cp build/crossings/table.rst doc/crossings.rst || status=1; \
+	exit $$status
 
 signoff: build
 	$(SIGNOFF) run signoff/lorgate.toml -j $(JOBS)

@@ -3,7 +3,7 @@
 vsup VDD 0 {vdd}
 
 * stimulus through kit buffers
-* rowdec: row 0 selected, WLEN high 1 to 3 ns, WAEN high 5 to 8 ns
+* rowdec: row 0 selected, WLEN high 1 to 3 ns, WAEN high 5 to 8 ns, then VDDR restores
 vwlen wlen_src 0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)
 vwaen waen_src 0 pwl(0 0 5n 0 5.05n {vdd} 8n {vdd} 8.05n 0)
 xbwlen WLEN wlen_src VDD 0 sg13g2_buf_2
@@ -105,7 +105,7 @@ xq qb q VDD 0 sg13g2_inv_1
 .control
 set num_threads=1
 save v(VDD) v(WLEN) v(WAEN) v(wl0) v(wa0) v(vddr0) v(pre_n) v(wen) v(bl) v(sae) v(q) v(xcc0_q) v(xcc0_qb)
-tran 2p 10n
+tran 2p 11n
 let vhalf = 0.5*v(VDD)[0]
 let vlow = 0.1*v(VDD)[0]
 let vhigh = 0.95*v(VDD)[0]
@@ -114,6 +114,7 @@ meas tran wl_off trig v(WLEN) val=$&vhalf fall=1 targ v(wl0) val=$&vhalf fall=1
 meas tran wa_delay trig v(WAEN) val=$&vhalf rise=1 targ v(wa0) val=$&vhalf rise=1
 meas tran vddr_2ns find v(vddr0) at=7.5n
 meas tran vddr_end find v(vddr0) at=8n
+meas tran vddr_back trig v(WAEN) val=$&vhalf fall=1 targ v(vddr0) val=$&vhigh rise=1 td=6n
 meas tran sense_q1 trig v(sae) val=$&vhalf rise=1 targ v(q) val=$&vhalf rise=1
 meas tran sense_q0 trig v(sae) val=$&vhalf rise=2 targ v(q) val=$&vhalf fall=1
 meas tran write_pull trig v(wen) val=$&vhalf rise=1 targ v(bl) val=$&vlow fall=1
@@ -123,11 +124,12 @@ let t_wl_ns = 1e9*wl_delay
 let t_wl_off_ns = 1e9*wl_off
 let t_wa_ns = 1e9*wa_delay
 let vddr_settle_mv = 1000*(vddr_2ns - vddr_end)
+let t_vddr_restore_ns = 1e9*vddr_back
 let t_sae_q1_ns = 1e9*sense_q1
 let t_sae_q0_ns = 1e9*sense_q0
 let t_write_ns = 1e9*write_pull
 let t_restore_ns = 1e9*restore
 let written_q_v = cell_q
-print t_wl_ns t_wl_off_ns t_wa_ns vddr_2ns vddr_settle_mv t_sae_q1_ns t_sae_q0_ns t_write_ns t_restore_ns written_q_v
+print t_wl_ns t_wl_off_ns t_wa_ns vddr_2ns vddr_settle_mv t_vddr_restore_ns t_sae_q1_ns t_sae_q0_ns t_write_ns t_restore_ns written_q_v
 .endc
 .end

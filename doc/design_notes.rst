@@ -46,6 +46,58 @@ Latch offset sigma 17.9 mV
    input and cross-coupled NMOS pairs get the same area (4 x 0.26 um). Sigma is 9.34 mV over 100
    samples at slow.
 
+Read path
+---------
+
+Sense latches fired with the wordline on
+   One phase-2 edge used to end the wordline and start SAE, so at slow (ss, 1.0 V, -40 C) SAE
+   crossed 50 % 3.29 ns after the phase-1 edge while WL5 fell only at 3.53 ns. The latch's
+   kickback pulled the high bitline from 1.06 V to 0.70 V with the wordline still on (design
+   review of the first landing, E1), and the
+   cell's high node fed it through the access device against a weak pull-up. The nominal cell
+   held, but nothing checked it, and the static SNM does not cover this disturb. Fix: on a read
+   the WLEN flop is cleared at the falling CLK edge in the middle of phase 1. A falling-edge flop,
+   read_off_n, drives the flop's asynchronous clear, so WLEN is still the Q of a flop and can't
+   glitch. Writes keep the wordline for the whole of phase 1, and SAE still rises at the phase-2
+   edge, so the read access is unchanged at 3.77 ns at slow against 4.0 ns.
+
+   We kept SAE where it was because a later SAE costs read access, of which only 0.23 ns is left
+   at slow. Isolating the latch inputs at SAE would put more devices in the sense path.
+
+   The first version cleared WLEN through RST_N AND read_off_n, and the AND gate's 0.2 ns left
+   68 ps between the wordline off and SAE at slow. read_off_n now resets low by itself, which
+   holds WLEN cleared in reset, and drives the clear alone. The rest of the path at slow is the
+   flop's clear to Q (0.59 ns) and the row decoder's falling edge (0.57 ns). The wordline falls
+   1.67 ns after the falling CLK edge while it rises 0.94 ns after the phase-1 edge, so it is high
+   for about 2.0 ns of a read rather than half a phase.
+
+   The read bench times the margin from WL falling through 10 % of VDD to SAE rising through
+   10 %, and checks that every cell of the read row still holds its word as the next access
+   starts. The column bench (cellrw) reads with the same placement of WL and SAE as the macro at
+   slow, and checks its cell after each read.
+
+Precharge released late against the wordline
+   PRE_N and WLEN are both launched by the phase-1 edge, and an overlap lets the precharge hold
+   the bitline at VDD through the cell. That costs power, not data. The read bench measures the
+   gap from PRE_N at the columns passing 0.85 VDD (precharge PMOS off) to the wordline passing
+   0.15 VDD (access device starting to conduct). Both levels lie below the constant-current
+   threshold (100 nA W/L) of their device at every corner, the lowest being 0.28 V for the
+   precharge PMOS and 0.24 V for the access device at fast. The gap is positive at every corner,
+   so no change was needed.
+
+The read timing at the five corners, from ``signoff sim signoff/lorgate.toml read --corner
+typical,slow,fast,sf_cold,fs_hot --samples 0`` on the schematic:
+
+=========  ===============  ================  ===========  =========
+Corner     WL off to SAE    PRE_N off to WL   Read access  Split
+=========  ===============  ================  ===========  =========
+typical    754 ps           76 ps             3.08 ns      1263 mV
+slow       211 ps           187 ps            3.77 ns      1049 mV
+fast       876 ps           44 ps             2.91 ns      1351 mV
+sf_cold    412 ps           122 ps            3.42 ns      1052 mV
+fs_hot     529 ps           118 ps            3.43 ns      1043 mV
+=========  ===============  ================  ===========  =========
+
 Sequencer and macro
 -------------------
 
@@ -94,6 +146,20 @@ The hold bench passed without its ``.ic`` lines
    its start state would still have passed. Fix: the measurement also checks that each cell
    holds the checkerboard that the bench sets (q high where row plus column is even). The same
    run now fails with "xr0c1 holds 1, not the checkerboard's 0".
+
+A read that never fired passed the function rows
+   Q holds between reads, and the checkerboard was read once, so a read whose SAE never fired
+   passed whenever the word before it was the same (row 15 of the checkerboard, then row 0 of its
+   inverse, both 0xAAAA). Fix: the checkerboard is written, read upwards twice, and its inverse
+   written and read downwards twice, so that every read expects the complement of the read
+   before it in every bit. The measurement counts a bit only when Q crossed towards its value
+   after the read's own phase-2 edge, and a written bit only when both its reads are right, so
+   bits_ok is still at most 512. The macro transient is half as long again (97 accesses).
+
+Read bench stopped on a small time step
+   After the change to the sequencer the read bench at slow stopped with "timestep too small" in
+   the idle access after the timed read. A ceiling of 0.1 ns on the time step cured it without
+   costing run time.
 
 ngspice control-language traps
    In a ``.control`` block, ``<`` and ``>`` are taken as file redirection, ``destroy all``
