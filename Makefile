@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 export TMPDIR ?= /tmp
 SHELL = /bin/bash
 
-.PHONY: all build test check signoff macro pending leakage gmid clean layout layout-png
+.PHONY: all build test check signoff macro crossings pending leakage gmid clean layout layout-png
 
 all: build
 
@@ -60,6 +60,16 @@ macro: build
 	status=$${PIPESTATUS[0]}; mkdir -p $$kept; \
 	cp -r build/signoff/lorgate.sim.macro/spec/macro/. $$kept/; mv build/macro.log $$kept/sim.log; \
 	echo "Kept in $$kept"; exit $$status
+
+# Each block's shortest bench at the 16 crossings of the specification's ranges (outside CI)
+CROSSING_JOBS ?= 3
+CROSSINGS = $(SIGNOFF) sim build/crossings/crossings.toml butterfly ncurve blocks offset read --samples 0 --out build/crossings/run
+crossings: build
+	$(PYTHON) benches/gen_crossings.py config build/crossings/crossings.toml
+	status=0; $(CROSSINGS) -j $(CROSSING_JOBS) || status=1; \
+	$(PYTHON) benches/gen_crossings.py table build/crossings/run/spec/values.csv "$(CROSSINGS)" > build/crossings/table.rst \
+	  && cp build/crossings/table.rst doc/crossings.rst || status=1; \
+	exit $$status
 
 signoff: build
 	$(SIGNOFF) run signoff/lorgate.toml -j $(JOBS)
