@@ -74,15 +74,24 @@ crossings: build
 signoff: build
 	$(SIGNOFF) run signoff/lorgate.toml -j $(JOBS)
 
-# What CI runs: unit tests, sign-off of every configuration, then the open items
+# What CI runs: unit tests, our own rule checks, sign-off of every configuration, then the open
+# items. The configurations run side by side (the core's on two cores), each into its own log.
 check: build
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) layout/rules.py build/gds/core.gds
-	status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
+	mkdir -p build/check; \
+	configs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
+	for config in $$configs; do \
+	  name=$$(basename $$config .toml); \
+	  case $$name in lorgate) jobs=$(JOBS) ;; *) jobs=2 ;; esac; \
+	  ( $(SIGNOFF) run $$config -j $$jobs > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
 	done; \
-	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+	wait; status=0; \
+	for config in $$configs; do \
+	  name=$$(basename $$config .toml); cat build/check/$$name.log; echo; \
+	  [ "$$(cat build/check/$$name.status)" = 0 ] || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 pending:
 	@cat signoff/pending
