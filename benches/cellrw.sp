@@ -23,10 +23,11 @@ xbsae sae sae_in vdd 0 sg13g2_buf_4
 xbd d d_in vdd 0 sg13g2_buf_1
 
 * the row of the cell under test: its rowsupply, 15 more cells on VDDR and the row wire
+* (wire of a row and of a column as extracted from the drawn core)
 xsupply wa vddr vdd 0 rowsupply
 xcut bl blb wl vddr vdd 0 xcut_q xcut_qb bitcell
-cwirewl wl 0 8.3f
-cwirevddr vddr 0 7.2f
+cwirewl wl 0 18.1f
+cwirevddr vddr 0 22.5f
 xrow1 rbl1 rblb1 0 vddr vdd 0 xrow1_q xrow1_qb bitcell
 xrow2 rbl2 rblb2 0 vddr vdd 0 xrow2_q xrow2_qb bitcell
 xrow3 rbl3 rblb3 0 vddr vdd 0 xrow3_q xrow3_qb bitcell
@@ -59,8 +60,8 @@ xcol12 bl blb 0 vddh vdd 0 xcol12_q xcol12_qb bitcell
 xcol13 bl blb 0 vddh vdd 0 xcol13_q xcol13_qb bitcell
 xcol14 bl blb 0 vddh vdd 0 xcol14_q xcol14_qb bitcell
 xcol15 bl blb 0 vddh vdd 0 xcol15_q xcol15_qb bitcell
-cwirebl bl 0 5.8f
-cwireblb blb 0 5.8f
+cwirebl bl 0 8.9f
+cwireblb blb 0 8.9f
 
 xio bl blb pre_n wen d vdd 0 colio
 xsa bl blb sae dout vdd 0 sa

@@ -4,8 +4,10 @@ Design review
 Two reviews of the plan found the cases below. The first worked ordinary operation, the limits
 and the budgets. The second worked the access timing after reset and the row supply's headroom,
 and its fix for the row supply changed the architecture (the clamp diode now sits on top). Each
-case is listed with its severity, the fix, and the test or run that covers it. Figures are from
-the schematic.
+case is listed with its severity, the fix, and the test or run that covers it. A third review read
+the first landing and the layout plan, and a fourth read the new read timing before it was built.
+Figures in the first two tables are from the schematic. Later figures say whether the core was the
+schematic or its extraction.
 
 First review
 ------------
@@ -125,6 +127,144 @@ Second review
        raises WLEN after the second edge, at the start of phase 1.
      - The macro bench sets up its first write for the first edge after reset, and fails
        unless WL0 rises in that access's phase 1. seq_check will check it too (open item).
+
+Review of the first landing and the layout plan
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - One phase-2 edge ended the read wordline and started SAE, so at slow SAE crossed 50 % at
+       3.29 ns while WL5 fell at 3.53 ns, and the latch's kickback pulled the high bitline down
+       through a cell that was still connected.
+     - serious
+     - On a read the WLEN flop is cleared at the falling CLK edge in phase 1 by a falling-edge
+       flop (read_off_n), so WLEN is still the Q of a flop. SAE is unchanged. The read timing
+       review below read the change before it was built.
+     - Project row read_wl_before_sae at every corner (WL at 10 % falling to SAE at 10 %
+       rising, at least 0 ps). The read measurement fails when a cell of the read row has lost
+       its word as the next access starts. cellrw reads with the macro's WL and SAE placement,
+       and its 200 samples run at fs_hot as the project row cell_read_fs_hot. At slow on the
+       extracted core the margin is 170 ps and read access 3.78 ns (``signoff sim
+       signoff/lorgate.toml read --corner slow``).
+   * - E2
+     - Q holds between reads, and the checkerboard pass ended and the inverse pass began with
+       the same word, so a read that never fired passed. No word was read twice.
+     - serious
+     - Each pass writes the 16 words and reads them all twice, in an order where every read
+       expects the complement of the read before it in every bit. The measurement also fails
+       a read whose Q does not move.
+     - ``tests/test_stimulus.py`` (every read the complement of the last, each word twice a
+       pass) and ``tests/test_macro.py`` (a stuck Q fails). Rows function_typical and
+       function_corners.
+   * - E3
+     - The assist did not move the locked write figure at slow, so a clamp-diode fault could
+       not fail write_trip, and the assisted sweep held VDDR with an ideal source.
+     - serious
+     - The clamp-diode fault (diode gate tied to VSS) is planted against the project's row
+       assist_level. The README gives I_W with and without assist, corner by corner. The sweep
+       still holds VDDR at the row supply's own 2.5 ns level, because the row supply has no DC
+       point there, and this stands in the open items.
+     - ``[[fault]]`` with ``tests/faults/clamp_diode_gate.patch``: VDDR stays at 1.010 V at slow
+       and 1.334 V at fast, so assist_level fails at every corner. Open item
+       ncurve_assist_source.
+   * - E4
+     - The hold figure counts the core and the column circuits only. The macro in retention
+       draws about four times more.
+     - medium
+     - hold_leakage keeps its definition. A retention bench of the whole macro gives each
+       block its own supply and prints the sum per bit as the project's stretch row
+       retention_leakage.
+     - Bench ``retention`` at fast, ``tests/test_retention.py``.
+   * - E5
+     - Precharge off and wordline on are both launched by the phase-1 edge, 37 ps apart at fast,
+       and the gap was not measured.
+     - minor
+     - The read bench measures PRE_N at the columns through 0.85 VDD to WL through 0.15 VDD,
+       both below the threshold of their device. The gap is positive at every corner, so no
+       change was needed.
+     - Project row read_precharge_before_wl at every corner (at least 0 ps).
+   * - E6
+     - The cell's comment claimed a beta ratio of 2, and the bitline estimates were 35 to 40 fF
+       against 10 to 15 fF in the schematic.
+     - minor
+     - The pull-down carries 1.29 times the access device's current at VGS = VDS = 1.0 V at
+       fast, 85 C (1.19 at VDS = 0.1 V), and the comment says so. The offset bench loads each
+       input with 13 fF (8.9 fF of extracted wire with the cells and column circuits), ncurve
+       and cellrw carry the extracted VDDR, WL and bitline wire.
+     - ``cells/bitcell.spice``; extracted figures in the table below.
+   * - L1
+     - A swapped bitline pair maps onto the schematic by the cell's symmetry, so LVS passes it.
+     - serious
+     - The layout fault puts one cell's pull-up source (row 0, column 2) on VDD instead of its
+       row's VDDR.
+     - ``[[fault]]`` in ``signoff/core.toml`` with ``tests/faults/pullup_on_vdd.patch``: LVS
+       fails ("port VDD also has 1 sg13_lv_pmos source/drain").
+   * - L2
+     - Once the core is extracted, probes such as xmem.xcore.xr0c0.q name a net that no longer
+       exists.
+     - serious
+     - The bitcell's storage nets are ports, and the core names them xr<row>c<column>_q and _qb,
+       which the flat extracted core keeps. Post scripts read both forms.
+     - ``tests/test_probes.py`` checks every probe of hold, corehold, energy and retention
+       against the schematic and a hand-made flat core (``tests/flat_core.py``). hold gave
+       1.2453 nA a bit and energy 6.7081 pJ on the flat core, as on the schematic.
+   * - L3
+     - The cell does not fit 2.6 by 1.8 um under the logic rules.
+     - medium
+     - The drawn cell is 3.19 by 1.91 um (see the design notes on the layout). Junction areas in
+       the bitcell and row supply are the drawing's.
+     - ``signoff run signoff/core.toml``: DRC clean, LVS match, 1,780 um2 for the core.
+   * - L4
+     - Once drawn, the extracted core replaces the schematic core in every macro bench.
+     - low
+     - The core is listed with its layout in ``signoff/lorgate.toml``, and every figure in the
+       README says whether the core was extracted or schematic.
+     - The README's results table.
+
+Extracted wire capacitance a cell against the schematic estimates that it replaced
+(``signoff extract signoff/core.toml core``):
+
+=======  =====================  ========
+Net      Extracted, fF a cell   Estimate
+=======  =====================  ========
+BL, BLB  0.55 (inner columns)   0.36
+WL       1.13                   0.52
+VDDR     1.41                   0.45
+=======  =====================  ========
+
+Read timing review
+------------------
+
+The change for E1 was read against the specification and the access table before it was built,
+with an Icarus run of a patched copy of the sequencer and its synthesized netlist. It worked every
+corner, reset released 0.5 ns before the first phase-0 edge and reset asserted mid-read,
+back-to-back reads, a read after a write to the same row, a write after a read, and CE low. Every
+output stays the Q of a flop, and SAE never rose with WLEN high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The clear path holds the whole set path plus the falling-edge flop and its AND gate, so
+       at slow the wordline is high for about 1.4 ns, not 0.8 ns, and the margin to SAE is 0.5
+       to 0.8 ns rather than 1.0 ns by arithmetic.
+     - minor
+     - The margin is measured, not assumed. Built, the AND gate's 0.2 ns left 68 ps at slow, so
+       read_off_n now resets low by itself and drives the clear alone (design notes, read path).
+     - Row read_wl_before_sae.
+
 
 Read timing against the budget (R8)
 -----------------------------------

@@ -27,9 +27,10 @@ mismatch.
 
 An access takes four phases of 2.5 ns. CE and WE are sampled on the phase-0 edge. In phase 0 the
 bitlines are precharged and the address decoded, and a write lowers the selected row's VDDR. In
-phase 1 the wordline rises, and a write turns on the column write drivers. In phase 2 the wordline
-falls, then SAE fires the sense latches on a read, or VDDR returns to VDD on a write. Phase 3
-precharges. The first rising CLK edge after RST_N rises starts phase 0, and RST_N must rise at
+phase 1 the wordline rises, and a write turns on the column write drivers. A read's wordline falls
+again from the falling CLK edge in the middle of phase 1, so that it is off before SAE fires the
+sense latches at the phase-2 edge. A write's wordline falls at the phase-2 edge, and VDDR returns
+to VDD in the middle of phase 2. Phase 3 precharges. The first rising CLK edge after RST_N rises starts phase 0, and RST_N must rise at
 least 0.5 ns before it. A, D, CE and WE must be stable from 0.5 ns before the phase-0 edge to
 1.0 ns after the phase-3 edge. With CE low the macro sits in retention: bitlines float, every WL
 and WA is low and every VDDR is at VDD.
@@ -91,8 +92,10 @@ OpenROAD flow, the datasheet and the planted faults.
 
 ## Set-up and use
 
-The tools come with the machine: ngspice, Yosys (with read_slang), the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the sign-off command that this project needs. Set up with:
+The tools come with the machine: ngspice, Yosys (with read_slang), Magic, netgen and KLayout
+(which signoff runs for DRC, LVS and extraction), the IHP SG13G2 kit under `$PDK_ROOT`, and
+`signoff`, the sign-off command that this project needs. The Python packages (numpy, pytest, gdstk
+and klayout) are in `requirements.txt`. Set up with:
 
 ```
 python3 -m pip install -r requirements.txt
@@ -100,16 +103,25 @@ make build
 ```
 
 `make build` types out the core netlist, synthesizes the sequencer to sg13g2_stdcell and turns
-it into a SPICE subcircuit of the kit's cells, and writes the stimulus.
+it into a SPICE subcircuit of the kit's cells, writes the stimulus, and draws the core's layout
+into `build/gds/core.gds`. It stops at once with a message when `PDK_ROOT` does not hold
+`ihp-sg13g2`.
 
-The main job runs the whole macro in transistors at typical (tt, 1.2 V, 27 C), writing a
-checkerboard and its inverse and reading both back:
+The main job runs the whole macro in transistors at typical (tt, 1.2 V, 27 C), with the extracted
+core, writing a checkerboard and its inverse and reading each word back twice (512 bits):
 
 ```
 make macro
 ```
 
-The tests, as CI runs them (unit tests, `signoff run` on every configuration in `signoff/`, then
+It runs for about 35 minutes on one core and prints where its result goes: each run is kept in
+its own folder `build/runs/macro-DATE-TIME/` (deck, log, `sim.log` and the table `macro.txt`), so a
+second run does not erase the first. The run is at the typical corner alone, so it says nothing
+about the row function_corners, which only `signoff run` judges. A post script measures any kept
+run again, for example `python3 -m lorgate.macro build/runs/macro-20261225-181500`.
+
+The tests, as CI runs them (unit tests, our own check of the kit's rules LU.b and wide-metal
+spacing on the core's GDS, `signoff run` on every configuration in `signoff/` side by side, then
 the open items):
 
 ```
@@ -120,9 +132,9 @@ make check
 whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict
 is SIGNOFF OPEN.
 
-`bash .ci/run` on a clean clone of commit a7ae5dd, with an empty HOME, took 2,456 s (41 minutes)
-on 8 cores on 2026-12-25 and ended SIGNOFF OPEN. That is over CI's aim of 30 minutes, because its
-eleven whole-macro transients of 17 to 21 minutes each run in two waves.
+Two longer jobs run outside CI. `make crossings` runs each block's shortest bench at the 16
+crossings of the specification's ranges and writes `doc/crossings.rst`. `make layout-png` draws
+the pictures of the core and the bitcell in `doc/`.
 
 ## Layout of the repository
 
@@ -130,10 +142,10 @@ eleven whole-macro transients of 17 to 21 minutes each run in two waves.
 |---|---|
 | cells/ | one block a file: bitcell, rowsupply, core (typed out by `gen_core.py`), rowdec, colio, sa, and the macro (typed out by `gen_lorgate.py`) |
 | rtl/ | the sequencer in SystemVerilog and its Yosys script |
-| benches/ | ngspice decks, one a bench; hold and energy are typed out by `gen_benches.py` |
-| layout/ | the core's layout, drawn by `core.py` with gdstk (`make layout` writes build/gds/core.gds), and `plot.py` for the pictures in doc/ |
+| benches/ | ngspice decks, one a bench; hold, corehold, energy and retention are typed out by `gen_benches.py`, the crossings configuration by `gen_crossings.py` |
+| layout/ | the core's layout, drawn by `core.py` with gdstk (`make layout` writes build/gds/core.gds), `plot.py` for the pictures in doc/, and `rules.py`, our own check of LU.b and the wide-metal spacing |
 | lorgate/ | measurements, stimulus generator, and the sequencer netlist converter |
 | sizing/ | sizing sweeps; `make leakage` and `make gmid` write the tables in doc/ |
-| doc/ | design review, design notes, leakage and gm/ID tables |
+| doc/ | design review, design notes, range crossings, leakage and gm/ID tables, layout pictures |
 | signoff/ | sign-off configuration, the locked limits, and the open items |
 | tests/ | unit tests of the measurements and generators, with their inputs in tests/cases/ |
