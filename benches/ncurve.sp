@@ -1,18 +1,21 @@
 * ncurve: write-trip current of one bitcell from N-curves, plain and with the row supply lowered
+* by the row supply itself. The row supply has no DC point at its lowered level (with WA held high
+* its clamp takes VDDR to 0.03 V at slow), so each point of the assisted curve is a transient: q
+* held by its source, WA and the wordline rising as in a write, the current read 2.5 ns after WA.
 
 vdd vdd 0 {vdd}
 
 * wordline-assist driver and the row: the cell under test, 15 more cells and the row wire
 * (22.5 fF, the extracted VDDR wire of a row of the drawn core)
-vwa wain 0 pwl(0 0 0.5n 0 0.55n {vdd})
+vwa wain 0 pwl(0 0 0.1n 0 0.15n {vdd})
 xwabuf wa wain vdd 0 sg13g2_buf_4
 xsupply wa vddr vdd 0 rowsupply
 cwire vddr 0 22.5f
 
-* cell under test: BL at 0 V, BLB at VDD, its wordline low through the transient and at VDD
-* for the sweeps
-.param wlen=0
-vwl wlin 0 {wlen}
+* cell under test: BL at 0 V, BLB at VDD. Its wordline rises with WA in the write of the first
+* transient and is high from the start in the sweeps.
+.param wl0=0
+vwl wlin 0 pwl(0 {wl0} 0.1n {wl0} 0.15n {vdd})
 xwlbuf wl wlin vdd 0 sg13g2_buf_4
 xcut 0 vdd wl vddr vdd 0 xcut_q xcut_qb bitcell
 xc1 vdd vdd 0 vddr vdd 0 xc1_q xc1_qb bitcell
@@ -30,23 +33,25 @@ xc12 vdd vdd 0 vddr vdd 0 xc12_q xc12_qb bitcell
 xc13 vdd vdd 0 vddr vdd 0 xc13_q xc13_qb bitcell
 xc14 vdd vdd 0 vddr vdd 0 xc14_q xc14_qb bitcell
 xc15 vdd vdd 0 vddr vdd 0 xc15_q xc15_qb bitcell
-.ic v(xcut_q)={vdd} v(xcut_qb)=0
+* a nodeset, not an .ic: an .ic would hold q against its source at each sweep point
+.nodeset v(xcut_q)={vdd} v(xcut_qb)=0
 .ic v(xc1_q)=0 v(xc1_qb)={vdd} v(xc2_q)={vdd} v(xc2_qb)=0 v(xc3_q)=0 v(xc3_qb)={vdd}
 .ic v(xc4_q)={vdd} v(xc4_qb)=0 v(xc5_q)=0 v(xc5_qb)={vdd} v(xc6_q)={vdd} v(xc6_qb)=0
 .ic v(xc7_q)=0 v(xc7_qb)={vdd} v(xc8_q)={vdd} v(xc8_qb)=0 v(xc9_q)=0 v(xc9_qb)={vdd}
 .ic v(xc10_q)={vdd} v(xc10_qb)=0 v(xc11_q)=0 v(xc11_qb)={vdd} v(xc12_q)={vdd} v(xc12_qb)=0
 .ic v(xc13_q)=0 v(xc13_qb)={vdd} v(xc14_q)={vdd} v(xc14_qb)=0 v(xc15_q)=0 v(xc15_qb)={vdd}
 
-* sweep paths, open through the transient: q from its source, VDDR held at the lowered level
-.param rq=1e15 rassist=1e15 lowered=0
+* sweep path, open through the write: q from its source
+.param rq=1e15
 rforce xcut_q fq r={rq}
 vq fq 0 0
-rhold vddr fassist r={rassist}
-vassist fassist 0 {lowered}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* a write of the cell under test: the level of VDDR 2.5 ns after WA rises
 save v(vdd) v(wa) v(vddr)
 tran 10p 3.5n
 let supply = v(vdd)[0]
@@ -54,24 +59,49 @@ let half = supply / 2
 set top = $&supply
 meas tran twa when v(wa)=$&half rise=1
 let tlevel = twa + 2.5n
-meas tran lowered find v(vddr) at=$&tlevel
-set lowered = $&lowered
+set tlevel = $&tlevel
+let tend = tlevel + 50p
+set tend = $&tend
 wrdata ncurve_tran.txt v(wa) v(vddr)
 
-* no assist: WA low, so the header holds VDDR at VDD
-alterparam wlen = $top
+* no assist: a DC sweep with WA low, so the header holds VDDR at VDD
+alterparam wl0 = $top
 alterparam rq = 1m
 reset
 save v(xcut_q) v(xcut_qb) i(vq) v(vddr)
 dc vq 0 $top 2m
 wrdata ncurve_plain.txt v(xcut_q) v(xcut_qb) i(vq) v(vddr)
 
-* assist: VDDR at the level of the transient
-alterparam rassist = 1m
-alterparam lowered = $lowered
-reset
-save v(xcut_q) v(xcut_qb) i(vq) v(vddr)
-dc vq 0 $top 2m
-wrdata ncurve_assist.txt v(xcut_q) v(xcut_qb) i(vq) v(vddr)
+* assist: q in 20 mV steps, each a transient from the idle operating point; qb, the current of
+* the q source and VDDR are taken 2.5 ns after WA rises
+set curplot = new
+set sweep = $curplot
+let points = floor($top / 20m + 0.5) + 1
+let q = vector(points) * 20m
+let qb = vector(points)
+let iq = vector(points)
+let vddr = vector(points)
+let k = 0
+dowhile k lt points
+  let qset = q[k]
+  alter vq dc = $&qset
+  save v(xcut_qb) i(vq) v(vddr)
+  tran 50p $tend
+  meas tran at_qb find v(xcut_qb) at=$tlevel
+  meas tran at_i find i(vq) at=$tlevel
+  meas tran at_vddr find v(vddr) at=$tlevel
+  set done = $curplot
+  set got_qb = $&at_qb
+  set got_i = $&at_i
+  set got_vddr = $&at_vddr
+  setplot $sweep
+  let qb[k] = $got_qb
+  let iq[k] = $got_i
+  let vddr[k] = $got_vddr
+  destroy $done
+  let k = k + 1
+end
+setscale q
+wrdata ncurve_assist.txt qb iq vddr
 .endc
 .end

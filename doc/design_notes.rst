@@ -156,6 +156,22 @@ A read that never fired passed the function rows
    after the read's own phase-2 edge, and a written bit only when both its reads are right, so
    bits_ok is still at most 512. The macro transient is half as long again (97 accesses).
 
+The assisted N-curve had no operating point on the row supply
+   The assisted sweep held VDDR with a source at the row supply's level 2.5 ns into a write,
+   because the row supply has no DC point there: with WA held high its clamp takes VDDR to
+   0.03 V at slow and the row's other cells lose their data. One transient with q ramped read
+   I_W 2.0 uA high with a 2 ns ramp and still 0.3 uA high over 128 ns, by an amount that
+   depended on VDDR. Fix: each point of the assisted curve is its own transient from the idle
+   operating point, q held still by its source, WA and the wordline rising as in a write, and
+   qb, the current and VDDR read 2.5 ns after WA. q steps by 20 mV, which gives the same I_W at
+   slow as 10 mV steps (31.89 uA); each sample takes 9 s at slow. The cell under test is held
+   by a ``.nodeset`` for the write, since an ``.ic`` on q overrode its source at every point.
+
+The clamp-diode fault no longer applied
+   The patch of the planted clamp-diode fault carried the row supply's estimated junction areas
+   as its context, so once the drawn areas replaced them it no longer applied to the copy.
+   Fix: the patch is made again from the row supply as drawn.
+
 Read bench stopped on a small time step
    After the change to the sequencer the read bench at slow stopped with "timestep too small" in
    the idle access after the timed read. A ceiling of 0.1 ns on the time step cured it without

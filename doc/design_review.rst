@@ -169,12 +169,18 @@ Review of the first landing and the layout plan
        not fail write_trip, and the assisted sweep held VDDR with an ideal source.
      - serious
      - The clamp-diode fault (diode gate tied to VSS) is planted against the project's row
-       assist_level. The README gives I_W with and without assist, corner by corner. The sweep
-       still holds VDDR at the row supply's own 2.5 ns level, because the row supply has no DC
-       point there, and this stands in the open items.
-     - ``[[fault]]`` with ``tests/faults/clamp_diode_gate.patch``: VDDR stays at 1.010 V at slow
-       and 1.334 V at fast, so assist_level fails at every corner. Open item
-       ncurve_assist_source.
+       assist_level. The assisted N-curve has no source on VDDR: the row supply has no DC point
+       at its lowered level, so each point is a transient with q held by its source and WA and
+       the wordline rising as in a write, read 2.5 ns after WA rises. The bench prints the level
+       of a real write of the cell 2.5 ns after WA (``vddr_lowered_v``) and the level that the
+       sweep met at its trip point (``vddr_at_trip_v``). The README gives I_W with and without
+       assist, corner by corner.
+     - ``[[fault]]`` with ``tests/faults/clamp_diode_gate.patch``: VDDR stays at 0.981 V at
+       slow and 1.299 V at fast 2.5 ns into a write, so assist_level fails at every corner
+       (``signoff run signoff/lorgate.toml --only faults``).
+       ``tests/test_ncurve.py`` reads the assisted table. At slow, ``signoff sim
+       signoff/lorgate.toml ncurve --corner slow --samples 200`` gives write_trip 0.107 (sigma
+       over mean), mean 32.33 uA, on the schematic cell.
    * - E4
      - The hold figure counts the core and the column circuits only. The macro in retention
        draws about four times more.

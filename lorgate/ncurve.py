@@ -1,4 +1,8 @@
-"""Write-trip current I_W from the N-curves of one bitcell, plain and with the row supply lowered."""
+"""Write-trip current I_W from the N-curves of one bitcell, plain and with the row supply lowered.
+
+The plain curve is a DC sweep (columns v(xcut_q), v(xcut_qb), i(vq), v(vddr)). The assisted curve is
+one transient a point, taken 2.5 ns into a write with VDDR from the row supply (columns q, qb, iq,
+vddr)."""
 
 import numpy as np
 
@@ -24,10 +28,22 @@ def write_trip(q, qb, current_into_q):
     return float(min(at_trip, current_into_q[after].min()))
 
 
-def curve(table):
+def curve(table, names=(Q, QB, CURRENT)):
     """(q, qb, current into q). The sweep source sinks current when it is positive, so negate it."""
-    q, qb, current = waves.need(table, Q, QB, CURRENT)
+    q, qb, current = waves.need(table, *names)
     return q, qb, -current
+
+
+ASSIST = ("q", "qb", "iq")
+
+
+def level_at_trip(table):
+    """VDDR of the assisted curve where q crosses qb: the level that the sweep itself met."""
+    q, qb, vddr = waves.need(table, *ASSIST[:2], "vddr")
+    trips = waves.crossings(q, q - qb, 0.0, rising=True)
+    if trips.size == 0:
+        raise waves.WaveError("q never crosses qb in the assisted curve")
+    return float(np.interp(trips[0], q, vddr))
 
 
 def lowered_level(table, supply):
@@ -46,14 +62,14 @@ def measure(folder):
     plain = waves.read(folder / "ncurve_plain.txt")
     assist = waves.read(folder / "ncurve_assist.txt")
     supply = float(plain[Q.lower()][-1])
-    level = lowered_level(waves.read(folder / "ncurve_tran.txt"), supply)
-    held = waves.need(assist, VDDR)[0]
-    if np.max(np.abs(held - level)) > 2e-3:
-        raise waves.WaveError(f"VDDR in the assisted sweep is not the lowered level {level:.4f} V")
+    reach = float(waves.need(assist, "q")[0][-1])
+    if abs(reach - supply) > 1e-3:
+        raise waves.WaveError(f"the assisted curve ends at q = {reach:.3f} V, not at the supply {supply:.3f} V")
     return {
-        "iw_assist_ua": 1e6 * write_trip(*curve(assist)),
+        "iw_assist_ua": 1e6 * write_trip(*curve(assist, ASSIST)),
         "iw_plain_ua": 1e6 * write_trip(*curve(plain)),
-        "vddr_lowered_v": level,
+        "vddr_lowered_v": lowered_level(waves.read(folder / "ncurve_tran.txt"), supply),
+        "vddr_at_trip_v": level_at_trip(assist),
     }
 
 

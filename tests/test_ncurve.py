@@ -34,9 +34,9 @@ def test_no_crossing_fails():
         trip_current("no_cross")
 
 
-def folder(tmp_path, assist="ncurve_assist.txt"):
+def folder(tmp_path):
     shutil.copy(CASES / "ncurve_plain.txt", tmp_path / "ncurve_plain.txt")
-    shutil.copy(CASES / assist, tmp_path / "ncurve_assist.txt")
+    shutil.copy(CASES / "ncurve_assist.txt", tmp_path / "ncurve_assist.txt")
     shutil.copy(CASES / "ncurve_tran.txt", tmp_path / "ncurve_tran.txt")
     return tmp_path
 
@@ -46,11 +46,24 @@ def test_measure_figures(tmp_path):
     assert figures["iw_assist_ua"] == pytest.approx(5.0, rel=0.02)
     assert figures["iw_plain_ua"] == pytest.approx(12.0, rel=0.02)
     assert figures["vddr_lowered_v"] == pytest.approx(0.6 + 0.4 * 0.0821, abs=2e-3)
+    assert figures["vddr_at_trip_v"] == pytest.approx(0.62, abs=1e-3)
 
 
-def test_assist_at_another_level_fails(tmp_path):
-    with pytest.raises(waves.WaveError):
-        ncurve.measure(folder(tmp_path, "ncurve_assist_wrong_level.txt"))
+def test_assisted_curve_cut_short_fails(tmp_path):
+    path = folder(tmp_path) / "ncurve_assist.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-5]) + "\n")
+    with pytest.raises(waves.WaveError, match="ends at q"):
+        ncurve.measure(tmp_path)
+
+
+def test_assisted_curve_without_trip_fails(tmp_path):
+    path = folder(tmp_path) / "ncurve_assist.txt"
+    table = waves.read(path)
+    lines = [" q qb iq vddr"] + [f" {q} {q + 0.1} {i} {v}" for q, i, v in zip(table["q"], table["iq"], table["vddr"])]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(waves.WaveError, match="never crosses"):
+        ncurve.measure(tmp_path)
 
 
 def test_missing_transient_fails(tmp_path):
@@ -59,7 +72,8 @@ def test_missing_transient_fails(tmp_path):
         ncurve.measure(tmp_path)
 
 
-def test_garbled_curve_fails(tmp_path):
-    shutil.copy(CASES / "wrdata_garbled.txt", folder(tmp_path) / "ncurve_plain.txt")
+@pytest.mark.parametrize("name", ["ncurve_plain.txt", "ncurve_assist.txt"])
+def test_garbled_curve_fails(tmp_path, name):
+    shutil.copy(CASES / "wrdata_garbled.txt", folder(tmp_path) / name)
     with pytest.raises(waves.WaveError):
         ncurve.measure(tmp_path)
