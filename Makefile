@@ -54,7 +54,7 @@ test:
 # its run folder on every call, so each finished run is copied to a folder of its own.
 macro: build
 	@stamp=$$(date +%Y%m%d-%H%M%S); kept=build/runs/macro-$$stamp; \
-	echo "The whole macro at typical runs for about 35 minutes on one core."; \
+	echo "The whole macro at typical runs for about 40 minutes on one core."; \
 	echo "Its waveforms, deck and log will be kept in $$kept."; \
 	$(SIGNOFF) sim signoff/lorgate.toml macro --corner typical | tee build/macro.log; \
 	status=$${PIPESTATUS[0]}; mkdir -p $$kept; \

@@ -151,9 +151,9 @@ Review of the first landing and the layout plan
      - Project row read_wl_before_sae at every corner (WL at 10 % falling to SAE at 10 %
        rising, at least 0 ps). The read measurement fails when a cell of the read row has lost
        its word as the next access starts. cellrw reads with the macro's WL and SAE placement,
-       and its 200 samples run at fs_hot as the project row cell_read_fs_hot. At slow on the
-       extracted core the margin is 170 ps and read access 3.78 ns (``signoff sim
-       signoff/lorgate.toml read --corner slow``).
+       and its 200 samples run at fs_hot as the project row cell_read_fs_hot (200 of 200 in
+       CI). On the extracted core the margin is 170 ps at slow and 865 ps at fast, and read
+       access 3.78 ns at slow (read bench in CI on a clean clone of commit f6a85a6).
    * - E2
      - Q holds between reads, and the checkerboard pass ended and the inverse pass began with
        the same word, so a read that never fired passed. No word was read twice.
@@ -188,7 +188,9 @@ Review of the first landing and the layout plan
      - hold_leakage keeps its definition. A retention bench of the whole macro gives each
        block its own supply and prints the sum per bit as the project's stretch row
        retention_leakage.
-     - Bench ``retention`` at fast, ``tests/test_retention.py``.
+     - Bench ``retention`` at fast, ``tests/test_retention.py``. In CI on commit f6a85a6 the
+       macro draws 5.86 nA a bit on the extracted core (the row is missed, and reported); the
+       core alone 258 nA of the 1,501 nA.
    * - E5
      - Precharge off and wordline on are both launched by the phase-1 edge, 37 ps apart at fast,
        and the gap was not measured.
@@ -196,7 +198,8 @@ Review of the first landing and the layout plan
      - The read bench measures PRE_N at the columns through 0.85 VDD to WL through 0.15 VDD,
        both below the threshold of their device. The gap is positive at every corner, so no
        change was needed.
-     - Project row read_precharge_before_wl at every corner (at least 0 ps).
+     - Project row read_precharge_before_wl at every corner (at least 0 ps): 48.6 ps at fast
+       to 195 ps at slow on the extracted core (read bench in CI on commit f6a85a6).
    * - E6
      - The cell's comment claimed a beta ratio of 2, and the bitline estimates were 35 to 40 fF
        against 10 to 15 fF in the schematic.
@@ -279,19 +282,22 @@ The read bench times the second read from its phase-1 CLK edge at slow (ss, 1.0 
 budget adds 0.40 ns from CLK to a sequencer output, 0.45 ns from WLEN to WL, 0.20 ns for the SAE
 buffer and 0.50 ns from SAE to Q.
 
-========================  ==========  =============
-Event after phase-1 edge  Budget, ns  Schematic, ns
-========================  ==========  =============
-WL at 50 %                0.85        0.93
-SAE at 50 %               3.10        3.29
-First Q at 50 %           3.60        3.68
-Last Q at 50 %            3.60        3.76
-========================  ==========  =============
+========================  ==========  =============  ==============
+Event after phase-1 edge  Budget, ns  Schematic, ns  Extracted, ns
+========================  ==========  =============  ==============
+WL at 50 %                0.85        0.93           0.96
+SAE at 50 %               3.10        3.29           3.30
+First Q at 50 %           3.60        3.68           3.69
+Last Q at 50 %            3.60        3.76           3.78
+========================  ==========  =============  ==============
 
-Figures from the read bench at slow in the sign-off run of 2026-12-25 on commit 0c5f260. Every event is 0.08 to 0.19 ns
-over its budget, most of it in the SAE path, and the read access of 3.76 ns still meets the
-specification's 4 ns. The extracted core will add bitline and wordline resistance, so the SAE
-path is the first place to recover time.
+The schematic figures are from the read bench at slow in the sign-off run of 2026-12-25 on commit
+0c5f260, the extracted ones from the read bench at slow in CI on a clean clone of commit f6a85a6
+(the drawn core extracted by Magic, wire capacitance only; the periphery is its schematic). Every
+event is 0.11 to 0.20 ns over its budget on the extracted core, most of it in the SAE path, and the
+read access of 3.78 ns still meets the specification's 4 ns. The extracted wire adds 30 ps to the
+wordline and 20 ps to the access; wire resistance is not extracted. The SAE path is the first
+place to recover time.
 
 Run time (R9)
 -------------
@@ -305,8 +311,22 @@ of the 1,178 s of transient analysis, and factoring and solving the matrix only 
 solver would not help. Q read back 512 bits (``python3 -m lorgate.macro`` on the run folder).
 
 A typical macro transient took 1,778 s on one core with ``signoff sim signoff/lorgate.toml macro
---corner typical --at vdd=1.2 -j 1``. In the sign-off run of 2026-12-25 on commit 0c5f260, eight macro transients ran at once on
-eight cores and each took 1,087 s to 1,434 s. The eleven transients ran in two waves, and the spec
-check took 2,743 s in all, so CI takes about 50 minutes against the aim of 30. The read bench
-took 118 s and the energy bench 126 s. Each bench's ``minutes`` in the sign-off
-configuration sits above its longest measured run (macro 60, read and energy 30, hold 20).
+--corner typical --at vdd=1.2 -j 1``, on the schematic core of commit 0c5f260.
+
+The typical macro transient of CI on commit f6a85a6 (extracted core, 975 ns, 97 accesses) was run
+again on one core from the deck and cell netlist that CI wrote, with ``rusage all`` added after
+its ``wrdata`` and the kit's device models loaded as signoff loads them. For its first 25 minutes
+it shared the eight cores with the end of CI (three macro transients and the cellrw samples). It
+took 2,347 s: 25,654 time points of which 4,054 were rejected, 116,446 Newton iterations (4.5 a
+point), 10,913 circuit equations, and 2.38 s of transient analysis per simulated ns. Device
+evaluation took 1,976 s of the 2,323 s of transient analysis, factoring 251 s and solving 26 s.
+Q read back 512 bits (``python3 -m lorgate.macro`` on the run folder, from the clone's
+stimulus plan).
+
+In CI on a clean clone of commit f6a85a6 (2026-12-25), with the extracted core and each word read
+twice (975 ns, 97 accesses), the eleven macro transients ran in two waves, eight at once on eight
+cores, and each took 2,144 s to 2,563 s. The spec check of ``signoff/lorgate.toml`` took 5,125 s,
+and CI took 5,155 s (86 minutes) against the aim of 30. The read bench took 148 s to 165 s a
+corner, energy 151 s, retention 177 s and hold 28 s. Each bench's ``minutes`` in the sign-off
+configuration sits above its longest measured run (macro 60, read and energy 30, hold and
+retention 20).

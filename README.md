@@ -29,11 +29,11 @@ An access takes four phases of 2.5 ns. CE and WE are sampled on the phase-0 edge
 bitlines are precharged and the address decoded, and a write lowers the selected row's VDDR. In
 phase 1 the wordline rises, and a write turns on the column write drivers. A read's wordline falls
 again from the falling CLK edge in the middle of phase 1, so that it is off before SAE fires the
-sense latches at the phase-2 edge. A write's wordline falls at the phase-2 edge, and VDDR returns
-to VDD in the middle of phase 2. Phase 3 precharges. The first rising CLK edge after RST_N rises starts phase 0, and RST_N must rise at
-least 0.5 ns before it. A, D, CE and WE must be stable from 0.5 ns before the phase-0 edge to
-1.0 ns after the phase-3 edge. With CE low the macro sits in retention: bitlines float, every WL
-and WA is low and every VDDR is at VDD.
+sense latches at the phase-2 edge. A write's wordline falls at the phase-2 edge, and VDDR returns to
+VDD in the middle of phase 2. Phase 3 precharges. The first rising CLK edge after RST_N rises starts
+phase 0, and RST_N must rise at least 0.5 ns before it. A, D, CE and WE must be stable from 0.5 ns
+before the phase-0 edge to 1.0 ns after the phase-3 edge. With CE low the macro sits in retention:
+bitlines float, every WL and WA is low and every VDDR is at VDD.
 
 The row supply differs from the first plan. The clamp diode sits on top, with its gate and drain
 on VDDR, and the switch (gate WA) below it with its source on VSS. With the switch on top, VDDR
@@ -54,41 +54,88 @@ did not drop at slow, 1.0 V, -40 C (see the design review).
 
 ## Results
 
-Every figure below is from the schematic, as no layout is drawn yet. "Sign-off" names the
-`signoff run signoff/lorgate.toml` in `bash .ci/run` of 2026-12-25 on a clean clone of commit
-a7ae5dd, and `sim`
-stands for `signoff sim signoff/lorgate.toml` with the bench and corner that follow. The limits
-are the specification's, in `signoff/lorgate.limits.toml`. Corners: typical (tt, 1.2 V, 27 C),
-slow (ss, 1.0 V, -40 C), fast (ff, 1.32 V, 85 C), sf_cold (sf, 1.0 V, -40 C) and fs_hot
-(fs, 1.0 V, 85 C).
+Every figure below names its run. "CI" is `bash .ci/run` of 2026-12-25 on a clean clone of commit
+f6a85a6, which ran `signoff run signoff/lorgate.toml` and `signoff run signoff/core.toml`; `sim`
+stands for `signoff sim signoff/lorgate.toml` with the bench and corner that follow, on the same
+commit. The limits are the specification's, in `signoff/lorgate.limits.toml` and
+`signoff/core.limits.toml`. Corners: typical (tt, 1.2 V, 27 C), slow (ss, 1.0 V, -40 C), fast (ff,
+1.32 V, 85 C), sf_cold (sf, 1.0 V, -40 C) and fs_hot (fs, 1.0 V, 85 C).
 
-| Row | Corner | Limit | Figure | Run |
-|---|---|---|---|---|
-| write_trip, I_W with assist, 200 samples | slow | sigma/mean 0.2 at most | 0.107 (mean over sigma 9.38), mean 31.76 uA | sign-off |
-| I_W without assist, 200 samples (reported) | slow | none | mean 32.15 uA, sigma 3.44 uA (9.35) | sign-off |
-| read_snm, 200 samples | fast, 1.0 V | sigma/mean 0.2 at most | 0.106 (mean over sigma 9.44), mean 118.5 mV | sign-off |
-| read_snm_sigma_typical (stretch) | typical | 20 mV at most | 12.4 mV | sign-off |
-| bitline_split over latch_offset_sigma | slow | 6 at least | 1053 mV over 9.34 mV (100 samples), 112.7 | sign-off |
-| read_access | slow | 4.0 ns at most | 3.76 ns | sign-off |
-| hold_leakage | fast | 1.5 nA a bit at most | 1.245 nA | sign-off; `sim hold --corner fast --samples 0` |
-| energy, one write and one read | typical | 8 pJ at most | 6.71 pJ | sign-off |
-| function_typical | typical | 512 bits | 512 | sign-off |
-| function_corners | every corner at 1.0 V and 1.32 V | 512 bits | 512 at all ten points | sign-off |
-| cell_vmin (stretch), 200 samples | slow, 0.9 V | every sample | 200 of 200 | sign-off |
-| assist_level, VDDR 2.5 ns into a write | every corner | 0.30 V to 0.70 V | 0.410 V (fast) to 0.602 V (slow) | `sim ncurve --samples 0` at each corner |
+The column "Source" says what was simulated. "Extracted core" is the drawn core
+(`layout/core.py`), extracted by Magic with its wire capacitance (826 fF, no wire resistance),
+inside a macro whose row decoder, column circuits, sense latches and sequencer are still their
+schematics; signoff's own table calls these rows "met on the schematic" for that reason.
+"Schematic cell" is a bench of one schematic cell (ncurve, butterfly) and "schematic column" one
+column of schematic cells with its column circuits and sense latch (cellrw); ncurve and cellrw add
+the extracted wire of the bitlines, wordline and row supply as capacitors.
 
-The write assist adds little to I_W at slow. The N-curve's minimum after the trip point sits at
-the trip point itself, where the lowered VDDR changes the current little (31.4 uA with assist,
-31.8 uA without, in `sim ncurve --corner slow --samples 0`). At q = VDD the assist raises the
-current from 37.3 uA to 42.9 uA. The long pull-ups (L = 0.30 um, chosen for hold leakage) already
-let the cell write at slow. The assist's level is the project's own row assist_level.
+| Row | Corner | Limit | Figure | Source | Run |
+|---|---|---|---|---|---|
+| write_trip, I_W with assist, 200 samples | slow | sigma/mean 0.2 at most | 0.107 (mean over sigma 9.38), mean 32.33 uA | schematic cell | CI |
+| I_W without assist, 200 samples (reported) | slow | none | mean 32.16 uA, sigma 3.44 uA (9.35) | schematic cell | CI |
+| read_snm, 200 samples | fast, 1.0 V | sigma/mean 0.2 at most | 0.106 (mean over sigma 9.44), mean 118.5 mV | schematic cell | CI |
+| read_snm_sigma_typical (stretch) | typical | 20 mV at most | 12.4 mV | schematic cell | CI |
+| split_over_offset: bitline_split over latch_offset_sigma | slow | 6 at least | 967.6 mV over 7.60 mV (100 samples), 127.3 | split: extracted core; offset: schematic latch | CI |
+| read_access | slow | 4.0 ns at most | 3.78 ns | extracted core | CI |
+| hold_leakage | fast | 1.5 nA a bit at most | 1.239 nA | extracted core | CI |
+| core_hold_leakage (`signoff/core.toml`) | typical, slow, fast | 1.5 nA a bit at most | 1.011 nA at fast (0.016 typical, 0.0005 slow) | extracted core | CI |
+| energy, one write and one read | typical | 8 pJ at most | 7.35 pJ | extracted core | CI |
+| function_typical | typical | 512 bits | 512 | extracted core | CI |
+| function_corners | every corner at 1.0 V and 1.32 V | 512 bits | 512 at all ten points | extracted core | CI |
+| cell_vmin (stretch), 200 samples | slow, 0.9 V | every sample | 200 of 200 | schematic column | CI |
+| assist_level, VDDR 2.5 ns into a write | every corner | 0.30 V to 0.70 V | 0.494 V (fs_hot) to 0.640 V (slow) | schematic cell | CI |
+| read_wl_before_sae, WL off to SAE | every corner | 0 ps at least | 170 ps (slow) to 865 ps (fast) | extracted core | CI |
+| read_precharge_before_wl, precharge off to WL | every corner | 0 ps at least | 48.6 ps (fast) to 195 ps (slow) | extracted core | CI |
+| cell_read_fs_hot, 200 samples | fs_hot | every sample | 200 of 200 | schematic column | CI |
+| retention_leakage (stretch), whole macro | fast | 1.5 nA a bit at most | 5.86 nA, **missed** | extracted core | CI |
 
-The specification measures read_access and bitline_split on the extracted core. Until the core is
-drawn they are measured on the schematic core, with estimated wire loads. Every row with a
-transistor bench is met. The rows whose bench is not built yet, and the parts not built yet, are
-listed in `signoff/pending`, which CI prints: the layout of the core and the extracted read path,
-our own rule checks, the real-number model, the sequencer's own bench and reset test, its
-OpenROAD flow, the datasheet and the planted faults.
+The core itself (`signoff run signoff/core.toml` in CI) is clean in the kit's DRC, matches its
+schematic in LVS (1,584 devices, 66 ports), takes 1,780 um2, and its planted layout fault (one
+pull-up on VDD) fails LVS. The clamp-diode fault of the row supply fails assist_level in CI.
+
+retention_leakage is the project's own stretch row, and it is missed. The specification's
+hold_leakage counts the core and its column circuits only, and is met. With CE low the whole
+macro draws 1,501 nA at fast, 85 C, 1.32 V: the core 258 nA, column circuits 58 nA, sense latches
+308 nA, row decoder 393 nA, column buffers 155 nA and the sequencer 329 nA (bench `retention` in
+CI). The periphery is built of the kit's standard devices and cells with no power gating.
+
+The write assist adds almost nothing here, and the cell writes without it inside the
+specification's whole range. The cell's pull-ups are long (L = 0.30 um), chosen for hold leakage,
+and are weak enough that the access device overpowers them unaided. Resizing the cell so that the
+assist carries the write waits until the whole specification is built. I_W from the nominal
+N-curve, on the schematic cell with the row's extracted VDDR wire, from `sim ncurve --corner C
+--samples 0` (slow at 0.9 V with `--at vdd=0.9`):
+
+| Corner | VDDR 2.5 ns into a write | VDDR at the trip point | I_W with assist | I_W without assist | Assist adds |
+|---|---|---|---|---|---|
+| slow (ss, 1.0 V, -40 C) | 0.640 V | 0.639 V | 31.89 uA | 31.79 uA | 0.3 % |
+| sf_cold (sf, 1.0 V, -40 C) | 0.610 V | 0.609 V | 37.92 uA | 37.38 uA | 1.4 % |
+| fast (ff, 1.32 V, 85 C) | 0.513 V | 0.460 V | 108.09 uA | 100.94 uA | 7.1 % |
+| slow at 0.9 V | 0.637 V | 0.637 V | 20.03 uA | 19.91 uA | 0.6 % |
+| typical (tt, 1.2 V, 27 C) | 0.561 V | 0.550 V | 74.17 uA | 71.88 uA | 3.2 % |
+| fs_hot (fs, 1.0 V, 85 C) | 0.494 V | 0.488 V | 49.78 uA | 49.64 uA | 0.3 % |
+
+At slow, sf_cold, fs_hot and slow at 0.9 V the assist adds under 1.5 % to I_W, nothing that
+matters: the trip point sits where the lowered VDDR changes the pull-up's current little. Only at
+fast and typical does it add 3 % to 7 %. The assist's level is checked by
+the project's row assist_level.
+
+Each block's shortest bench also ran once outside CI at the 16 crossings of the specification's
+ranges (ss, ff, sf and fs; 1.0 V and 1.32 V; -40 C and 85 C), on the schematic blocks of commit
+f6a85a6 with `make crossings CROSSING_JOBS=8`: all 240 figures pass (`doc/crossings.rst`). The
+tightest are a read access of 3.82 ns at ss, 1.0 V, -40 C (budget 4.0 ns) and a gap of 38.5 ps from
+precharge off to wordline on at ff, 1.32 V, -40 C.
+
+CI took 5,155 s (86 minutes) on eight cores. The spec check of `signoff/lorgate.toml` took 5,125
+s of it: eleven macro transients in two waves, eight at once, each 2,144 s to 2,563 s; the read
+bench took 148 s to 165 s a corner, energy 151 s, retention 177 s and hold 28 s. One more ngspice
+process, the profile in the design review's section on run time, shared the machine for the last
+25 minutes.
+
+The rows whose bench is not built yet, and the parts not built yet, are listed in
+`signoff/pending`, which CI prints: the real-number model and its sense-path fault, the
+sequencer's own bench and reset test with its SAE-phase fault, the sequencer's OpenROAD flow, and
+the datasheet. While they stand, the verdict of `signoff/lorgate.toml` is SIGNOFF OPEN.
 
 ## Set-up and use
 
@@ -114,11 +161,13 @@ core, writing a checkerboard and its inverse and reading each word back twice (5
 make macro
 ```
 
-It runs for about 35 minutes on one core and prints where its result goes: each run is kept in
-its own folder `build/runs/macro-DATE-TIME/` (deck, log, `sim.log` and the table `macro.txt`), so a
-second run does not erase the first. The run is at the typical corner alone, so it says nothing
-about the row function_corners, which only `signoff run` judges. A post script measures any kept
-run again, for example `python3 -m lorgate.macro build/runs/macro-20261225-181500`.
+It runs for about 40 minutes on one core (2,347 s for the typical transient of CI on commit f6a85a6,
+profiled in the design review's section on run time) and prints where its result goes: each run is
+kept in its own folder `build/runs/macro-DATE-TIME/` (deck, log, `sim.log` and the table
+`macro.txt`), so a second run does not erase the first. The run is at the typical corner alone, so
+it says nothing about the row function_corners, which only `signoff run` judges. A post script
+measures any kept run again, for example `python3 -m lorgate.macro
+build/runs/macro-20261225-181500`.
 
 The tests, as CI runs them (unit tests, our own check of the kit's rules LU.b and wide-metal
 spacing on the core's GDS, `signoff run` on every configuration in `signoff/` side by side, then
