@@ -98,11 +98,21 @@ sf_cold    412 ps           122 ps            3.42 ns      1052 mV
 fs_hot     529 ps           118 ps            3.43 ns      1043 mV
 =========  ===============  ================  ===========  =========
 
-With the drawn core extracted (wire capacitance only), the read bench in CI on a clean clone of
-commit f6a85a6 gives, in the same order of columns: typical 721 ps, 84 ps, 3.09 ns, 1160 mV; slow
-170 ps, 195 ps, 3.78 ns, 968 mV; fast 865 ps, 49 ps, 2.91 ns, 1253 mV; sf_cold 382 ps, 129 ps,
-3.42 ns, 971 mV; fs_hot 487 ps, 130 ps, 3.43 ns, 964 mV. The extracted bitlines carry more
-capacitance than the estimates, so the split at SAE is 79 to 103 mV smaller.
+The same figures with the drawn core extracted (wire capacitance only), from the read bench in CI
+on a clean clone of commit f6a85a6:
+
+=========  ===============  ================  ===========  =========
+Corner     WL off to SAE    PRE_N off to WL   Read access  Split
+=========  ===============  ================  ===========  =========
+typical    721 ps           84 ps             3.09 ns      1160 mV
+slow       170 ps           195 ps            3.78 ns      968 mV
+fast       865 ps           49 ps             2.91 ns      1253 mV
+sf_cold    382 ps           129 ps            3.42 ns      971 mV
+fs_hot     487 ps           130 ps            3.43 ns      964 mV
+=========  ===============  ================  ===========  =========
+
+The extracted bitlines carry more capacitance than their estimates (0.55 against 0.36 fF a cell,
+in the design review's table of extracted wire), and the split at SAE is 79 to 103 mV smaller.
 
 Sequencer and macro
 -------------------

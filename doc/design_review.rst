@@ -293,11 +293,11 @@ Last Q at 50 %            3.60        3.76           3.78
 
 The schematic figures are from the read bench at slow in the sign-off run of 2026-12-25 on commit
 0c5f260, the extracted ones from the read bench at slow in CI on a clean clone of commit f6a85a6
-(the drawn core extracted by Magic, wire capacitance only; the periphery is its schematic). Every
-event is 0.11 to 0.20 ns over its budget on the extracted core, most of it in the SAE path, and the
-read access of 3.78 ns still meets the specification's 4 ns. The extracted wire adds 30 ps to the
-wordline and 20 ps to the access; wire resistance is not extracted. The SAE path is the first
-place to recover time.
+(the drawn core extracted by Magic, wire capacitance only; the periphery is its schematic). The
+E1 change lies between the two commits, so the difference between the columns is not the wire's
+alone. On the extracted core every event is 0.09 to 0.20 ns over its budget, most of it in the SAE
+path, and the read access of 3.78 ns still meets the specification's 4 ns. Wire resistance is not
+extracted. The SAE path is the first place to recover time.
 
 Run time (R9)
 -------------

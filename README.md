@@ -126,11 +126,8 @@ f6a85a6 with `make crossings CROSSING_JOBS=8`: all 240 figures pass (`doc/crossi
 tightest are a read access of 3.82 ns at ss, 1.0 V, -40 C (budget 4.0 ns) and a gap of 38.5 ps from
 precharge off to wordline on at ff, 1.32 V, -40 C.
 
-CI took 5,155 s (86 minutes) on eight cores. The spec check of `signoff/lorgate.toml` took 5,125
-s of it: eleven macro transients in two waves, eight at once, each 2,144 s to 2,563 s; the read
-bench took 148 s to 165 s a corner, energy 151 s, retention 177 s and hold 28 s. One more ngspice
-process, the profile in the design review's section on run time, shared the machine for the last
-25 minutes.
+CI took 5,155 s (86 minutes) on eight cores, most of it in eleven macro transients; the design
+review's section on run time gives each bench's time and a profile of one macro transient.
 
 The rows whose bench is not built yet, and the parts not built yet, are listed in
 `signoff/pending`, which CI prints: the real-number model and its sense-path fault, the
