@@ -46,7 +46,7 @@ First review
        benches measure metastable through-current.
      - serious
      - Every bench sets each q, qb and latch node with ``.ic``. The hold and energy benches fail
-       when any |q - qb| is below 0.8 VDD as their window opens, and the hold bench also fails
+       when any ``|q - qb|`` is below 0.8 VDD as their window opens, and the hold bench also fails
        when a cell does not hold its checkerboard value.
      - Unit tests in ``tests/test_hold.py`` and ``tests/test_energy.py``. A hold run at fast
        with the ``.ic`` lines removed (``signoff sim ... hold --corner fast --samples 0`` on a
