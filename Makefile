@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 export TMPDIR ?= /tmp
 SHELL = /bin/bash
 
-.PHONY: all build test check signoff macro crossings pending leakage gmid clean layout layout-png
+.PHONY: all build test check signoff macro crossings pending leakage gmid clean layout layout-png plots
 
 all: build
 
@@ -70,6 +70,19 @@ crossings: build
 	$(PYTHON) benches/gen_crossings.py table build/crossings/run/spec/values.csv "$(CROSSINGS)" > build/crossings/table.rst \
 	  && cp build/crossings/table.rst doc/crossings.rst || status=1; \
 	exit $$status
+
+# The datasheet's plots, each drawn from one bench run at its corner (outside CI)
+SIM = $(SIGNOFF) sim signoff/lorgate.toml
+RUNS = build/signoff/lorgate.sim
+plots: build
+	$(SIM) butterfly --corner fast --samples 0 --at vdd=1.0
+	$(PYTHON) doc/plots.py butterfly $(RUNS).butterfly/spec/butterfly/fast_vdd_1.0 doc/butterfly_fast.png
+	$(SIM) ncurve --corner slow --samples 0
+	$(PYTHON) doc/plots.py ncurve $(RUNS).ncurve/spec/ncurve/slow doc/ncurve_slow.png
+	$(SIM) read --corner slow
+	$(PYTHON) doc/plots.py read $(RUNS).read/spec/read/slow doc/read_slow.png
+	$(SIM) retention --corner fast
+	$(PYTHON) doc/plots.py retention $(RUNS).retention/spec/retention/fast doc/retention_fast.png
 
 signoff: build
 	$(SIGNOFF) run signoff/lorgate.toml -j $(JOBS)

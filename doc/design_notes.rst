@@ -263,3 +263,25 @@ BL and BLB differed by 2 % in the tap rows
    8.83 fF against 8.65 fF for BLB. Fix: a tie and stub on both edges. The pair is now 8.83 and
    8.91 fF in every inner column. BL0 (8.41 fF) and BL15 (8.17 fF) have no bitline beside them
    at the ends of the array.
+
+Model and logic
+---------------
+
+The model bench refused its own cell run
+   ngspice prints a measure's value under its own name, and the deck printed the same name
+   again, so the bench found ``q_end`` twice and stopped, as it must when a figure is ambiguous.
+   Fix: every figure that a block deck prints for the model carries a unit suffix (``q_end_v``,
+   ``t_sae_ns``) and never shares a name with a measure.
+
+Block runs of the model too slow for sign-off
+   At slow the control deck with a 5 ps print step ran for over two and a half minutes, because
+   ngspice caps its time step at the print step, and the write deck, which holds the whole
+   extracted core, took 200 s at reltol 1e-4. Fix: 20 ps print steps where the edges are 50 ps or
+   longer, and KLU at reltol 1e-3 for the decks that hold the core, as the read bench has it. The
+   write deck then took 81 s, and its write time moved by 0.2 %. The whole model bench took
+   5 minutes 16 s for the five corners side by side (``signoff sim signoff/lorgate.toml model -j 5``).
+
+The sequencer's floorplan too narrow for the flow's power grid
+   At 30 % core utilisation the stock flow made the sequencer's core 46.6 um wide, and the
+   platform's power grid could not place its TopMetal straps (PDN-0185). Fix: 18 % utilisation,
+   a core about 60 um square (``flow/config.mk``).

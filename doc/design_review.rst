@@ -58,7 +58,9 @@ First review
      - serious
      - The sense-path fault is chosen by a recorded run at slow that pushes read_access above
        4.3 ns, and the model bench prints its error on the circuit's own part of the access.
-     - Not built yet. The model and the fault stand in the open items.
+     - The planted fault ``tests/faults/sae_buffer.patch`` (a buf_1 for the SAE buffer) reads in
+       4.77 ns at slow and fails read_access in sign-off; the model follows it to 4.89 ns. The
+       model bench prints ``circuit_error_pct``. See the section on the sense-path fault.
    * - R5
      - A read that toggles no Q bit has no edge to time.
      - minor
@@ -298,6 +300,33 @@ E1 change lies between the two commits, so the difference between the columns is
 alone. On the extracted core every event is 0.09 to 0.20 ns over its budget, most of it in the SAE
 path, and the read access of 3.78 ns still meets the specification's 4 ns. Wire resistance is not
 extracted. The SAE path is the first place to recover time.
+
+Sense-path fault (R4)
+---------------------
+
+Six slips in the sense path were each run once at slow with ``signoff sim signoff/lorgate.toml
+read --corner slow`` on a copy of commit ce3b795 with the slip applied, against 3.78 ns without
+it (CI on f6a85a6). A slip in the latch tail barely moves the access, because at slow the
+bitlines split by 0.97 V and the latch decides fast whatever its tail. A narrower SAE buffer
+moves it most, because the buffer drives 16 latch tails and their reset devices.
+
+=====================================================  =================  ============
+Slip                                                   read_access, ns    Above 4.3 ns
+=====================================================  =================  ============
+latch tail 1.0 um wide in place of 4.0 um               3.87               no
+latch tail 0.4 um wide                                  4.07               no
+latch tail 1.3 um long in place of 0.13 um              4.07               no
+SAE buffer sg13g2_buf_4 in place of sg13g2_buf_16       3.96               no
+SAE buffer sg13g2_buf_2                                 4.20               no
+SAE buffer sg13g2_buf_1                                 4.77               yes
+=====================================================  =================  ============
+
+The buf_1 slip is the planted fault, ``tests/faults/sae_buffer.patch``, which changes both the
+macro's generator and the netlist that it types out. The model bench at slow on a copy with the
+patch (``signoff sim signoff/lorgate.toml model --corner slow``) gave a model access of 4.89 ns
+against 4.77 ns on transistors (2.5 % error), where the same bench without the patch gave 3.73 ns
+against 3.78 ns. The model follows the slip because its SAE delay and latch runs use the column
+buffer that the macro netlist names.
 
 Run time (R9)
 -------------

@@ -1,0 +1,33 @@
+# Sequencer constraints, 400 MHz phase clock
+current_design sequencer
+
+create_clock -name CLK -period 2.5 [get_ports CLK]
+
+# 5 % on-chip variation on cell and net delays, seen by repair and by the reports
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# inputs
+# CE and WE must be stable from 0.5 ns before the phase-0 edge to 1.0 ns after the phase-3 edge, so
+# they move only between 1.0 ns and 2.0 ns after a rising CLK edge. We hold RST_N to the same window.
+set inputs [get_ports {CE WE RST_N}]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
+set_input_delay -clock CLK -max 2.0 $inputs
+set_input_delay -clock CLK -min 1.0 $inputs
+
+# Reset assertion is asynchronous and clears every flop at once, so nothing launched by a falling
+# RST_N is timed. Its rise is timed against the rising edges alone, as the access rules place it.
+# Whichever falling edge the falling-edge flops leave reset at, WAEN still takes 0 there, and
+# read_off_n is high before the phase-1 edge that can first set WLEN.
+set_false_path -fall_from [get_ports RST_N]
+set_false_path -rise_from [get_ports RST_N] -fall_to [get_clocks CLK]
+
+# outputs
+# PRE_N and WEN drive a buf_8 each, SAE a buf_16. WLEN and WAEN drive the row decoder's enable
+# inverters and get the buf_16 load too. Loads are the kit's fast Liberty input capacitance.
+set_load 0.0093 [get_ports {PRE_N WEN}]
+set_load 0.0185 [get_ports {SAE WLEN WAEN}]
+
+# Every output must settle within half a phase of the CLK edge that launches it, rising or falling.
+set_output_delay -clock CLK 0 [all_outputs]
+set_max_delay 1.25 -from [get_clocks CLK] -to [all_outputs]

@@ -1,0 +1,113 @@
+"""seq_check: the sequencer's own testbench in Icarus, around the macro model at one corner."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from lorgate import model
+
+SOURCES = ["rtl/sequencer.sv", "model/lorgate.sv", "benches/seq_check_tb.sv"]
+TOP = "seq_check_tb"
+PACKAGE = "lorgate_corner.sv"
+FINISHED = "seq_check finished"
+FIGURES = ("failures", "unknown_outputs")
+DETAIL = re.compile(r"(FAIL|UNKNOWN|accesses:|\(\d+ more)")
+
+
+class BenchError(Exception):
+    """The bench could not run, or its log can't be read."""
+
+
+def parse(text):
+    """{figure: count} from the testbench's log. Both figures must come before the finish line."""
+    lines = [line.strip() for line in text.splitlines()]
+    if FINISHED not in lines:
+        raise BenchError(f"the simulation did not finish (no line '{FINISHED}')")
+    lines = lines[:lines.index(FINISHED)]
+
+    found = {}
+    for line in lines:
+        match = re.fullmatch(r"(\w+)\s*=\s*(.*)", line)
+        if not match or match[1] not in FIGURES:
+            continue
+        name, value = match[1], match[2]
+        if name in found:
+            raise BenchError(f"{name} is printed twice")
+        if not re.fullmatch(r"\d+", value):
+            raise BenchError(f"{name} is not a count: '{value}'")
+        found[name] = int(value)
+
+    missing = [name for name in FIGURES if name not in found]
+    if missing:
+        raise BenchError(f"no line '{missing[0]} = N' before the finish line")
+    if found["failures"] == 0 and any(line.startswith("FAIL") for line in lines):
+        raise BenchError("the log lists a failure but counts none")
+    return found
+
+
+def tool(name):
+    path = shutil.which(name)
+    if not path:
+        raise BenchError(f"{name} is not on PATH")
+    return path
+
+
+def simulate(folder, package, sources=SOURCES):
+    """Compile and run the testbench in folder. Returns the simulation log's text."""
+    folder = Path(folder)
+    for source in [package, *sources]:
+        if not Path(source).is_file():
+            raise BenchError(f"{source}: no such file")
+    program = folder / "seq_check.vvp"
+    command = [tool("iverilog"), "-g2012", "-s", TOP, "-o", str(program), str(package), *map(str, sources)]
+    built = subprocess.run(command, capture_output=True, text=True)
+    (folder / "iverilog.log").write_text(built.stdout + built.stderr)
+    if built.returncode != 0:
+        raise BenchError(f"iverilog failed: {(built.stdout + built.stderr).strip()[-600:]}")
+
+    ran = subprocess.run([tool("vvp"), "-n", str(program)], capture_output=True, text=True)
+    (folder / "seq_check.log").write_text(ran.stdout + ran.stderr)
+    if ran.returncode != 0:
+        raise BenchError(f"vvp exited with {ran.returncode}; see {folder / 'seq_check.log'}")
+    return ran.stdout
+
+
+def measure(folder, corner):
+    """Block runs at this corner give the model's package, then the testbench runs on it."""
+    folder = Path(folder)
+    package = folder / PACKAGE
+    parameters, _ = model.block_parameters(folder)
+    model.write_package(parameters, package, corner)
+    text = simulate(folder, package)
+    figures = parse(text)
+    for line in text.splitlines():
+        if DETAIL.match(line):
+            print(line)
+    return figures
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        if len(argv) > 1:
+            raise BenchError("give one run folder at most")
+        folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+        corner = os.environ.get("SIGNOFF_CORNER")
+        if not folder or not Path(folder).is_dir():
+            raise BenchError("give a run folder, or run under signoff with SIGNOFF_DIR set")
+        if not corner:
+            raise BenchError("SIGNOFF_CORNER must name the corner of the block runs")
+        figures = measure(folder, corner)
+    except (BenchError, model.ModelError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    for name in FIGURES:
+        print(f"{name} = {figures[name]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
