@@ -359,3 +359,11 @@ and CI took 5,155 s (86 minutes) against the aim of 30. The read bench took 148 
 corner, energy 151 s, retention 177 s and hold 28 s. Each bench's ``minutes`` in the sign-off
 configuration sits above its longest measured run (macro 60, read and energy 30, hold and
 retention 20).
+
+In CI on a clean clone of commit 7b51e62 (2026-12-26), which adds the model, seq_check and seq_flow
+benches and two faults, the spec check of ``signoff/lorgate.toml`` took 4,367 s, the three faults
+172 s, and CI 4,552 s (76 minutes). The model bench took 289 s to 298 s a corner (block runs,
+model and one transistor read), seq_check 174 s and seq_flow 56 s, each from its run folder's
+file times, so each sits well inside its ``minutes`` (30, 30 and 10). The read bench took 123 s
+to 138 s a corner. CI took less time than on f6a85a6 although it holds more benches; no bench
+was profiled again to tell why.

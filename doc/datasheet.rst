@@ -1,0 +1,542 @@
+lorgate datasheet
+=================
+
+lorgate is a 16-word by 16-bit static RAM for IHP SG13G2, built from sg13_lv devices alone. It
+writes and reads one word every 10 ns from a 400 MHz phase clock, from 1.0 V to 1.32 V and from
+-40 C to 85 C, and keeps its data with the clock stopped. The 6T cell is sized for read stability.
+Each row's pull-up sources sit on a row supply VDDR, which a driver lowers to a clamp level while
+that row is written (pull-up write gating). The landed cell has long pull-ups (L = 0.30 um) for
+hold leakage and writes without the assist inside the whole operating range, so the assist adds
+little to the write margin (see `Write assist`_). The cell has not been resized so that the assist
+carries the write.
+
+The figures below name their run and their source. "CI" is ``bash .ci/run`` of 2026-12-26 on a
+clean clone of commit 7b51e62, which ran ``signoff run`` on ``signoff/lorgate.toml`` and
+``signoff/core.toml`` and ended with SIGNOFF PASS on both. "Extracted core" means the drawn core, extracted by Magic with its wire
+capacitance (no wire resistance), inside a macro whose periphery is still its schematic.
+"Schematic" is a bench of schematic cells, and "model" the real-number model
+(``model/lorgate.sv``) with its parameters from block runs at the same corner.
+
+Function
+--------
+
+An access fills four phases of 2.5 ns, counted from the rising CLK edges. CE and WE are sampled at
+the phase-0 edge. A write stores D0..D15 at address A0..A3. A read drives Q0..Q15 from the word at
+A0..A3 after the phase-2 edge, and Q holds its value until the next read. With CE low at the
+phase-0 edge nothing fires, the bitlines float and every row supply stays at VDD (retention). CLK
+may stop in retention.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 50
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - in
+     - 400 MHz phase clock, rising edges count the phases
+   * - RST_N
+     - in
+     - asynchronous reset, low active
+   * - CE
+     - in
+     - access enable, sampled at the phase-0 edge
+   * - WE
+     - in
+     - write (1) or read (0), sampled at the phase-0 edge
+   * - A0..A3
+     - in
+     - word address
+   * - D0..D15
+     - in
+     - write data
+   * - Q0..Q15
+     - out
+     - read data, held between reads
+   * - VDD, VSS
+     - supply
+     - core supply, 1.0 V to 1.32 V
+
+The first rising CLK edge after RST_N rises is a phase-0 edge. Reset leaves the sequencer in
+retention; it does not define Q, which keeps the state of its output latches until the first
+read.
+
+Access timing
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 40
+
+   * - Phase
+     - Read
+     - Write
+   * - 0
+     - bitlines precharged, address decoded
+     - the same, and VDDR of the row lowered
+   * - 1
+     - wordline on until the falling CLK edge
+     - wordline and write drivers on
+   * - 2
+     - SAE fires the latches at the edge, Q updates
+     - wordline and drivers off, VDDR back at VDD
+   * - 3
+     - precharge
+     - precharge
+
+::
+
+    phase                    |     0     |     1     |     2     |     3     |     0
+    CLK          ~~~~~~\_____/~~~~~\_____/~~~~~\_____/~~~~~\_____/~~~~~\_____/~~~~~\_____
+    CE WE A D    =====X===============================================X==================
+    PRE_N        ~~~~~~~~~~~~~\___________/~~~~~~~~~~~~~~~~~~~~~~~\___________/~~~~~~~~~~
+    WL, read     ___________________________/~~~~~~~~~~\_________________________________
+    SAE, read    _______________________________________/~~~~~~~~~~~\____________________
+    Q, read      ==========================================X=============================
+    WL, write    ___________________________/~~~~~~~~~~~\________________________________
+    WEN, write   ___________________________/~~~~~~~~~~~\________________________________
+    VDDR, write  ~~~~~~~~~~~~~~~~~~~~~~~\_______________________/~~~~~~~~~~~~~~~~~~~~~~~~
+
+The inputs change 1.5 ns before the phase-0 edge in the benches and are held until 1.0 ns after the
+phase-3 edge. PRE_N is drawn for an idle access next, and the diagram is not to scale.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 30
+
+   * - Parameter
+     - Value
+     - Note
+   * - Phase (CLK period)
+     - 2.5 ns
+     - one access in four phases, 100 MHz
+   * - A, D, CE, WE setup to the phase-0 edge
+     - 0.5 ns
+     - minimum
+   * - A, D, CE, WE hold after the phase-3 edge
+     - 1.0 ns
+     - minimum
+   * - RST_N rise to the first rising CLK edge
+     - 0.5 ns
+     - minimum; that edge is phase 0
+   * - Read access, phase-1 edge to Q
+     - 4.0 ns
+     - maximum, at slow
+
+Operating range
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30
+
+   * - Quantity
+     - Range
+   * - VDD
+     - 1.0 V to 1.32 V
+   * - Temperature
+     - -40 C to 85 C
+   * - CLK
+     - 400 MHz (2.5 ns phases)
+
+Every row is simulated at five corners unless it names fewer: typical (tt, 1.2 V, 27 C), slow
+(ss, 1.0 V, -40 C), fast (ff, 1.32 V, 85 C), sf_cold (sf, 1.0 V, -40 C) and fs_hot (fs, 1.0 V,
+85 C).
+
+Figures
+-------
+
+The limits are the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 22 12 16 6
+
+   * - Row
+     - Limit
+     - Figure
+     - Corner
+     - Source
+     - Run
+   * - write_trip, I_W with assist, 200 samples
+     - sigma/mean at most 0.2
+     - 0.107 (mean over sigma 9.38), mean 32.33 uA
+     - slow
+     - schematic cell
+     - CI
+   * - I_W without assist, 200 samples (reported)
+     - none
+     - mean 32.16 uA, sigma 3.44 uA
+     - slow
+     - schematic cell
+     - CI
+   * - read_snm, 200 samples
+     - sigma/mean at most 0.2
+     - 0.106 (mean over sigma 9.44), mean 118.5 mV
+     - fast, 1.0 V
+     - schematic cell
+     - CI
+   * - read_snm_sigma_typical (stretch)
+     - at most 20 mV
+     - 12.4 mV
+     - typical
+     - schematic cell
+     - CI
+   * - split_over_offset
+     - at least 6
+     - 127.3 (967.6 mV over 7.60 mV)
+     - slow
+     - split: extracted core; offset: schematic latch, 100 samples
+     - CI
+   * - read_access
+     - at most 4.0 ns
+     - 3.78 ns
+     - slow
+     - extracted core
+     - CI
+   * - model_read_access, model against transistors
+     - at most 15 %
+     - 0.46 % to 1.21 %
+     - every corner
+     - model and extracted core
+     - CI
+   * - error on the circuit's own part of the access (access less 2.5 ns)
+     - none
+     - 1.70 % to 4.47 %
+     - every corner
+     - model and extracted core
+     - CI
+   * - hold_leakage
+     - at most 1.5 nA a bit
+     - 1.239 nA
+     - fast
+     - extracted core
+     - CI
+   * - core_hold_leakage, core alone
+     - at most 1.5 nA a bit
+     - 1.011 nA
+     - fast
+     - extracted core
+     - CI
+   * - energy, one write and one read
+     - at most 8 pJ
+     - 7.35 pJ
+     - typical
+     - extracted core
+     - CI
+   * - function_typical
+     - 512 bits
+     - 512
+     - typical
+     - extracted core
+     - CI
+   * - function_corners
+     - 512 bits
+     - 512 at all ten points
+     - every corner, 1.0 V and 1.32 V
+     - extracted core
+     - CI
+   * - cell_vmin (stretch), 200 samples
+     - every sample
+     - 200 of 200
+     - slow, 0.9 V
+     - schematic column
+     - CI
+   * - assist_level, VDDR 2.5 ns into a write
+     - 0.30 V to 0.70 V
+     - 0.494 V to 0.640 V
+     - every corner
+     - schematic cell
+     - CI
+   * - read_wl_before_sae
+     - at least 0 ps
+     - 170 ps to 865 ps
+     - every corner
+     - extracted core
+     - CI
+   * - read_precharge_before_wl
+     - at least 0 ps
+     - 48.6 ps to 195 ps
+     - every corner
+     - extracted core
+     - CI
+   * - cell_read_fs_hot, 200 samples
+     - every sample
+     - 200 of 200
+     - fs_hot
+     - schematic column
+     - CI
+   * - retention_leakage (stretch), whole macro
+     - at most 1.5 nA a bit
+     - 5.86 nA, missed
+     - fast
+     - extracted core
+     - CI
+   * - logic_bench, failed checks
+     - 0
+     - 0
+     - logic
+     - model (the sequencer's RTL in it)
+     - CI
+   * - logic_reset, unknown outputs
+     - 0
+     - 0
+     - logic
+     - model (the sequencer's RTL in it)
+     - CI
+   * - flow_route, DRC violations
+     - 0
+     - 0
+     - flow
+     - extracted layout of the routed sequencer
+     - CI
+   * - flow_slack_slow
+     - at least 0 ns
+     - 0.089 ns
+     - kit slow Liberty
+     - extracted layout of the routed sequencer
+     - CI
+   * - flow_slack_fast
+     - at least 0 ns
+     - 0.169 ns
+     - kit fast Liberty
+     - extracted layout of the routed sequencer
+     - CI
+   * - flow_derate
+     - at least 5 %
+     - 5 %
+     - flow
+     - extracted layout of the routed sequencer
+     - CI
+
+The drawn core is clean in the kit's DRC and matches its schematic in LVS (1,584 devices, 66
+ports), and takes 1,780 um2.
+
+Read access by corner
+---------------------
+
+The model bench runs the model through the read bench's accesses and compares its read access
+with one transistor read of the macro with the extracted core at the same corner. Both are timed
+from the phase-1 CLK edge to the last Q bit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 12 10 12
+
+   * - Corner
+     - Transistors, ns
+     - Model, ns
+     - Error
+     - Circuit part
+   * - typical
+     - 3.09
+     - 3.08
+     - 0.56 %
+     - 2.92 %
+   * - slow
+     - 3.78
+     - 3.73
+     - 1.14 %
+     - 3.38 %
+   * - fast
+     - 2.91
+     - 2.89
+     - 0.58 %
+     - 4.10 %
+   * - sf_cold
+     - 3.42
+     - 3.40
+     - 0.46 %
+     - 1.70 %
+   * - fs_hot
+     - 3.43
+     - 3.39
+     - 1.21 %
+     - 4.47 %
+
+"Circuit part" is the error on the access less the 2.5 ns of clock phase that every read waits
+before SAE fires. That part is 0.4 ns to 1.3 ns, so it shows how well the model follows the
+circuit, where the error on the whole access is diluted by the phase.
+
+Model
+-----
+
+``model/lorgate.sv`` holds the sequencer's RTL and models what follows it with the parameters of
+one corner, in a package ``lorgate_corner`` that the model bench writes from its block runs. The
+equations are:
+
+- WL rises ``T_WL_ON_NS`` after the phase-1 edge and falls ``T_WL_OFF_NS`` after the falling edge
+  in phase 1 (a write's wordline falls at the phase-2 edge, with the same delay).
+- The split is ``I_READ_UA * t_WL / C_BL_FF``, where t_WL is the time that the wordline is on,
+  and cannot exceed VDD.
+- SAE reaches the latches ``T_SAE_NS`` after the phase-2 edge, and Q moves
+  ``T_SAT + TAU * ln(1 + S_REF / split)`` later, with separate fits for Q rising and falling.
+  A split below ``SPLIT_MIN_V`` (the smallest split of the latch run), or SAE while WL is on,
+  gives an unknown Q.
+- A write lands when the wordline and the write drivers overlap for ``T_WRITE_NS``, or leaves the
+  word unknown. VDDR of the written row sits at ``VDDR_ASSIST_V`` while WA is high.
+- At any supply other than the corner's, Q is unknown.
+
+Block runs at each corner, each through the cells that signoff gives (the extracted core
+included):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 60
+
+   * - Run
+     - Parameters
+   * - cell
+     - read current of one cell while its bitline falls from VDD to VDD/2
+   * - capacitance
+     - bitline and wordline capacitance of the extracted core with its column circuits, from the charge of a ramp
+   * - control
+     - the synthesized sequencer with its loads: CLK to WL, WA, WEN and SAE
+   * - latch
+     - 16 latches on the SAE buffer, at 8 splits each way (1 % to 95 % of VDD)
+   * - write
+     - a row of the extracted core written through rowdec and colio: write time, and VDDR 2.5 ns after WA rises
+
+At slow the model bench of CI gave a read current of 20.2 uA, a bitline of 19.3 fF and a
+wordline of 23.8 fF. The bitlines split fully at every corner (0.96 V to 1.25 V on
+transistors), so the model's split is clipped at VDD and the latch sits near its fastest.
+
+Curves
+------
+
+.. figure:: butterfly_fast.png
+
+   Butterfly of the nominal cell at fast, 1.0 V, 85 C, with WL and both bitlines at VDD.
+   ``signoff sim signoff/lorgate.toml butterfly --corner fast --samples 0 --at vdd=1.0`` with the
+   cells and benches of commit 7b51e62 (schematic cell). ``make plots`` runs this and the next
+   three benches and draws their plots with ``doc/plots.py``.
+
+.. figure:: ncurve_slow.png
+
+   N-curve of the nominal cell at slow, with VDDR at VDD and lowered by the row supply.
+   ``signoff sim signoff/lorgate.toml ncurve --corner slow --samples 0`` with the cells and benches
+   of commit 7b51e62 (schematic cell with the extracted row wire).
+
+.. figure:: read_slow.png
+
+   The timed read at slow: CLK, the wordline, one bitline pair, SAE and Q0, from the phase-1
+   edge. ``signoff sim signoff/lorgate.toml read --corner slow`` with the cells and benches of
+   commit 7b51e62 (extracted core).
+
+.. figure:: retention_fast.png
+
+   Retention current of each block at fast, 1.32 V, 85 C, with CE low and CLK stopped.
+   ``signoff sim signoff/lorgate.toml retention --corner fast`` with the cells and benches of
+   commit 7b51e62 (extracted core).
+
+.. figure:: core_layout.png
+
+   The drawn core, 16 x 16 cells and a row supply at the end of each row (``make layout-png``).
+
+Write assist
+------------
+
+The cell writes without the assist at every corner, and the assist adds little to I_W. From the
+nominal N-curve, ``signoff sim signoff/lorgate.toml ncurve --corner C --samples 0`` on commit
+f6a85a6 (schematic cell with the extracted row wire):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 14 14 10
+
+   * - Corner
+     - VDDR 2.5 ns into a write
+     - I_W with assist
+     - I_W without assist
+     - Assist adds
+   * - slow
+     - 0.640 V
+     - 31.89 uA
+     - 31.79 uA
+     - 0.3 %
+   * - sf_cold
+     - 0.610 V
+     - 37.92 uA
+     - 37.38 uA
+     - 1.4 %
+   * - fast
+     - 0.513 V
+     - 108.09 uA
+     - 100.94 uA
+     - 7.1 %
+   * - slow at 0.9 V
+     - 0.637 V
+     - 20.03 uA
+     - 19.91 uA
+     - 0.6 %
+   * - typical
+     - 0.561 V
+     - 74.17 uA
+     - 71.88 uA
+     - 3.2 %
+   * - fs_hot
+     - 0.494 V
+     - 49.78 uA
+     - 49.64 uA
+     - 0.3 %
+
+In a write of a whole row the lowered level is not held as well. The model's write run (a row of
+the extracted core written through rowdec and colio) reads VDDR 2.5 ns after WA rises at 0.52 V
+(sf_cold, fs_hot) to 0.73 V (fast). The fast deck ran once more outside sign-off with its
+waveforms written out: VDDR fell to 0.59 V before the wordline opened and then climbed back to
+0.73 V, while the new high node of a written cell sat near 0.8 V, pulled up from its floating
+bitline, above VDDR, so its pull-up fed VDDR. That run is no row of the specification, and the
+write still completed in 94 ps at fast.
+
+Planted faults
+--------------
+
+Each is a patch that sign-off applies to a copy of the project, and each is caught in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 40 14
+
+   * - Patch (tests/faults/)
+     - Slip
+     - Fails
+   * - ``clamp_diode_gate.patch``
+     - the clamp diode's gate on VSS, so VDDR never drops
+     - assist_level
+   * - ``sae_buffer.patch``
+     - the SAE column buffer a buf_1 in place of a buf_16
+     - read_access
+   * - ``sae_phase.patch``
+     - SAE decoded from phase 0
+     - logic_bench
+   * - ``pullup_on_vdd.patch`` (``signoff/core.toml``)
+     - one cell's pull-up source on VDD in the layout
+     - LVS
+
+In CI the clamp-diode fault left VDDR at 1.30 V 2.5 ns into a write at fast, the SAE-buffer fault
+read in 4.77 ns at slow, and the SAE-phase fault gave 1,506 failed checks. The layout fault is
+planted by ``signoff/core.toml`` and fails its LVS.
+
+The model bench at slow on a copy with the SAE-buffer patch (``signoff sim signoff/lorgate.toml
+model --corner slow``) gave 4.89 ns in the model and 4.77 ns on transistors, against 3.73 ns and
+3.78 ns without it (design review, R4).
+
+Estimates and what was not run
+------------------------------
+
+- No noise figure is quoted. The latch offset is from mismatch samples alone, and no ``.noise``
+  run was made.
+- The extraction has wire capacitance only. The row decoder, column circuits, sense latches and
+  sequencer are simulated as their schematics, with estimated control wires, since they have no
+  layout.
+- No Liberty view is characterised. The macro is judged by the rows above on transistors.
+- The sequencer's slack comes from the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+  Liberty, as the kit has none at 1.0 V, -40 C, with one set of extracted parasitics for both.
+  Its DRC count adds the detailed router's violations and the kit's KLayout deck on the final GDS
+  without its density rules, which bind a whole chip after fill; the bare block fails all 15 of
+  them. The flow's own LVS (``make lvs``) fails as installed and was not run.
+- The stretch row retention_leakage is missed: the whole macro draws 5.86 nA a bit at fast, most
+  of it in the periphery, which has no power gating.
+- The model holds at its corner's supply only. It does not model leakage, retention or
+  mismatch.

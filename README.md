@@ -54,12 +54,12 @@ did not drop at slow, 1.0 V, -40 C (see the design review).
 
 ## Results
 
-Every figure below names its run. "CI" is `bash .ci/run` of 2026-12-25 on a clean clone of commit
-f6a85a6, which ran `signoff run signoff/lorgate.toml` and `signoff run signoff/core.toml`; `sim`
-stands for `signoff sim signoff/lorgate.toml` with the bench and corner that follow, on the same
-commit. The limits are the specification's, in `signoff/lorgate.limits.toml` and
-`signoff/core.limits.toml`. Corners: typical (tt, 1.2 V, 27 C), slow (ss, 1.0 V, -40 C), fast (ff,
-1.32 V, 85 C), sf_cold (sf, 1.0 V, -40 C) and fs_hot (fs, 1.0 V, 85 C).
+Every figure below names its run. "CI" is `bash .ci/run` of 2026-12-26 on a clean clone of commit
+7b51e62, which ran `signoff run signoff/lorgate.toml` and `signoff run signoff/core.toml`; `sim`
+stands for `signoff sim signoff/lorgate.toml` with the bench and corner that follow. The limits are
+the specification's, in `signoff/lorgate.limits.toml` and `signoff/core.limits.toml`. Corners:
+typical (tt, 1.2 V, 27 C), slow (ss, 1.0 V, -40 C), fast (ff, 1.32 V, 85 C), sf_cold (sf, 1.0 V,
+-40 C) and fs_hot (fs, 1.0 V, 85 C). The datasheet, `doc/datasheet.rst`, carries the same figures.
 
 The column "Source" says what was simulated. "Extracted core" is the drawn core
 (`layout/core.py`), extracted by Magic with its wire capacitance (826 fF, no wire resistance),
@@ -67,7 +67,10 @@ inside a macro whose row decoder, column circuits, sense latches and sequencer a
 schematics; signoff's own table calls these rows "met on the schematic" for that reason.
 "Schematic cell" is a bench of one schematic cell (ncurve, butterfly) and "schematic column" one
 column of schematic cells with its column circuits and sense latch (cellrw); ncurve and cellrw add
-the extracted wire of the bitlines, wordline and row supply as capacitors.
+the extracted wire of the bitlines, wordline and row supply as capacitors. "Model" is the
+real-number model, `model/lorgate.sv`, with its parameters from block runs at the same corner. The
+logic rows run the sequencer's RTL inside the model in Icarus, and the flow rows read the routed
+sequencer with its extracted parasitics.
 
 | Row | Corner | Limit | Figure | Source | Run |
 |---|---|---|---|---|---|
@@ -88,10 +91,28 @@ the extracted wire of the bitlines, wordline and row supply as capacitors.
 | read_precharge_before_wl, precharge off to WL | every corner | 0 ps at least | 48.6 ps (fast) to 195 ps (slow) | extracted core | CI |
 | cell_read_fs_hot, 200 samples | fs_hot | every sample | 200 of 200 | schematic column | CI |
 | retention_leakage (stretch), whole macro | fast | 1.5 nA a bit at most | 5.86 nA, **missed** | extracted core | CI |
+| model_read_access, model against transistors | every corner | 15 % at most | 0.46 % (sf_cold) to 1.21 % (fs_hot) | model and extracted core | CI |
+| error on the circuit's own part of the access (access less 2.5 ns) | every corner | none | 1.70 % (sf_cold) to 4.47 % (fs_hot) | model and extracted core | CI |
+| logic_bench, failed checks | typical | 0 | 0 | model with the sequencer's RTL | CI |
+| logic_reset, unknown outputs after reset | typical | 0 | 0 | model with the sequencer's RTL | CI |
+| flow_route, DRC violations | flow | 0 | 0 | routed sequencer | CI |
+| flow_slack_slow, worst setup or hold slack | kit slow Liberty (1.08 V, 125 C) | 0 ns at least | 0.089 ns | routed sequencer, extracted | CI |
+| flow_slack_fast | kit fast Liberty (1.32 V, -40 C) | 0 ns at least | 0.169 ns | routed sequencer, extracted | CI |
+| flow_derate | flow | 5 % at least | 5 % | routed sequencer | CI |
 
 The core itself (`signoff run signoff/core.toml` in CI) is clean in the kit's DRC, matches its
 schematic in LVS (1,584 devices, 66 ports), takes 1,780 um2, and its planted layout fault (one
-pull-up on VDD) fails LVS. The clamp-diode fault of the row supply fails assist_level in CI.
+pull-up on VDD) fails LVS. In CI the clamp-diode fault of the row supply fails assist_level, a
+buf_1 in place of the SAE column buffer fails read_access (4.77 ns at slow), and SAE decoded from
+phase 0 fails logic_bench (1,506 failed checks). In a model bench run at slow on a copy with the
+SAE-buffer patch, the model followed the slip to 4.89 ns (design review, R4).
+
+The model's read access is within 1.3 % of the transistors' at every corner. Because 2.5 ns of
+every read is clock phase, the model bench also prints its error on the rest of the access, which
+is 1.7 % to 4.5 %. The sequencer's flow slack comes from the kit's slow and fast Liberty, since the
+kit has none at 1.0 V, -40 C. Its DRC count adds the detailed router's violations and the kit's
+KLayout deck on the final GDS without its density rules, which bind a whole chip after fill (the
+bare block fails all 15 of them). The flow's own `make lvs` fails as installed and is not run.
 
 retention_leakage is the project's own stretch row, and it is missed. The specification's
 hold_leakage counts the core and its column circuits only, and is met. With CE low the whole
@@ -102,9 +123,9 @@ CI). The periphery is built of the kit's standard devices and cells with no powe
 The write assist adds almost nothing here, and the cell writes without it inside the
 specification's whole range. The cell's pull-ups are long (L = 0.30 um), chosen for hold leakage,
 and are weak enough that the access device overpowers them unaided. Resizing the cell so that the
-assist carries the write waits until the whole specification is built. I_W from the nominal
-N-curve, on the schematic cell with the row's extracted VDDR wire, from `sim ncurve --corner C
---samples 0` (slow at 0.9 V with `--at vdd=0.9`):
+assist carries the write waited until the whole specification was built, and has not been done.
+I_W from the nominal N-curve, on the schematic cell with the row's extracted VDDR wire, from
+`sim ncurve --corner C --samples 0` on commit f6a85a6 (slow at 0.9 V with `--at vdd=0.9`):
 
 | Corner | VDDR 2.5 ns into a write | VDDR at the trip point | I_W with assist | I_W without assist | Assist adds |
 |---|---|---|---|---|---|
@@ -120,26 +141,35 @@ matters: the trip point sits where the lowered VDDR changes the pull-up's curren
 fast and typical does it add 3 % to 7 %. The assist's level is checked by
 the project's row assist_level.
 
+In a write of a whole row the lowered level is not held as well. The model bench's write run (row
+0 of the extracted core written through rowdec and colio, in CI) reads VDDR 2.5 ns after WA rises
+at 0.52 V (sf_cold, fs_hot) to 0.73 V (fast). The fast deck ran once more outside sign-off with its
+waveforms written out: VDDR fell to 0.59 V before the wordline opened and then climbed back to
+0.73 V, while the new high node of a written cell sat near 0.8 V, pulled up from its floating
+bitline, above VDDR, so its pull-up fed VDDR. That run is no row of the specification, and the
+write still completed in 94 ps at fast.
+
 Each block's shortest bench also ran once outside CI at the 16 crossings of the specification's
 ranges (ss, ff, sf and fs; 1.0 V and 1.32 V; -40 C and 85 C), on the schematic blocks of commit
 f6a85a6 with `make crossings CROSSING_JOBS=8`: all 240 figures pass (`doc/crossings.rst`). The
 tightest are a read access of 3.82 ns at ss, 1.0 V, -40 C (budget 4.0 ns) and a gap of 38.5 ps from
 precharge off to wordline on at ff, 1.32 V, -40 C.
 
-CI took 5,155 s (86 minutes) on eight cores, most of it in eleven macro transients; the design
-review's section on run time gives each bench's time and a profile of one macro transient.
+`signoff/pending`, which CI prints, holds no row and no part: every part of the specification is
+built and every binding row is met. CI ended with SIGNOFF PASS for both `signoff/lorgate.toml` and
+`signoff/core.toml`. The stretch row retention_leakage is missed, as above.
 
-The rows whose bench is not built yet, and the parts not built yet, are listed in
-`signoff/pending`, which CI prints: the real-number model and its sense-path fault, the
-sequencer's own bench and reset test with its SAE-phase fault, the sequencer's OpenROAD flow, and
-the datasheet. While they stand, the verdict of `signoff/lorgate.toml` is SIGNOFF OPEN.
+CI took 4,552 s (76 minutes) on eight cores, most of it in eleven macro transients; the design
+review's section on run time gives each bench's time and a profile of one macro transient.
 
 ## Set-up and use
 
 The tools come with the machine: ngspice, Yosys (with read_slang), Magic, netgen and KLayout
-(which signoff runs for DRC, LVS and extraction), the IHP SG13G2 kit under `$PDK_ROOT`, and
-`signoff`, the sign-off command that this project needs. The Python packages (numpy, pytest, gdstk
-and klayout) are in `requirements.txt`. Set up with:
+(which signoff runs for DRC, LVS and extraction), Icarus Verilog (the model and the sequencer's
+testbench), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (the sequencer's flow), the IHP
+SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that this project needs. The
+Python packages (numpy, pytest, gdstk, klayout and matplotlib) are in `requirements.txt`. Set up
+with:
 
 ```
 python3 -m pip install -r requirements.txt
@@ -175,12 +205,19 @@ make check
 ```
 
 `bash .ci/run` installs what it needs and then runs `make check` from a clean build. Only a run
-whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict
-is SIGNOFF OPEN.
+whose last line is SIGNOFF PASS is signed off. A row or part listed in `signoff/pending` turns a
+failure there into SIGNOFF OPEN.
 
-Two longer jobs run outside CI. `make crossings` runs each block's shortest bench at the 16
+Longer jobs run outside CI. `make crossings` runs each block's shortest bench at the 16
 crossings of the specification's ranges and writes `doc/crossings.rst`. `make layout-png` draws
-the pictures of the core and the bitcell in `doc/`.
+the pictures of the core and the bitcell in `doc/`, and `make plots` runs the benches behind the
+datasheet's curves and draws them (`doc/plots.py`).
+
+The model bench alone, at one corner, prints the model's parameters and both errors:
+
+```
+signoff sim signoff/lorgate.toml model --corner slow
+```
 
 ## Layout of the repository
 
@@ -188,10 +225,12 @@ the pictures of the core and the bitcell in `doc/`.
 |---|---|
 | cells/ | one block a file: bitcell, rowsupply, core (typed out by `gen_core.py`), rowdec, colio, sa, and the macro (typed out by `gen_lorgate.py`) |
 | rtl/ | the sequencer in SystemVerilog and its Yosys script |
-| benches/ | ngspice decks, one a bench; hold, corehold, energy and retention are typed out by `gen_benches.py`, the crossings configuration by `gen_crossings.py` |
+| model/ | the real-number model of the macro in SystemVerilog |
+| flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow |
+| benches/ | ngspice decks, one a bench, and the testbenches of the model and the sequencer; hold, corehold, energy and retention are typed out by `gen_benches.py`, the crossings configuration by `gen_crossings.py` |
 | layout/ | the core's layout, drawn by `core.py` with gdstk (`make layout` writes build/gds/core.gds), `plot.py` for the pictures in doc/, and `rules.py`, our own check of LU.b and the wide-metal spacing |
-| lorgate/ | measurements, stimulus generator, and the sequencer netlist converter |
+| lorgate/ | measurements, stimulus generator, the sequencer netlist converter, and the model, seq_check and seq_flow benches |
 | sizing/ | sizing sweeps; `make leakage` and `make gmid` write the tables in doc/ |
-| doc/ | design review, design notes, range crossings, leakage and gm/ID tables, layout pictures |
+| doc/ | datasheet and its plots, design review, design notes, range crossings, leakage and gm/ID tables, layout pictures |
 | signoff/ | sign-off configuration, the locked limits, and the open items |
 | tests/ | unit tests of the measurements and generators, with their inputs in tests/cases/ |
