@@ -276,9 +276,9 @@ The model bench refused its own cell run
 Block runs of the model too slow for sign-off
    At slow the control deck with a 5 ps print step ran for over two and a half minutes, because
    ngspice caps its time step at the print step, and the write deck, which holds the whole
-   extracted core, took 200 s at reltol 1e-4. Fix: 20 ps print steps where the edges are 50 ps or
-   longer, and KLU at reltol 1e-3 for the decks that hold the core, as the read bench has it. The
-   write deck then took 81 s, and its write time moved by 0.2 %. The whole model bench took
+   extracted core, took about 3.5 minutes of CPU at reltol 1e-4. Fix: 20 ps print steps where the
+   edges are 50 ps or longer, and KLU at reltol 1e-3 for the decks that hold the core, as the read
+   bench has it. The write deck then took 82 s of CPU, and its write time moved by 0.2 %. The whole model bench took
    5 minutes 16 s for the five corners side by side (``signoff sim signoff/lorgate.toml model -j 5``).
 
 The sequencer's floorplan too narrow for the flow's power grid

@@ -28,7 +28,7 @@ SPLITS = [0.01, 0.02, 0.05, 0.1, 0.2, 0.4, 0.7, 0.95]
 BITLINE_RAMP_NS = 1.0
 
 # Decks that hold the whole core run with KLU at reltol 1e-3, as the read bench does. At slow the
-# write deck then took 81 s against 200 s, and its write time moved by 0.2 %.
+# write deck then took 82 s of CPU against about 3.5 minutes, and its write time moved by 0.2 %.
 FAST_OPTIONS = ".options reltol=1e-3 klu"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -58,7 +58,7 @@ def spice_values(text, names):
 
 
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
-                    r"unable to open|^\s*warning: .*ic on non-existent node|no such vector")
+                    r"unable to open|^\s*warning\s*:\s*ic on non-existent node|no such vector")
 
 
 def ngspice(deck, folder, names):

@@ -130,3 +130,14 @@ def test_plan_text_lists_timing_and_accesses():
     lines = model.plan_text(plan).splitlines()
     assert lines[0] == "2.5000 5.0000 1.5000 3.7500 55.0000 3"
     assert lines[1:] == [f"2 5 {WORD}", f"1 5 {WORD}", "0 0 0"]
+
+
+@pytest.mark.parametrize("line, fatal", [
+    ("Warning : IC on non-existent node xcore.xr0c0_q", True),
+    ("Error: unknown subckt: xbsae sae sae_seq vdd 0 sg13g2_buf_3", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1e-09", True),
+    ("Warning: singular matrix:  check node wl0", False),
+    ("Note: Simulation executed from .control section", False),
+])
+def test_ngspice_errors_that_void_a_block_run(line, fatal):
+    assert bool(model.ERRORS.search(f"Circuit: deck\n{line}\n")) == fatal
