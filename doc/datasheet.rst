@@ -17,6 +17,40 @@ capacitance (no wire resistance), inside a macro whose periphery is still its sc
 "Schematic" is a bench of schematic cells, and "model" the real-number model
 (``model/lorgate.sv``) with its parameters from block runs at the same corner.
 
+Summary
+-------
+
+.. list-table::
+   :widths: 30 50
+
+   * - Name
+     - lorgate
+   * - Size
+     - 16 words x 16 bits, one port, no column multiplexing
+   * - Process and devices
+     - IHP SG13G2, sg13_lv MOS only
+   * - Area
+     - 1,780 um2 for the drawn core (16 x 16 cells and 16 row supplies); the periphery is not drawn
+   * - Access
+     - one read or write in four phases of a 400 MHz clock (10 ns)
+   * - Supply and temperature
+     - 1.0 V to 1.32 V, -40 C to 85 C
+   * - Read access
+     - 3.78 ns at slow from the phase-1 CLK edge (specification: 4.0 ns)
+
+::
+
+                 +---------------------+
+        CLK ---->|                     |
+      RST_N ---->|                     |
+         CE ---->|       lorgate       |
+         WE ---->|                     |----> Q0..Q15
+     A0..A3 ---->|                     |
+    D0..D15 ---->|                     |
+                 +---------------------+
+                        |        |
+                       VDD      VSS
+
 Function
 --------
 
