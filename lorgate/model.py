@@ -451,24 +451,34 @@ def model_access(text, phase1_ns, word, phase_ns=PHASE_NS):
     return max(times) - phase1_ns, fired[0]
 
 
+def icarus(folder, sources, program, top=None):
+    """Compile sources with Icarus into folder/program and run it there; returns what it printed."""
+    folder = Path(folder)
+    for tool in ("iverilog", "vvp"):
+        if not shutil.which(tool):
+            raise ModelError(f"{tool} is not on PATH")
+    for source in sources:
+        if not Path(source).is_file():
+            raise ModelError(f"{source}: no such file")
+    sources = [str(Path(source).resolve()) for source in sources]
+    command = ["iverilog", "-g2012", *(["-s", top] if top else []), "-o", program, *sources]
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / "iverilog.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise ModelError(f"iverilog failed: {(done.stdout + done.stderr).strip()[-600:]}")
+    done = subprocess.run(["vvp", "-n", program], cwd=folder, capture_output=True, text=True)
+    log = folder / f"{Path(program).stem}.log"
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?im)^(error|fatal)", done.stdout + done.stderr):
+        raise ModelError(f"vvp exited with {done.returncode} or printed an error; see {log}")
+    return done.stdout
+
+
 def run_model(folder, package, plan):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "plan.txt").write_text(plan_text(plan))
-    for tool in ("iverilog", "vvp"):
-        if not shutil.which(tool):
-            raise ModelError(f"{tool} is not on PATH")
-    compile_log = folder / "iverilog.log"
-    done = subprocess.run(["iverilog", "-g2012", "-o", "model.vvp", str(package), *map(str, SOURCES)],
-                          cwd=folder, capture_output=True, text=True)
-    compile_log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise ModelError(f"iverilog failed; see {compile_log}")
-    done = subprocess.run(["vvp", "-n", "model.vvp"], cwd=folder, capture_output=True, text=True)
-    (folder / "vvp.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?im)^(error|fatal)", done.stdout + done.stderr):
-        raise ModelError(f"vvp failed; see {folder / 'vvp.log'}")
-    return done.stdout
+    return icarus(folder, [package, *SOURCES], "model.vvp")
 
 
 # transistor read

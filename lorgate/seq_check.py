@@ -2,14 +2,12 @@
 
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-from lorgate import model
+from lorgate import model, waves
 
-SOURCES = ["rtl/sequencer.sv", "model/lorgate.sv", "benches/seq_check_tb.sv"]
+SOURCES = [model.ROOT / "rtl/sequencer.sv", model.ROOT / "model/lorgate.sv", model.ROOT / "benches/seq_check_tb.sv"]
 TOP = "seq_check_tb"
 PACKAGE = "lorgate_corner.sv"
 FINISHED = "seq_check finished"
@@ -48,31 +46,12 @@ def parse(text):
     return found
 
 
-def tool(name):
-    path = shutil.which(name)
-    if not path:
-        raise BenchError(f"{name} is not on PATH")
-    return path
-
-
 def simulate(folder, package, sources=SOURCES):
     """Compile and run the testbench in folder. Returns the simulation log's text."""
-    folder = Path(folder)
-    for source in [package, *sources]:
-        if not Path(source).is_file():
-            raise BenchError(f"{source}: no such file")
-    program = folder / "seq_check.vvp"
-    command = [tool("iverilog"), "-g2012", "-s", TOP, "-o", str(program), str(package), *map(str, sources)]
-    built = subprocess.run(command, capture_output=True, text=True)
-    (folder / "iverilog.log").write_text(built.stdout + built.stderr)
-    if built.returncode != 0:
-        raise BenchError(f"iverilog failed: {(built.stdout + built.stderr).strip()[-600:]}")
-
-    ran = subprocess.run([tool("vvp"), "-n", str(program)], capture_output=True, text=True)
-    (folder / "seq_check.log").write_text(ran.stdout + ran.stderr)
-    if ran.returncode != 0:
-        raise BenchError(f"vvp exited with {ran.returncode}; see {folder / 'seq_check.log'}")
-    return ran.stdout
+    try:
+        return model.icarus(folder, [package, *sources], "seq_check.vvp", top=TOP)
+    except model.ModelError as error:
+        raise BenchError(str(error)) from None
 
 
 def measure(folder, corner):
@@ -92,20 +71,15 @@ def measure(folder, corner):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
-        if len(argv) > 1:
-            raise BenchError("give one run folder at most")
-        folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+        folder = waves.run_folder(argv)
         corner = os.environ.get("SIGNOFF_CORNER")
-        if not folder or not Path(folder).is_dir():
-            raise BenchError("give a run folder, or run under signoff with SIGNOFF_DIR set")
         if not corner:
             raise BenchError("SIGNOFF_CORNER must name the corner of the block runs")
         figures = measure(folder, corner)
-    except (BenchError, model.ModelError) as error:
+    except (BenchError, model.ModelError, waves.WaveError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
-    for name in FIGURES:
-        print(f"{name} = {figures[name]}")
+    waves.report(figures)
     return 0
 
 

@@ -9,6 +9,8 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from lorgate import waves
+
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 DESIGN = "sequencer"
@@ -182,18 +184,13 @@ def run_flow(work):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
-        if len(argv) > 1:
-            raise FlowError("give one work folder at most")
-        work = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
-        if not work:
-            raise FlowError("no work folder given and SIGNOFF_DIR is not set")
+        work = waves.run_folder(argv)
         run_flow(work)
         figures = measure(work)
-    except FlowError as error:
+    except (FlowError, waves.WaveError) as error:
         print(f"Error: {error}", file=sys.stderr)
         sys.exit(1)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    waves.report(figures)
 
 
 if __name__ == "__main__":
