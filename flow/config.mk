@@ -20,15 +20,12 @@ export LIB_FILES = $(SLOW_LIB_FILES)
 export HOLD_SLACK_MARGIN = 0.05
 
 # floorplan
-# At 30 % the core came out 46.6 um wide, too narrow for the platform grid's TopMetal straps
-# (PDN-0185). At 18 % it is about 60 um square.
-export CORE_UTILIZATION = 18
-export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
-export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+# The core has a fixed size, because the platform grid's TopMetal straps need more than 53.6 um
+# of core each way (PDN-0185), and a core sized by utilisation shrinks with the logic. 125 sites
+# by 16 rows is 60.0 x 60.48 um, in the platform's 17.5 um margin snapped to the site grid.
+export DIE_AREA = 0 0 95.52 98.28
+export CORE_AREA = 17.76 18.9 77.76 79.38
 
 # Liberty's fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
-
-# Decap cells are left out of the fill, which stays clean when placed before detailed routing.
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -17,16 +17,21 @@ set_input_delay -clock CLK -min 1.0 $inputs
 
 # Reset assertion is asynchronous and clears every flop at once, so nothing launched by a falling
 # RST_N is timed. Its rise is timed against the rising edges alone, as the access rules place it.
-# Whichever falling edge the falling-edge flops leave reset at, WAEN still takes 0 there, and
-# read_off_n is high before the phase-1 edge that can first set WLEN.
+# Whichever falling edge the WAEN flop leaves reset at, the counter still holds phase 3 there, so
+# WAEN takes 0, its reset value.
 set_false_path -fall_from [get_ports RST_N]
 set_false_path -rise_from [get_ports RST_N] -fall_to [get_clocks CLK]
 
 # outputs
-# PRE_N and WEN drive a buf_8 each, SAE a buf_16. WLEN and WAEN drive the row decoder's enable
-# inverters and get the buf_16 load too. Loads are the kit's fast Liberty input capacitance.
+# PRE_N and WEN drive a buf_8 each. WLEN and WAEN drive the row decoder's enable NAND and inverter
+# (6.5 um and 4.5 um of gate) and get a buf_16 load, more than either. Loads are the kit's fast
+# Liberty input capacitance, about 1.65 fF per um of gate.
+# RDEN drives the replica column's NAND2 and NAND3 (3.5 um of gate, 5.8 fF) with no buffer. Its
+# wire is estimated as a run across the 16 column pitches of the array (41.6 um, 8.3 fF), at the
+# column control lines' 0.2 fF per um.
 set_load 0.0093 [get_ports {PRE_N WEN}]
-set_load 0.0185 [get_ports {SAE WLEN WAEN}]
+set_load 0.0185 [get_ports {WLEN WAEN}]
+set_load 0.0141 [get_ports RDEN]
 
 # Every output must settle within half a phase of the CLK edge that launches it, rising or falling.
 set_output_delay -clock CLK 0 [all_outputs]
