@@ -51,14 +51,15 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # The main job: the whole macro at typical (1.2 V) writes and reads the checkerboard. signoff empties
-# its run folder on every call, so each finished run is copied to a folder of its own.
+# its run folder on every call, so each finished run is copied to a folder of its own. The --at
+# keeps it at 1.2 V: without it the bench also runs the 1.0 V and 1.32 V points of function_corners.
 macro: build
 	@stamp=$$(date +%Y%m%d-%H%M%S); kept=build/runs/macro-$$stamp; \
-	echo "The whole macro at typical runs for about 40 minutes on one core."; \
+	echo "The whole macro at typical runs for about 27 minutes on one core."; \
 	echo "Its waveforms, deck and log will be kept in $$kept."; \
-	$(SIGNOFF) sim signoff/lorgate.toml macro --corner typical | tee build/macro.log; \
+	$(SIGNOFF) sim signoff/lorgate.toml macro --corner typical --at vdd=1.2 -j 1 | tee build/macro.log; \
 	status=$${PIPESTATUS[0]}; mkdir -p $$kept; \
-	cp -r build/signoff/lorgate.sim.macro/spec/macro/. $$kept/; mv build/macro.log $$kept/sim.log; \
+	cp -r build/signoff/lorgate.sim.macro/spec/macro/typical_vdd_1.2/. $$kept/; mv build/macro.log $$kept/sim.log; \
 	echo "Kept in $$kept"; exit $$status
 
 # Each block's shortest bench at the 16 crossings of the specification's ranges (outside CI)
@@ -79,8 +80,8 @@ plots: build
 	$(PYTHON) doc/plots.py butterfly $(RUNS).butterfly/spec/butterfly/fast_vdd_1.0 doc/butterfly_fast.png
 	$(SIM) ncurve --corner slow --samples 0
 	$(PYTHON) doc/plots.py ncurve $(RUNS).ncurve/spec/ncurve/slow doc/ncurve_slow.png
-	$(SIM) read --corner slow
-	$(PYTHON) doc/plots.py read $(RUNS).read/spec/read/slow doc/read_slow.png
+	$(SIM) read --corner slow --at vdd=1.0 --at clk_high=0.5
+	$(PYTHON) doc/plots.py read $(RUNS).read/spec/read/slow_clk_high_0.5_vdd_1.0 doc/read_slow.png
 	$(SIM) retention --corner fast
 	$(PYTHON) doc/plots.py retention $(RUNS).retention/spec/retention/fast doc/retention_fast.png
 

@@ -14,8 +14,10 @@ xbuf_a1 a1 alo VDD 0 sg13g2_buf_1
 xbuf_a2 a2 alo VDD 0 sg13g2_buf_1
 xbuf_a3 a3 alo VDD 0 sg13g2_buf_1
 
-xdec a0 a1 a2 a3 WLEN WAEN wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ wa0 wa1 wa2 wa3 wa4 wa5 wa6 wa7 wa8 wa9 wa10 wa11 wa12 wa13 wa14 wa15 VDD 0 rowdec
+* RDONE_N held high, as on a write: the replica column that drives it is timed in the read bench
+xdec a0 a1 a2 a3 WLEN VDD WAEN wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ wa0 wa1 wa2 wa3 wa4 wa5 wa6 wa7 wa8 wa9 wa10 wa11 wa12 wa13 wa14 wa15 rwl VDD 0 rowdec
+cwirerwl rwl 0 18.1f
 
 * row 0 load: 16 cells on precharged bitlines, the row's wire (18.1 fF) and its row supply with its
 * wire (22.5 fF), as extracted from the drawn core

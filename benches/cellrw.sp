@@ -4,16 +4,14 @@ vdd vdd 0 {vdd}
 
 * controls through kit buffers, one access every 10 ns: write 0, read, write 1, read
 * Phase-1 edges at 3.95, 13.95, 23.95 and 33.95 ns. A write's wordline spans phase 1. A read's
-* wordline and SAE sit where the macro puts them at slow (read bench, schematic), the corner
-* with the least time from wordline off to SAE: the wordline at 50 % from 0.94 ns to 2.92 ns
-* after the phase-1 edge, and SAE through 10 % 0.21 ns after the wordline falls through 10 %.
-* This buffer turns the wordline off faster than the row decoder does, so SAE is placed by the
-* 10 % spacing, which is the tighter one.
+* wordline is on for as long as the macro's longest, at slow: 1.28 ns at 50 % in the read bench on
+* the extracted core, 1.27 ns here at fs_hot. SAE rises through 10 % 0.14 ns after the wordline
+* falls through 10 % (at fs_hot), inside the macro's least spacing of 0.16 ns, at fast.
 vpre pren_in 0 pwl(0 0 3.9n 0 3.95n {vdd} 8.9n {vdd} 8.95n 0 13.9n 0 13.95n {vdd} 18.9n {vdd} 18.95n 0 23.9n 0 23.95n {vdd} 28.9n {vdd} 28.95n 0 33.9n 0 33.95n {vdd} 38.9n {vdd} 38.95n 0)
-vwl wl_in 0 pwl(0 0 3.9n 0 3.95n {vdd} 6.4n {vdd} 6.45n 0 14.86n 0 14.91n {vdd} 16.84n {vdd} 16.89n 0 23.9n 0 23.95n {vdd} 26.4n {vdd} 26.45n 0 34.86n 0 34.91n {vdd} 36.84n {vdd} 36.89n 0)
+vwl wl_in 0 pwl(0 0 3.9n 0 3.95n {vdd} 6.4n {vdd} 6.45n 0 14.885n 0 14.935n {vdd} 16.165n {vdd} 16.215n 0 23.9n 0 23.95n {vdd} 26.4n {vdd} 26.45n 0 34.885n 0 34.935n {vdd} 36.165n {vdd} 36.215n 0)
 vwa wa_in 0 pwl(0 0 1.4n 0 1.45n {vdd} 6.9n {vdd} 6.95n 0 21.4n 0 21.45n {vdd} 26.9n {vdd} 26.95n 0)
 vwen wen_in 0 pwl(0 0 3.9n 0 3.95n {vdd} 6.4n {vdd} 6.45n 0 23.9n 0 23.95n {vdd} 26.4n {vdd} 26.45n 0)
-vsae sae_in 0 pwl(0 0 17.09n 0 17.14n {vdd} 18.9n {vdd} 18.95n 0 37.09n 0 37.14n {vdd} 38.9n {vdd} 38.95n 0)
+vsae sae_in 0 pwl(0 0 16.365n 0 16.415n {vdd} 18.9n {vdd} 18.95n 0 36.365n 0 36.415n {vdd} 38.9n {vdd} 38.95n 0)
 vd d_in 0 pwl(0 0 19.5n 0 19.55n {vdd})
 xbpre pre_n pren_in vdd 0 sg13g2_buf_4
 xbwl wl wl_in vdd 0 sg13g2_buf_4

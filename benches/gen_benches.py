@@ -92,9 +92,9 @@ def retention():
     """The macro's blocks at the top level of the deck, each on a supply of its own, in retention:
     reset once, then CE low and the clock stopped."""
     supplies = {"core": "vddcore", "colio": "vddcol", "sa": "vddsa", "rowdec": "vdddec",
-                "buffers": "vddbuf", "sequencer": "vddseq"}
+                "replica": "vddrep", "buffers": "vddbuf", "sequencer": "vddseq"}
     sources = [("vcore", "vddcore"), ("vcol", "vddcol"), ("vsa", "vddsa"), ("vdec", "vdddec"),
-               ("vbuf", "vddbuf"), ("vseq", "vddseq"), ("vdrv", "vdddrv")]
+               ("vrep", "vddrep"), ("vbuf", "vddbuf"), ("vseq", "vddseq"), ("vdrv", "vdddrv")]
     inputs = ["CLK", "CE", "WE", "A0", "A1", "A2", "A3"] + [f"D{bit}" for bit in range(COLUMNS)]
     lines = ["* retention: current of each block of the macro with CE low and the clock stopped",
              "* typed out by benches/gen_benches.py, do not edit",
@@ -118,6 +118,9 @@ def retention():
     lines += ["* checkerboard, and every sense latch's SR latch holding Q = 0"] + checkerboard("")
     for first in range(0, COLUMNS, 8):
         lines.append(".ic " + " ".join(f"v(Q{bit})=0 v(xsa{bit}.qbint)={{vdd}}" for bit in range(first, first + 8)))
+    # The replica bitline's keeper and trip inverter hold either level. Every access leaves RBL
+    # precharged high, so the bench starts it there.
+    lines += ["* replica bitline as any access leaves it", ".ic v(xrep.rbl)={vdd}"]
     lines += retention_run("retention", [f"i({name})" for name, _ in sources[:-1]])
     return "\n".join(lines) + "\n"
 

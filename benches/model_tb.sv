@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
-// Testbench of the model: runs the accesses of plan.txt with the transistor benches' timing and
-// prints every Q event as "q BIT VALUE TIME_NS" and every sense as "sense TIME_NS SPLIT_V".
+// Testbench of the model: runs the accesses of plan.txt with the transistor benches' timing. It prints
+// every Q event as "q BIT VALUE TIME_NS", every wordline edge as "wl VALUE TIME_NS", every sense as
+// "sense TIME_NS SPLIT_V", and the bitline split in the probe window as "split TIME_NS SPLIT_V".
 
 module model_tb;
 
@@ -29,19 +30,22 @@ module model_tb;
         always @(q[bit_index]) $display("q %0d %b %.4f", bit_index, q[bit_index], $realtime);
     end
 
+    always @(dut.wl) $display("wl %b %.4f", dut.wl, $realtime);
+
     always @(dut.sensed) $display("sense %.4f %.6f", $realtime, dut.sensed_split);
 
-    // plan: phase, first phase-0 edge, input setup, reset release and stop in ns, then the accesses
-    // as "op address data" with op 0 idle, 1 read, 2 write
-    real phase, first_edge, setup, release_time, stop;
+    // plan: phase, first phase-0 edge, input setup, reset release, stop, and the probe window's start,
+    // end and step in ns, then the accesses as "op address data" with op 0 idle, 1 read, 2 write
+    real phase, first_edge, setup, release_time, stop, probe_start, probe_stop, probe_step;
     int count, op, word_address, word_data, file, items;
     int ops [$], addresses [$], words [$];
 
     initial begin
         file = $fopen("plan.txt", "r");
         if (file == 0) $fatal(1, "plan.txt: no such file");
-        items = $fscanf(file, "%f %f %f %f %f %d\n", phase, first_edge, setup, release_time, stop, count);
-        if (items != 6) $fatal(1, "plan.txt: garbled header");
+        items = $fscanf(file, "%f %f %f %f %f %f %f %f %d\n", phase, first_edge, setup, release_time, stop,
+                        probe_start, probe_stop, probe_step, count);
+        if (items != 9 || probe_step <= 0.0) $fatal(1, "plan.txt: garbled header");
         repeat (count) begin
             items = $fscanf(file, "%d %d %d\n", op, word_address, word_data);
             if (items != 3) $fatal(1, "plan.txt: garbled access");
@@ -59,6 +63,15 @@ module model_tb;
             end
 
             #(release_time) rst_n = 1'b1;
+
+            // the bitline split through the probe window
+            begin
+                #(probe_start);
+                while ($realtime <= probe_stop + probe_step / 2) begin
+                    $display("split %.4f %.6f", $realtime, dut.bitline_split());
+                    #(probe_step);
+                end
+            end
 
             // inputs move setup before each phase-0 edge; an idle access keeps address and data
             for (int index = 0; index < count; index++) begin

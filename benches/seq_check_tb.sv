@@ -7,6 +7,8 @@ module seq_check_tb;
     parameter real SETUP = 1.5;
     parameter real RESET_LEAD = 1.0;
     localparam real SAMPLE = PHASE / 4;
+    localparam real RESET_FALL = 0.5;
+    localparam real CLOCK_START = 10.0;
     localparam int ACCESSES = 600;
     localparam int SECOND_RESET = 300;
     localparam int RESET_EDGES = 5;
@@ -17,7 +19,7 @@ module seq_check_tb;
     typedef enum int {IDLE, READ, WRITE} op_t;
 
     logic CLK = 1'b0;
-    logic RST_N = 1'b0;
+    logic RST_N;
     logic CE = 1'b0;
     logic WE = 1'b0;
     logic [3:0] A = '0;
@@ -36,9 +38,12 @@ module seq_check_tb;
         .VDD, .VSS
     );
 
-    wire [4:0] outputs = {dut.seq.PRE_N, dut.seq.WLEN, dut.seq.WAEN, dut.seq.WEN, dut.seq.SAE};
-    string names [5] = '{"SAE", "WEN", "WAEN", "WLEN", "PRE_N"};
+    wire [4:0] outputs = {dut.seq.PRE_N, dut.seq.WLEN, dut.seq.WAEN, dut.seq.WEN, dut.seq.RDEN};
+    string names [5] = '{"RDEN", "WEN", "WAEN", "WLEN", "PRE_N"};
 
+    // unknown_outputs is the reset figure. It counts the sequencer outputs and Q bits that are unknown
+    // at a CLK edge with RST_N high, and every sequencer output that is off the retention state
+    // (unknown included) at a sample with RST_N low.
     int failures = 0;
     int unknown_outputs = 0;
 
@@ -47,9 +52,9 @@ module seq_check_tb;
         if (failures <= SHOWN) $display("FAIL at %0.3f ns: %s", $realtime, text);
     endtask
 
-    // clock: rising edges from 2.5 ns, a fixed number of cycles
+    // clock: stopped for the first stretch of reset, then a fixed number of cycles
     initial begin
-        #(PHASE);
+        #(CLOCK_START);
         repeat (CYCLES) begin
             CLK = 1'b1;
             #(PHASE / 2);
@@ -76,19 +81,21 @@ module seq_check_tb;
     bit after_reset = 0;
     realtime release_time;
     realtime phase3_time;
-    realtime wlen_fall;
+    realtime access_start;
+    realtime wl_fall = 0;
+    bit sensed = 0;
     bit q_checked = 0;
     logic [15:0] q_last;
 
-    // expected {PRE_N, WLEN, WAEN, WEN, SAE} in the first (late = 0) or second half of a phase
+    // expected {PRE_N, WLEN, WAEN, WEN, RDEN} in the first (late = 0) or second half of a phase
     function automatic logic [4:0] expected(input op_t kind, input int p, input bit late);
-        logic pre_n, wlen, waen, wen, sae;
+        logic pre_n, wlen, waen, wen, rden;
         pre_n = !(kind != IDLE && (p == 0 || p == 3));
-        wlen = p == 1 && (kind == WRITE || kind == READ && !late);
+        wlen = kind != IDLE && p == 1;
         waen = kind == WRITE && (p == 0 && late || p == 1 || p == 2 && !late);
         wen = kind == WRITE && p == 1;
-        sae = kind == READ && p == 2;
-        return {pre_n, wlen, waen, wen, sae};
+        rden = kind == READ && (p == 1 || p == 2);
+        return {pre_n, wlen, waen, wen, rden};
     endfunction
 
     function automatic string op_name(input op_t kind);
@@ -119,6 +126,7 @@ module seq_check_tb;
         end
 
         if (running && phase == 0) begin
+            if (op == READ && !sensed) fail($sformatf("SAE did not rise in the read of A%0d", address));
             if (op == READ) begin
                 if (Q !== word) fail($sformatf("read of A%0d gave Q %h, expected %h", address, Q, word));
                 if (after_reset && !$isunknown(Q) && Q !== word)
@@ -134,15 +142,17 @@ module seq_check_tb;
             word = next_word;
             address = next_address;
             after_reset = next_after_reset;
+            access_start = $realtime;
+            sensed = 0;
         end
         if (running && phase == 3) phase3_time = $realtime;
     end
 
-    // unknown outputs at every CLK edge once reset has been released
+    // unknown outputs at every CLK edge out of reset
     always @(posedge CLK or negedge CLK) begin : unknowns
         int count;
         string which;
-        if (released) begin
+        if (released && RST_N === 1'b1) begin
             count = 0;
             which = "";
             for (int i = 0; i < 5; i++)
@@ -168,7 +178,7 @@ module seq_check_tb;
         string access, half;
         late = !CLK;
         #(SAMPLE);
-        if (released) begin
+        if (released && RST_N === 1'b1) begin
             want = running ? expected(op, phase, late) : expected(IDLE, 0, 0);
             access = "reset";
             if (running) access = op_name(op);
@@ -183,11 +193,44 @@ module seq_check_tb;
         end
     end
 
-    // a read's wordline must be off before SAE rises
-    always @(negedge dut.seq.WLEN) wlen_fall = $realtime;
-    always @(posedge dut.seq.SAE) begin
-        if (dut.seq.WLEN !== 1'b0 || !($realtime > wlen_fall))
-            fail("SAE rose with WLEN still high");
+    // retention state in reset
+    // The samples run on their own grid, a quarter phase apart and clear of the CLK edges, because the
+    // clock is stopped for the first stretch of reset.
+    bit clock_started = 0;
+    int reset_samples = 0, early_samples = 0, run_samples = 0, reset_misses = 0;
+
+    always @(posedge CLK) clock_started = 1;
+
+    initial begin : retention
+        logic [4:0] want;
+        want = expected(IDLE, 0, 0);
+        #(PHASE / 8);
+        forever begin
+            if (RST_N === 1'b0) begin
+                reset_samples++;
+                if (!clock_started) early_samples++;
+                if (released) run_samples++;
+                for (int i = 0; i < 5; i++)
+                    if (outputs[i] !== want[i]) begin
+                        if (reset_misses < SHOWN)
+                            $display("RESET at %0.3f ns: %s is %b in reset, expected %b", $realtime, names[i],
+                                     outputs[i], want[i]);
+                        reset_misses++;
+                        unknown_outputs++;
+                    end
+            end
+            #(PHASE / 4);
+        end
+    end
+
+    // every read's wordline off at the array before SAE reaches the latches
+    always @(negedge dut.wl) wl_fall = $realtime;
+    always @(posedge dut.sense) begin
+        if (!running || op != READ)
+            fail("SAE rose outside a read");
+        else if (dut.wl !== 1'b0 || wl_fall <= access_start)
+            fail($sformatf("SAE rose with the wordline of A%0d still on", address));
+        sensed = 1;
     end
 
     // reference memory and random accesses
@@ -266,7 +309,7 @@ module seq_check_tb;
         #(PHASE - SETUP);
     endtask
 
-    // Reset, then two writes and two reads. The first write must be sampled at the first CLK edge
+    // Release, then two writes and two reads. The first write must be sampled at the first CLK edge
     // after RST_N rises and land at its own address, so each write puts a new word in a different row.
     task automatic reset_and_land();
         logic [3:0] first, second;
@@ -289,16 +332,26 @@ module seq_check_tb;
         finish_access();
     endtask
 
-    initial begin
-        // power-up reset, released 1.0 ns before the edge at 5 ns
-        #(2 * PHASE - SETUP);
+    initial begin : stimulus
+        logic [3:0] cut;
+
+        // Power-up reset. RST_N starts unknown so that its fall is an edge for every asynchronous
+        // reset, and CLK stays low until CLOCK_START. The release comes RESET_LEAD before the third
+        // CLK edge.
+        #(RESET_FALL);
+        RST_N = 1'b0;
+        #(CLOCK_START + 2 * PHASE - SETUP - RESET_FALL);
         reset_and_land();
 
         for (int k = 4; k < ACCESSES; k++) begin
             if (k == SECOND_RESET) begin
-                // Reset in phase 1 of an idle access, held over five edges, so that the new
-                // phase-0 edge falls on phase 3 of the count that ran before.
-                apply(IDLE, 4'(draw(16)), 16'(draw(1 << 16)), 0);
+                // Reset 0.3 ns into phase 1 of a write, with WLEN, WAEN and WEN high, held over five
+                // edges so that the new phase-0 edge falls on phase 3 of the count that ran before.
+                // The cut write leaves its word unknown.
+                cut = 4'(draw(16));
+                apply(WRITE, cut, random_word(), 0);
+                memory[cut] = 'x;
+                written[cut] = 0;
                 repeat (2) @(posedge CLK);
                 #(0.3);
                 RST_N = 1'b0;
@@ -316,8 +369,20 @@ module seq_check_tb;
         finish_access();
         @(posedge CLK);
 
+        // a reset stretch without samples is a miss, since the check did not run
+        if (early_samples == 0) begin
+            $display("RESET: no sample of the outputs before CLK started");
+            unknown_outputs++;
+        end
+        if (run_samples == 0) begin
+            $display("RESET: no sample of the outputs in the reset during the run");
+            unknown_outputs++;
+        end
+
         $display("accesses: %0d reads, %0d writes, %0d idle, %0d writes after a write, %0d reads of the word just written",
                  reads, writes, idles, write_pairs, read_backs);
+        $display("reset: %0d samples in reset, %0d before CLK started and %0d during the run, %0d outputs off the retention state",
+                 reset_samples, early_samples, run_samples, reset_misses);
         if (failures > SHOWN) $display("(%0d more failures not listed)", failures - SHOWN);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);

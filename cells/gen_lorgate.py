@@ -13,7 +13,7 @@ WIRE_COLUMN = "0.52f"
 # precharge gates and WEN into 32 write-driver gates have a whole phase, so buf_8 will do.
 BUFFERS = [("pre_n", "pre_n_seq", "sg13g2_buf_8"),
            ("wen", "wen_seq", "sg13g2_buf_8"),
-           ("sae", "sae_seq", "sg13g2_buf_16")]
+           ("sae", "fire", "sg13g2_buf_16")]
 
 
 def names(prefix, count):
@@ -21,15 +21,19 @@ def names(prefix, count):
 
 
 def blocks(supply=None):
-    """Instance lines of the macro's blocks. supply maps a block (sequencer, rowdec, core, buffers,
-    colio, sa) to its supply net, VDD where it is not named."""
+    """Instance lines of the macro's blocks. supply maps a block (sequencer, rowdec, replica, core,
+    buffers, colio, sa) to its supply net, VDD where it is not named."""
     supply = supply or {}
-    vdd = {block: supply.get(block, "VDD") for block in ("sequencer", "rowdec", "core", "buffers", "colio", "sa")}
+    vdd = {block: supply.get(block, "VDD")
+           for block in ("sequencer", "rowdec", "replica", "core", "buffers", "colio", "sa")}
     lines = ["* sequencer, every output straight from a flop",
-             f"xseq CLK RST_N CE WE pre_n_seq wlen waen wen_seq sae_seq {vdd['sequencer']} VSS sequencer", ""]
+             f"xseq CLK RST_N CE WE pre_n_seq wlen waen wen_seq rden {vdd['sequencer']} VSS sequencer", ""]
 
     lines += ["* row decoder with its own enable buffers",
-              f"xdec A0 A1 A2 A3 wlen waen {names('wl', ROWS)} {names('wa', ROWS)} {vdd['rowdec']} VSS rowdec", ""]
+              f"xdec A0 A1 A2 A3 wlen rdone_n waen {names('wl', ROWS)} {names('wa', ROWS)} rwl {vdd['rowdec']} VSS rowdec", ""]
+
+    lines += ["* read timing: the replica column closes the read wordline and fires the sense latches",
+              f"xrep rwl rden pre_n rdone_n fire {vdd['replica']} VSS replica", ""]
 
     lines += ["* array",
               f"xcore {names('bl', BITS)} {names('blb', BITS)} {names('wl', ROWS)} {names('wa', ROWS)} {vdd['core']} VSS core", ""]

@@ -42,8 +42,8 @@ xwapre wasel wab VDD VSS rowdec_inv wn=0.5u wp=0.5u
 xwadrv wab WA VDD VSS rowdec_inv wn=0.5u wp=1.5u
 .ends
 
-.subckt rowdec A0 A1 A2 A3 WLEN WAEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13
-+ WL14 WL15 WA0 WA1 WA2 WA3 WA4 WA5 WA6 WA7 WA8 WA9 WA10 WA11 WA12 WA13 WA14 WA15 VDD VSS
+.subckt rowdec A0 A1 A2 A3 WLEN RDONE_N WAEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13
++ WL14 WL15 WA0 WA1 WA2 WA3 WA4 WA5 WA6 WA7 WA8 WA9 WA10 WA11 WA12 WA13 WA14 WA15 RWL VDD VSS
 
 * address complements, minimum drive: addresses settle 1.5 ns before phase 0
 xia0 A0 a0b VDD VSS rowdec_inv wn=0.3u wp=0.6u
@@ -62,10 +62,10 @@ xhi2 A3 a2b phi2 VDD VSS rowdec_nand2 wn=0.6u wp=0.6u
 xhi3 A3 A2 phi3 VDD VSS rowdec_nand2 wn=0.6u wp=0.6u
 
 * enable buffers, outputs low when enabled
-* One stage only: three stages cost 0.62 ns from WLEN to WL at slow. The 2 um NMOS pulls
-* 16 select gates and 6 fF of wire (39 fF) low in under 100 ps at slow. The input is 4.5 um of
-* gate, which the sequencer's flop drives easily.
-xen WLEN enb VDD VSS rowdec_inv wn=2.0u wp=2.5u
+* One stage only: three stages cost 0.62 ns from WLEN to WL at slow. The wordline enable is a
+* NAND of WLEN and the replica column's RDONE_N, which closes a read's wordline early. Its 4 um
+* NMOS stack pulls 17 select gates and 6 fF of wire low as fast as the single 2 um device did.
+xen WLEN RDONE_N enb VDD VSS rowdec_nand2 wn=4.0u wp=2.5u
 xea WAEN eab VDD VSS rowdec_inv wn=2.0u wp=2.5u
 
 * wire along the 16 rows, estimated
@@ -97,4 +97,9 @@ xrow12 plo0 phi3 enb eab WL12 WA12 VDD VSS rowdec_row
 xrow13 plo1 phi3 enb eab WL13 WA13 VDD VSS rowdec_row
 xrow14 plo2 phi3 enb eab WL14 WA14 VDD VSS rowdec_row
 xrow15 plo3 phi3 enb eab WL15 WA15 VDD VSS rowdec_row
+
+* replica row driver: a row's wordline path, always selected, so RWL moves with the selected WL
+xrwlsel VSS VSS enb rwlsel VDD VSS rowdec_nor3 wn=0.3u wp=1.6u wpe=1.2u
+xrwlpre rwlsel rwlb VDD VSS rowdec_inv wn=0.8u wp=0.8u
+xrwldrv rwlb RWL VDD VSS rowdec_inv wn=1.0u wp=3.0u
 .ends

@@ -49,11 +49,11 @@ def plot_ncurve(folder, axes):
 def plot_read(folder, axes):
     figures = read.measure(folder)
     table = waves.read(folder / "read.txt")
-    edge, address, word, phase = read.load_plan(read.STIMULUS)
+    edge, address, _, phase, _ = read.load_plan(read.STIMULUS)
     time = table["time"]
     window = (time > edge - phase) & (time < edge + 2.5 * phase)
-    shown = {"CLK": "v(clk)", f"WL{address}": f"v(xmem.wl{address})", "BL0": "v(xmem.bl0)",
-             "BLB0": "v(xmem.blb0)", "SAE": "v(xmem.sae)", "Q0": "v(q0)"}
+    shown = {"CLK": "v(clk)", f"WL{address}": f"v(xmem.wl{address})", "RDONE_N": "v(xmem.rdone_n)",
+             "BL0": "v(xmem.bl0)", "BLB0": "v(xmem.blb0)", "SAE": "v(xmem.sae)", "Q0": "v(q0)"}
     for label, name in shown.items():
         (signal,) = waves.need(table, name)
         axes.plot(1e9 * (time[window] - edge), signal[window], label=label)

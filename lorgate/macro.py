@@ -1,4 +1,4 @@
-"""Bits read back correctly over the checkerboard and its inverse, each word read twice a pass."""
+"""Bits read back correctly over the checkerboard and its inverse, each word read once a pass."""
 
 from pathlib import Path
 
@@ -40,7 +40,7 @@ def check_alignment(time, clock, wordline, first, phase, vdd):
 
 
 def read_right(time, q, fire, sample, value, vdd):
-    """Q crossed towards value after the read's phase-2 edge and sits within 20 % of that rail at the sample."""
+    """Q crossed towards value after the read's phase-1 edge and sits within 20 % of that rail at the sample."""
     moved = waves.crossings(time, q, vdd / 2, rising=bool(value))
     if not np.any((moved > fire) & (moved <= sample)):
         return False

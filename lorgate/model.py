@@ -14,7 +14,6 @@ import numpy as np
 from lorgate import read, stimulus, waves
 
 ROOT = Path(__file__).resolve().parent.parent
-SEQUENCER = ROOT / "build/seq/sequencer.spice"
 MACRO = ROOT / "cells/lorgate.spice"
 READ_DECK = ROOT / "benches/read.sp"
 READ_PLAN = ROOT / "build/stim/read.json"
@@ -22,14 +21,13 @@ SOURCES = [ROOT / "rtl/sequencer.sv", ROOT / "model/lorgate.sv", ROOT / "benches
 
 BITS = 16
 PHASE_NS = stimulus.PHASE * 1e9
-# the latch run's splits, as fractions of VDD; Q rises in columns 0 to 7 and falls in 8 to 15
-SPLITS = [0.01, 0.02, 0.05, 0.1, 0.2, 0.4, 0.7, 0.95]
-# the cell's read current is averaged while BL falls from VDD to VDD/2, the span of a read's split
-BITLINE_RAMP_NS = 1.0
-
-# Decks that hold the whole core run with KLU at reltol 1e-3, as the read bench does. At slow the
-# write deck then took 82 s of CPU against about 3.5 minutes, and its write time moved by 0.2 %.
-FAST_OPTIONS = ".options reltol=1e-3 klu"
+# the model's bitline split is sampled this often through the timed read
+PROBE_STEP_NS = 0.005
+# The splits are compared where the transistors' first reaches this share of VDD, or reaches its
+# largest value before SAE if that is lower, but at least SPLIT_FLOOR. Lower down the cells are still
+# turning on, which a constant read current does not describe.
+SPLIT_LEVEL = 0.3
+SPLIT_FLOOR = 0.1
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -58,7 +56,8 @@ def spice_values(text, names):
 
 
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
-                    r"unable to open|^\s*warning\s*:\s*ic on non-existent node|no such vector")
+                    r"unable to open|^\s*warning\s*:\s*ic on non-existent node|no such vector|"
+                    r"undefined parameter|too (few|many) parameters for subcircuit")
 
 
 def ngspice(deck, folder, names):
@@ -80,250 +79,68 @@ def ngspice(deck, folder, names):
         raise ModelError(f"{error}; see {log}") from None
 
 
-def preamble(title):
-    """The deck's title, the corner's models and parameters, and the cells as signoff gives them."""
+def corner_files():
+    """The corner's header and the cells, as signoff gives them to a command bench."""
     header, netlist = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
     if not header or not netlist:
         raise ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and the cells")
-    return f"* lorgate model: {title}\n.include \"{header}\"\n.include \"{netlist}\"\n"
+    return header, netlist
 
 
 def macro_controls():
-    """The column control buffers and one column's control wire, as the macro netlist has them."""
+    """The cells of the macro's three column buffers and the control wire of one column."""
     text = MACRO.read_text()
-    found = {name: re.search(rf"(?im)^xb{name}\s+{name}\s+{name}_seq\s+vdd\s+vss\s+(sg13g2_buf_\d+)\s*$", text)
-             for name in ("pre_n", "wen", "sae")}
+    buffers = {name: re.search(rf"(?im)^xb{name}\s+{name}\s+\S+\s+vdd\s+vss\s+(sg13g2_buf_\d+)\s*$", text)
+               for name in ("pre_n", "wen", "sae")}
     wire = re.search(rf"(?im)^csae0\s+sae\s+vss\s+({NUMBER}f)\s*$", text)
-    missing = [f"xb{name}" if name != "wire" else "csae0" for name, match in (*found.items(), ("wire", wire)) if not match]
+    missing = [f"xb{name}" for name, match in buffers.items() if not match] + ["csae0"] * (not wire)
     if missing:
         raise ModelError(f"{MACRO} has no {', '.join(missing)} in the form that the model's decks copy")
-    return {name: match[1] for name, match in found.items()}, wire[1]
+    return {name: match[1] for name, match in buffers.items()}, wire[1]
 
 
-def checkerboard_ic(instance, skip_row=None):
-    """.ic lines that start every cell of the core, row r holding 0x5555 or 0xAAAA."""
-    lines = []
-    for row in range(16):
-        if row == skip_row:
+def check_inner_nets(lines, netlist):
+    """A source on an instance's inner net (xrep.rbl) must name a net of that instance's cell, since
+    ngspice would otherwise make a new net of that name and drive nothing."""
+    text = Path(netlist).read_text() if Path(netlist).is_file() else ""
+    cells = {words[0].lower(): words[-1].lower() for words in (line.split() for line in lines)
+             if words and words[0].lower().startswith("x")}
+    for line in lines:
+        words = line.split()
+        if not words or not words[0].lower().startswith("v"):
             continue
-        word = stimulus.checkerboard(row)
-        for column in range(BITS):
-            bit = word >> column & 1
-            lines.append(f".ic v({instance}.xr{row}c{column}_q)={{{bit}*vdd}} v({instance}.xr{row}c{column}_qb)={{{1 - bit}*vdd}}")
+        for net in words[1:3]:
+            instance, _, inner = net.lower().partition(".")
+            if not inner:
+                continue
+            cell = cells.get(instance)
+            body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s(.*?)^\.ends", text) if cell else None
+            if not body or not re.search(rf"(?i)(?<![\w.]){re.escape(inner)}(?![\w.])", body[1]):
+                raise ModelError(f"{words[0]} drives {net}, but {cell or instance} has no net {inner} in {netlist}")
+
+
+def deck(name, parameters=None):
+    """benches/model_NAME.sp as it runs: the corner's header and cells after its title, its own includes by
+    whole path, the macro's column buffers and wire, and the parameters that earlier block runs measured."""
+    path = ROOT / "benches" / f"model_{name}.sp"
+    if not path.is_file():
+        raise ModelError(f"{path}: no such deck")
+    title, *body = path.read_text().split("\n")
+    header, netlist = corner_files()
+    buffers, wire = macro_controls()
+    lines = [title, f'.include "{header}"', f'.include "{netlist}"', f".param wire_column={wire}"]
+    lines += [f".param {key}={value:.6g}" for key, value in (parameters or {}).items()]
+    for line in body:
+        include = re.match(r'(?i)^\.include\s+"?([^"\s]+)"?\s*$', line)
+        if include:
+            line = f'.include "{ROOT / include[1]}"'
+        buffer = re.match(r"(?i)^(xb(pre_n|wen|sae)\s+.*\s)sg13g2_buf_\d+\s*$", line)
+        if buffer:
+            line = buffer[1] + buffers[buffer[2].lower()]
+        lines.append(line)
+    check_inner_nets(lines, netlist)
     return "\n".join(lines)
 
-
-def core_ports(instance="xcore"):
-    nets = [f"bl{k}" for k in range(BITS)] + [f"blb{k}" for k in range(BITS)]
-    nets += [f"wl{k}" for k in range(16)] + [f"wa{k}" for k in range(16)]
-    return f"{instance} " + " ".join(nets) + " vdd 0 core"
-
-
-# block runs
-
-def deck_cell():
-    return preamble("read current of one cell") + f"""
-vsup vdd 0 {{vdd}}
-vwl wl 0 {{vdd}}
-vblb blb 0 {{vdd}}
-vbl bl 0 pwl(0 {{vdd}} 0.2n {{vdd}} {0.2 + BITLINE_RAMP_NS}n {{vdd/2}})
-xcell bl blb wl vdd vdd 0 q qb bitcell
-.ic v(q)=0 v(qb)={{vdd}}
-
-.control
-tran 2p {0.2 + BITLINE_RAMP_NS}n
-meas tran i_bl avg i(vbl) from=0.2n to={0.2 + BITLINE_RAMP_NS}n
-meas tran q_end find v(q) at={0.2 + BITLINE_RAMP_NS}n
-let i_read_ua = -1e6*i_bl
-let q_end_v = q_end
-print i_read_ua q_end_v
-.endc
-.end
-"""
-
-
-def deck_capacitance(buffers):
-    """The bitline's charge from VDD to VDD/2 and the wordline's from 0 to VDD, each driven by a ramp."""
-    columns = "\n".join(f"xcol{k} bl{k} blb{k} pre_n low low vdd 0 colio\nxsa{k} bl{k} blb{k} low q{k} vdd 0 sa\n"
-                        f"xq{k} ql{k} q{k} vdd 0 sg13g2_inv_1\n.ic v(q{k})=0 v(xsa{k}.qbint)={{vdd}}" for k in range(BITS))
-    idle = "\n".join([f"vwl{k} wl{k} 0 0" for k in range(1, 16)] + [f"vwa{k} wa{k} 0 0" for k in range(16)])
-    return preamble("bitline and wordline capacitance of the core with its column circuits") + f"""
-vsup vdd 0 {{vdd}}
-vlow low 0 0
-{core_ports()}
-{idle}
-
-* precharge until 2 ns and again from 9 ns
-vpre pre_src 0 pwl(0 0 2n 0 2.05n {{vdd}} 9n {{vdd}} 9.05n 0)
-xbpre pre_n pre_src vdd 0 {buffers["pre_n"]}
-{columns}
-
-* bitline 8 from VDD to VDD/2 with the precharge off, then wordline 0 from 0 to VDD
-vbl8 bl8 0 pwl(0 {{vdd}} 3n {{vdd}} 5n {{vdd/2}})
-vwl0 wl0 0 pwl(0 0 10n 0 12n {{vdd}})
-{checkerboard_ic("xcore")}
-
-{FAST_OPTIONS}
-.control
-tran 20p 15n
-meas tran q_bl integ i(vbl8) from=2.8n to=7n
-meas tran q_wl integ i(vwl0) from=9.8n to=15n
-let c_bl_ff = 1e15*q_bl/(0.5*v(vdd)[0])
-let c_wl_ff = -1e15*q_wl/v(vdd)[0]
-print c_bl_ff c_wl_ff
-.endc
-.end
-"""
-
-
-def deck_control(buffers, wire, c_wl_ff):
-    """The sequencer with its real loads: rowdec on lumped wordlines, control buffers, colio and sa.
-    A write of row 0 at 5 ns, then a read of row 0 at 15 ns."""
-    columns = "\n".join(f"xcol{k} bh bx pre_n wen low vdd 0 colio\nxsa{k} bh bx sae q{k} vdd 0 sa\n"
-                        f"xq{k} ql{k} q{k} vdd 0 sg13g2_inv_1\n"
-                        f"cpre_n{k} pre_n 0 {wire}\ncwen{k} wen 0 {wire}\ncsae{k} sae 0 {wire}\n"
-                        f".ic v(q{k})=0 v(xsa{k}.qbint)={{vdd}}" for k in range(BITS))
-    rows = "\n".join(f"cwl{k} wl{k} 0 {c_wl_ff:.4g}f\nxrs{k} wa{k} vddr{k} vdd 0 rowsupply" for k in range(16))
-    wordlines = " ".join(f"wl{k}" for k in range(16)) + " " + " ".join(f"wa{k}" for k in range(16))
-    # the bench's clock and reset timing: rising CLK edges every 2.5 ns from 2.5 ns, reset released at 3.75 ns
-    return preamble("control timing from the CLK pin to the array") + f"""
-.include "{SEQUENCER}"
-vsup vdd 0 {{vdd}}
-vlow low 0 0
-vbh bh 0 {{vdd}}
-vbx bx 0 {{vdd-0.1}}
-
-vclk s_clk 0 pulse(0 {{vdd}} 2.475n 0.05n 0.05n 1.2n 2.5n)
-vrst s_rst 0 pwl(0 0 3.725n 0 3.775n {{vdd}})
-vce s_ce 0 pwl(0 0 3.475n 0 3.525n {{vdd}})
-vwe s_we 0 pwl(0 0 3.475n 0 3.525n {{vdd}} 13.475n {{vdd}} 13.525n 0)
-xbclk clk s_clk vdd 0 sg13g2_buf_2
-xbrst rst_n s_rst vdd 0 sg13g2_buf_1
-xbce ce s_ce vdd 0 sg13g2_buf_1
-xbwe we s_we vdd 0 sg13g2_buf_1
-xba a low vdd 0 sg13g2_buf_1
-
-xseq clk rst_n ce we pre_n_seq wlen waen wen_seq sae_seq vdd 0 sequencer
-xdec a a a a wlen waen {wordlines} vdd 0 rowdec
-{rows}
-xbpre_n pre_n pre_n_seq vdd 0 {buffers["pre_n"]}
-xbwen wen wen_seq vdd 0 {buffers["wen"]}
-xbsae sae sae_seq vdd 0 {buffers["sae"]}
-{columns}
-
-{FAST_OPTIONS}
-.control
-tran 20p 22n
-let half = 0.5*v(vdd)[0]
-meas tran t_wa_on trig v(clk) val=$&half fall=1 td=6n targ v(wa0) val=$&half rise=1 td=6n
-meas tran t_wen_on trig v(clk) val=$&half rise=1 td=7n targ v(wen) val=$&half rise=1 td=7n
-meas tran t_wen_off trig v(clk) val=$&half rise=1 td=9.5n targ v(wen) val=$&half fall=1 td=9.5n
-meas tran t_wa_off trig v(clk) val=$&half fall=1 td=11n targ v(wa0) val=$&half fall=1 td=11n
-meas tran t_wl_on trig v(clk) val=$&half rise=1 td=17n targ v(wl0) val=$&half rise=1 td=17n
-meas tran t_wl_off trig v(clk) val=$&half fall=1 td=18.5n targ v(wl0) val=$&half fall=1 td=18.5n
-meas tran t_sae trig v(clk) val=$&half rise=1 td=19.5n targ v(sae) val=$&half rise=1 td=19.5n
-let t_wa_on_ns = 1e9*t_wa_on
-let t_wa_off_ns = 1e9*t_wa_off
-let t_wl_on_ns = 1e9*t_wl_on
-let t_wl_off_ns = 1e9*t_wl_off
-let t_wen_on_ns = 1e9*t_wen_on
-let t_wen_off_ns = 1e9*t_wen_off
-let t_sae_ns = 1e9*t_sae
-print t_wa_on_ns t_wa_off_ns t_wl_on_ns t_wl_off_ns t_wen_on_ns t_wen_off_ns t_sae_ns
-.endc
-.end
-"""
-
-
-def deck_latch(buffers, wire, c_bl_ff):
-    """Sixteen latches on one SAE buffer, each on bitlines that start split by one of SPLITS."""
-    lines = []
-    for k in range(BITS):
-        fraction = SPLITS[k % len(SPLITS)]
-        rising = k < len(SPLITS)
-        high, low = ("bl", "blb") if rising else ("blb", "bl")
-        lines += [f"xsa{k} bl{k} blb{k} sae q{k} vdd 0 sa", f"xq{k} ql{k} q{k} vdd 0 sg13g2_inv_1",
-                  f"csae{k} sae 0 {wire}", f"cbl{k} bl{k} 0 {c_bl_ff:.4g}f", f"cblb{k} blb{k} 0 {c_bl_ff:.4g}f",
-                  f".ic v({high}{k})={{vdd}} v({low}{k})={{vdd*{1 - fraction:.4f}}}",
-                  f".ic v(q{k})={{{0 if rising else 1}*vdd}} v(xsa{k}.qbint)={{{1 if rising else 0}*vdd}}"]
-    measures = "\n".join(f"meas tran t_q{k} trig v(sae) val=$&half rise=1 targ v(q{k}) val=$&half {'rise' if k < len(SPLITS) else 'fall'}=1"
-                         for k in range(BITS))
-    delays = " ".join(f"t_q{k}_ns" for k in range(BITS))
-    lets = "\n".join(f"let t_q{k}_ns = 1e9*t_q{k}" for k in range(BITS))
-    body = "\n".join(lines)
-    return preamble("sense latch delay against the bitline split") + f"""
-vsup vdd 0 {{vdd}}
-* The sequencer's SAE flop drives the column buffer; a kit buf_1 stands in for its output stage.
-vsae s_sae 0 pwl(0 0 1n 0 1.05n {{vdd}})
-xbs sae_seq s_sae vdd 0 sg13g2_buf_1
-xbsae sae sae_seq vdd 0 {buffers["sae"]}
-{body}
-
-.control
-tran 10p 4n
-let half = 0.5*v(vdd)[0]
-{measures}
-{lets}
-print {delays}
-.endc
-.end
-"""
-
-
-def deck_write(buffers, wire):
-    """Row 0 of the core written through rowdec and colio: the row supply's level and the cells' write time."""
-    word = stimulus.checkerboard(0, inverse=True)
-    columns = "\n".join(f"xcol{k} bl{k} blb{k} pre_n wen d{k} vdd 0 colio\ncpre_n{k} pre_n 0 {wire}\ncwen{k} wen 0 {wire}\n"
-                        f"xbd{k} d{k} {'one' if word >> k & 1 else 'zero'} vdd 0 sg13g2_buf_1" for k in range(BITS))
-    first = "\n".join(f".ic v(xcore.xr0c{k}_q)={{{1 - (word >> k & 1)}*vdd}} v(xcore.xr0c{k}_qb)={{{word >> k & 1}*vdd}}"
-                      for k in range(BITS))
-    crossings = "\n".join(f"meas tran t_flip{k} when v(xcore.xr0c{k}_q)=v(xcore.xr0c{k}_qb) cross=1 td=3n" for k in range(BITS))
-    latest = "t_flip0"
-    for k in range(1, BITS):
-        latest = f"max({latest}, t_flip{k})"
-    wordlines = " ".join(f"wl{k}" for k in range(16)) + " " + " ".join(f"wa{k}" for k in range(16))
-    # phase 0 from 0.75 ns: precharge, and WA at its middle; phase 1 from 3.25 ns: WL and WEN
-    return preamble("write of one row with its row supply lowered") + f"""
-vsup vdd 0 {{vdd}}
-vzero zero_src 0 0
-vone one_src 0 {{vdd}}
-xbzero zero zero_src vdd 0 sg13g2_buf_1
-xbone one one_src vdd 0 sg13g2_buf_1
-vpre s_pre 0 pwl(0 0 3.25n 0 3.3n {{vdd}})
-vwaen s_waen 0 pwl(0 0 2n 0 2.05n {{vdd}} 7n {{vdd}} 7.05n 0)
-vwlen s_wlen 0 pwl(0 0 3.25n 0 3.3n {{vdd}} 5.75n {{vdd}} 5.8n 0)
-vwen s_wen 0 pwl(0 0 3.25n 0 3.3n {{vdd}} 5.75n {{vdd}} 5.8n 0)
-xbpre pre_n_seq s_pre vdd 0 sg13g2_buf_1
-xbwaen waen s_waen vdd 0 sg13g2_buf_1
-xbwlen wlen s_wlen vdd 0 sg13g2_buf_1
-xbwen wen_seq s_wen vdd 0 sg13g2_buf_1
-xbpre_n pre_n pre_n_seq vdd 0 {buffers["pre_n"]}
-xbwen_col wen wen_seq vdd 0 {buffers["wen"]}
-
-xdec zero zero zero zero wlen waen {wordlines} vdd 0 rowdec
-{core_ports()}
-{columns}
-{checkerboard_ic("xcore", skip_row=0)}
-{first}
-
-{FAST_OPTIONS}
-.control
-tran 20p 9n
-let half = 0.5*v(vdd)[0]
-meas tran wa_rise when v(wa0)=$&half rise=1
-meas tran wl_rise when v(wl0)=$&half rise=1
-meas tran wen_rise when v(wen)=$&half rise=1
-let t_assist = wa_rise + 2.5e-9
-meas tran vddr_assist find v(xcore.vddr0) at=$&t_assist
-{crossings}
-let start = max(wl_rise, wen_rise)
-let flipped = {latest}
-let t_write_ns = 1e9*(flipped - start)
-let vddr_assist_v = vddr_assist
-print t_write_ns vddr_assist_v
-.endc
-.end
-"""
 
 # sense latch fit
 
@@ -347,41 +164,69 @@ def fit_latch(splits, delays):
     return best
 
 
+def latch_directions(latch):
+    """((splits, delays) where Q rises, (splits, delays) where it falls) of the latch run's 16 columns. A
+    column whose BL starts above BLB must read a 1."""
+    rising, falling = ([], []), ([], [])
+    for column in range(BITS):
+        split, delay = latch[f"split{column}_v"], latch[f"t_q{column}_ns"]
+        side = rising if split > 0 else falling
+        side[0].append(abs(split))
+        side[1].append(delay)
+    return rising, falling
+
+
 # parameters
 
 def block_parameters(folder):
-    """The model's parameters at this corner, from the block runs in folder."""
+    """The model's parameters at this corner, from the block runs in folder, and figures for the report:
+    the latch fit's residuals, RBL's fall in the control run and VDDR in the write without the assist."""
     folder = Path(folder)
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not math.isfinite(vdd) or vdd <= 0:
         raise ModelError("SIGNOFF_VDD must give the corner's supply")
-    buffers, wire = macro_controls()
 
-    cell = ngspice(deck_cell(), folder / "cell", ["i_read_ua", "q_end_v"])
-    if cell["i_read_ua"] <= 0 or cell["q_end_v"] > vdd / 2:
-        raise ModelError(f"the cell read run gave {cell['i_read_ua']} uA with q at {cell['q_end_v']} V")
-    capacitance = ngspice(deck_capacitance(buffers), folder / "capacitance", ["c_bl_ff", "c_wl_ff"])
+    cell = ngspice(deck("cell"), folder / "cell", ["i_read_ua", "i_replica_ua", "q_end_v", "v_trip_v"])
+    if cell["i_read_ua"] <= 0 or cell["i_replica_ua"] <= 0 or cell["q_end_v"] > vdd / 2:
+        raise ModelError(f"the cell run gave {cell['i_read_ua']} uA for the cell and {cell['i_replica_ua']} uA "
+                         f"for the replica, with q at {cell['q_end_v']} V")
+    if not 0 < cell["v_trip_v"] < vdd:
+        raise ModelError(f"the replica trips at {cell['v_trip_v']} V, outside 0 to {vdd} V")
+
+    capacitance = ngspice(deck("capacitance"), folder / "capacitance", ["c_bl_ff", "c_rbl_ff", "c_wl_ff"])
     if min(capacitance.values()) <= 0:
         raise ModelError(f"the capacitance run gave {capacitance}")
-    names = ["t_wa_on_ns", "t_wa_off_ns", "t_wl_on_ns", "t_wl_off_ns", "t_wen_on_ns", "t_wen_off_ns", "t_sae_ns"]
-    control = ngspice(deck_control(buffers, wire, capacitance["c_wl_ff"]), folder / "control", names)
-    latch = ngspice(deck_latch(buffers, wire, capacitance["c_bl_ff"]), folder / "latch", [f"t_q{k}_ns" for k in range(BITS)])
-    write = ngspice(deck_write(buffers, wire), folder / "write", ["t_write_ns", "vddr_assist_v"])
 
-    splits = [fraction * vdd for fraction in SPLITS]
-    rise = fit_latch(splits, [latch[f"t_q{k}_ns"] for k in range(len(SPLITS))])
-    fall = fit_latch(splits, [latch[f"t_q{k}_ns"] for k in range(len(SPLITS), BITS)])
+    names = ["t_wa_on_ns", "t_wa_off_ns", "t_wen_on_ns", "t_wen_off_ns", "t_wl_on_ns", "t_wl_off_ns",
+             "t_rwl_on_ns", "t_rwl_off_ns", "t_rbl_fall_ns", "t_trip_wl_off_ns", "t_trip_rwl_off_ns",
+             "t_rwl_sae_ns", "t_sae_off_ns"]
+    control = ngspice(deck("control", {"c_wl_ff": capacitance["c_wl_ff"], "v_trip": cell["v_trip_v"]}),
+                      folder / "control", names)
+    latch = ngspice(deck("latch", {"c_bl_ff": capacitance["c_bl_ff"]}), folder / "latch",
+                    [f"split{k}_v" for k in range(BITS)] + [f"t_q{k}_ns" for k in range(BITS)])
+    write = ngspice(deck("write"), folder / "write", ["t_write_assist_ns", "vddr_assist_v", "t_write_ns", "vddr_plain_v"])
+
+    rising, falling = latch_directions(latch)
+    rise, fall = fit_latch(*rising), fit_latch(*falling)
+    # The cells draw their full read current only some time after their wordline passes VDD/2. RBL's
+    # fall in the control run, less the fall at the replica's current, gives that time.
+    replica_fall = capacitance["c_rbl_ff"] * (vdd - cell["v_trip_v"]) / cell["i_replica_ua"]
+    cell_on = control["t_rbl_fall_ns"] - replica_fall
     parameters = {
         "VDD_V": vdd,
         "I_READ_UA": cell["i_read_ua"], "C_BL_FF": capacitance["c_bl_ff"], "C_WL_FF": capacitance["c_wl_ff"],
-        **{name.upper(): value for name, value in control.items()},
+        "REPLICA_CELLS": cell["i_replica_ua"] / cell["i_read_ua"], "C_RBL_FF": capacitance["c_rbl_ff"],
+        "V_TRIP_V": cell["v_trip_v"], "T_CELL_ON_NS": cell_on,
+        **{name.upper(): value for name, value in control.items() if name != "t_rbl_fall_ns"},
         "T_SAT_RISE_NS": rise[0], "TAU_RISE_NS": rise[1], "S_REF_RISE_V": rise[2],
         "T_SAT_FALL_NS": fall[0], "TAU_FALL_NS": fall[1], "S_REF_FALL_V": fall[2],
-        "SPLIT_MIN_V": min(splits),
-        "T_WRITE_NS": write["t_write_ns"], "VDDR_ASSIST_V": write["vddr_assist_v"],
+        "SPLIT_MIN_V": min(rising[0] + falling[0]),
+        "T_WRITE_NS": write["t_write_ns"], "T_WRITE_ASSIST_NS": write["t_write_assist_ns"],
+        "VDDR_ASSIST_V": write["vddr_assist_v"],
     }
-    fit = {"latch_fit_rise_ps": 1e3 * rise[3], "latch_fit_fall_ps": 1e3 * fall[3]}
-    return parameters, fit
+    checks = {"latch_fit_rise_ps": 1e3 * rise[3], "latch_fit_fall_ps": 1e3 * fall[3],
+              "rbl_fall_ns": control["t_rbl_fall_ns"], "vddr_plain_v": write["vddr_plain_v"]}
+    return parameters, checks
 
 
 def write_package(parameters, path, corner):
@@ -396,28 +241,35 @@ def write_package(parameters, path, corner):
 # model read
 
 def plan_text(plan):
-    """plan.txt for benches/model_tb.sv from a stimulus plan: timing in ns, then 'op address data'."""
+    """plan.txt for benches/model_tb.sv from a stimulus plan: timing in ns, then 'op address data'. The
+    header's last three times are the start, end and step of the split's samples, the timed read's
+    phase 1 and 2."""
     codes = {"idle": 0, "read": 1, "write": 2}
     accesses = plan["accesses"]
-    head = [plan["phase"], plan["first_edge"], stimulus.SETUP, plan["reset_release"], plan["stop"]]
-    lines = [" ".join(f"{value * 1e9:.4f}" for value in head) + f" {len(accesses)}"]
+    phase1 = plan["timed"]["phase1"] * 1e9
+    head = [plan["phase"] * 1e9, plan["first_edge"] * 1e9, stimulus.SETUP * 1e9, plan["reset_release"] * 1e9,
+            plan["stop"] * 1e9, phase1, phase1 + 2 * PHASE_NS, PROBE_STEP_NS]
+    lines = [" ".join(f"{value:.4f}" for value in head) + f" {len(accesses)}"]
     lines += [f"{codes[access['op']]} {access['address']} {access['data']}" for access in accesses]
     return "\n".join(lines) + "\n"
 
 
 def model_events(text):
-    """Q events {bit: [(time_ns, value)]}, the sense events [(time_ns, split_v)] and the stop time of a model run."""
+    """Events of a model run: {bit: [(time_ns, value)]} of Q, [(time_ns, value)] of the wordline, the
+    sense events [(time_ns, split_v)], the split's samples [(time_ns, split_v)] and the stop time."""
     events = {bit: [] for bit in range(BITS)}
-    senses, stop = [], None
+    wordline, senses, samples, stop = [], [], [], None
     for line in text.splitlines():
         words = line.split()
-        if not words or words[0] not in ("q", "sense", "done"):
+        if not words or words[0] not in ("q", "wl", "sense", "split", "done"):
             continue
         try:
             if words[0] == "q" and len(words) == 4 and words[2] in ("0", "1", "x", "z"):
                 events[int(words[1])].append((float(words[3]), words[2]))
-            elif words[0] == "sense" and len(words) == 3:
-                senses.append((float(words[1]), float(words[2])))
+            elif words[0] == "wl" and len(words) == 3 and words[1] in ("0", "1", "x", "z"):
+                wordline.append((float(words[2]), words[1]))
+            elif words[0] in ("sense", "split") and len(words) == 3:
+                (senses if words[0] == "sense" else samples).append((float(words[1]), float(words[2])))
             elif words[0] == "done" and len(words) == 2:
                 stop = float(words[1])
             else:
@@ -426,14 +278,15 @@ def model_events(text):
             raise ModelError(f"the model run printed a garbled line: {line!r}") from None
     if stop is None:
         raise ModelError("the model run did not finish (no 'done' line)")
-    return events, senses, stop
+    return events, wordline, senses, samples, stop
 
 
-def model_access(text, phase1_ns, word, phase_ns=PHASE_NS):
-    """(access in ns, split in V) of the timed read: from its phase-1 edge to the last Q bit that takes its
-    value of word, and the split at its SAE. Every bit must move to its value and keep it for two phases."""
-    events, senses, stop = model_events(text)
-    end = phase1_ns + 2 * phase_ns
+def model_read(text, phase1_ns, word, phase_ns=PHASE_NS):
+    """The timed read of a model run, in ns from its phase-1 edge: {access, wl, split at SAE in V} and
+    the split's samples as (times, volts). The access ends at the last Q bit that takes its value of
+    word, and every bit must move to it once and keep it until the next access."""
+    events, wordline, senses, samples, stop = model_events(text)
+    end = phase1_ns + 3 * phase_ns
     if stop < end:
         raise ModelError(f"the model run stops at {stop} ns, before the timed read ends at {end} ns")
     times = []
@@ -448,7 +301,14 @@ def model_access(text, phase1_ns, word, phase_ns=PHASE_NS):
     fired = [split for time, split in senses if phase1_ns <= time <= end]
     if len(fired) != 1:
         raise ModelError(f"the timed read sensed {len(fired)} times, not once")
-    return max(times) - phase1_ns, fired[0]
+    rises = [time for time, level in wordline if level == "1" and phase1_ns <= time <= end]
+    if len(rises) != 1:
+        raise ModelError(f"the wordline rises {len(rises)} times in the timed read, not once")
+    probe = np.array([(time, volts) for time, volts in samples if phase1_ns <= time <= phase1_ns + 2 * phase_ns])
+    if len(probe) < 2 or np.any(np.diff(probe[:, 0]) <= 0):
+        raise ModelError(f"the model run printed {len(probe)} split samples in the timed read, or not in time order")
+    figures = {"access_ns": max(times) - phase1_ns, "wl_ns": rises[0] - phase1_ns, "split_v": fired[0]}
+    return figures, (probe[:, 0] - phase1_ns, probe[:, 1])
 
 
 def icarus(folder, sources, program, top=None):
@@ -487,27 +347,74 @@ def transistor_read(folder):
     """The read bench's deck on this corner's cells: the core comes from the netlist, the rest by path."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    lines = READ_DECK.read_text().split("\n")[1:]
-    body = []
+    header, netlist = corner_files()
+    title, *lines = READ_DECK.read_text().split("\n")
+    body = [f"{title}", f'.include "{header}"', f'.include "{netlist}"']
     for line in lines:
         match = re.match(r"(?i)\.include\s+(\S+)", line)
         if match and match[1] == "cells/core.spice":
             continue
         body.append(f'.include "{ROOT / match[1]}"' if match else line)
-    ngspice(preamble("the read bench on transistors") + "\n".join(body), folder, [])
+    ngspice("\n".join(body), folder, [])
     try:
-        return read.measure(folder, READ_PLAN)
+        return read.measure(folder, READ_PLAN), waves.read(folder / "read.txt")
     except waves.WaveError as error:
         raise ModelError(f"transistor read: {error}") from None
 
 
-def errors(model_ns, transistor_ns, phase_ns=PHASE_NS):
-    """Error of the model's access against the transistors', in percent, on the whole access and on the
-    circuit's own part of it (the access less one phase of clock)."""
-    if transistor_ns <= phase_ns:
-        raise ModelError(f"the transistor access {transistor_ns} ns is not longer than the {phase_ns} ns phase")
-    return {"access_error_pct": 100 * abs(model_ns - transistor_ns) / transistor_ns,
-            "circuit_error_pct": 100 * abs(model_ns - transistor_ns) / (transistor_ns - phase_ns)}
+def transistor_split(table, phase1_s, word):
+    """(times in ns, volts) of the smallest bitline split over the 16 columns, each in the direction of
+    its stored bit, from the timed read's rising CLK edge until SAE rises through CONTROL of VDD."""
+    time, clock, sense = waves.need(table, "time", "v(clk)", "v(xmem.sae)")
+    vdd = waves.supply(table)
+    edges = [edge for edge in waves.crossings(time, clock, vdd / 2, rising=True) if abs(edge - phase1_s) < stimulus.PHASE / 2]
+    if len(edges) != 1:
+        raise ModelError(f"the transistor read has {len(edges)} rising CLK edges at the timed read's phase 1, not one")
+    fired = [moment for moment in waves.crossings(time, sense, read.CONTROL * vdd, rising=True) if moment > edges[0]]
+    if not fired:
+        raise ModelError("SAE never rises in the transistors' timed read")
+    columns = []
+    for bit in range(BITS):
+        bl, blb = waves.need(table, f"v(xmem.bl{bit})", f"v(xmem.blb{bit})")
+        columns.append(bl - blb if word >> bit & 1 else blb - bl)
+    window = (time >= edges[0]) & (time <= fired[0])
+    if np.count_nonzero(window) < 2:
+        raise ModelError("the transistor read has fewer than two samples from the phase-1 edge to SAE")
+    return (time[window] - edges[0]) * 1e9, np.min(columns, axis=0)[window], vdd
+
+
+def split_error(model_split, transistor, vdd, level=SPLIT_LEVEL, floor=SPLIT_FLOOR):
+    """(error in percent, time in ns, volts) of the model's split against the transistors' at the first
+    time that theirs reaches level times vdd, or its largest value if that is lower. Both splits are
+    (times, volts) on one time base, and the transistors' must reach floor times vdd."""
+    model_time, model_volts = (np.asarray(part, float) for part in model_split)
+    time, volts = (np.asarray(part, float) for part in transistor)
+    if len(model_time) < 2 or len(time) < 2 or len(model_time) != len(model_volts) or len(time) != len(volts):
+        raise ModelError("a split waveform has fewer than two samples, or its times and volts differ in length")
+    if not vdd > 0:
+        raise ModelError(f"the supply {vdd} V is not positive")
+    target = min(level * vdd, float(volts.max()))
+    if target < floor * vdd:
+        raise ModelError(f"the transistors' split reaches only {100 * target / vdd:.1f} % of VDD before SAE, "
+                         f"not {100 * floor:.0f} %")
+    index = int(np.argmax(volts >= target))
+    at = time[index]
+    if index > 0 and volts[index] > volts[index - 1]:
+        at = np.interp(target, volts[index - 1:index + 1], time[index - 1:index + 1])
+    if not model_time[0] <= at <= model_time[-1]:
+        raise ModelError(f"the model's split has no sample at {at:.3f} ns")
+    return 100 * abs(np.interp(at, model_time, model_volts) - target) / target, at, target
+
+
+def errors(model, transistor):
+    """Error of the model against the transistors, in percent, on the whole access and on the circuit's own
+    part of it, from the wordline rising through VDD/2 to the last Q bit. Both are dicts of access_ns, wl_ns."""
+    circuit = transistor["access_ns"] - transistor["wl_ns"]
+    if transistor["access_ns"] <= 0 or circuit <= 0:
+        raise ModelError(f"the transistor access {transistor['access_ns']} ns does not end after its wordline rises "
+                         f"at {transistor['wl_ns']} ns")
+    return {"access_error_pct": 100 * abs(model["access_ns"] - transistor["access_ns"]) / transistor["access_ns"],
+            "circuit_error_pct": 100 * abs(model["access_ns"] - model["wl_ns"] - circuit) / circuit}
 
 
 def main():
@@ -519,18 +426,24 @@ def main():
         plan = waves.plan(READ_PLAN, "read", lambda plan: plan)
         timed = plan["timed"]
 
-        parameters, fit = block_parameters(folder)
+        parameters, checks = block_parameters(folder)
         package = folder / "lorgate_corner.sv"
         write_package(parameters, package, corner)
-        model_ns, split_v = model_access(run_model(folder / "model", package, plan), timed["phase1"] * 1e9, timed["word"])
-        measured = transistor_read(folder / "read")
+        phase1_ns = round(timed["phase1"] * 1e9, 4)
+        model, model_split = model_read(run_model(folder / "model", package, plan), phase1_ns, timed["word"])
+
+        measured, table = transistor_read(folder / "read")
+        *split, vdd = transistor_split(table, timed["phase1"], timed["word"])
+        split_pct, split_at, split_v = split_error(model_split, split, vdd)
+        figures = errors(model, {"access_ns": measured["t_access_ns"], "wl_ns": measured["wl_ns"]})
     except (ModelError, waves.WaveError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
 
-    figures = errors(model_ns, measured["t_access_ns"])
-    figures |= {"t_access_model_ns": model_ns, "t_access_ns": measured["t_access_ns"],
-                "split_model_mv": 1e3 * split_v, "split_mv": measured["split_mv"], **fit}
+    figures |= {"split_error_pct": split_pct, "split_at_ns": split_at, "split_at_mv": 1e3 * split_v,
+                "t_access_model_ns": model["access_ns"], "t_access_ns": measured["t_access_ns"],
+                "wl_model_ns": model["wl_ns"], "wl_ns": measured["wl_ns"],
+                "split_model_mv": 1e3 * model["split_v"], "split_mv": measured["split_mv"], **checks}
     figures |= {name.lower(): value for name, value in parameters.items()}
     waves.report(figures)
 

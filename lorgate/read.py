@@ -8,6 +8,7 @@ from lorgate import waves
 
 STIMULUS = Path("build/stim/read.json")
 BITS = 16
+ROWS = 16
 
 # Precharge off and access device on are taken 0.15 VDD from the rail that each device's source sits
 # on. That is below the constant-current threshold (100 nA W/L) of the precharge PMOS and of the
@@ -16,15 +17,17 @@ PRECHARGE_OFF = 0.85
 ACCESS_ON = 0.15
 # wordline off and sense enable on
 CONTROL = 0.10
-# a cell holds when its nodes are this far apart, the right way round, as the next access starts
-HOLD = 0.8
 
 
 def load_plan(path):
-    """(phase-1 edge, address, word, phase) of the timed read."""
-    return waves.plan(path, "read", lambda plan: (
-        float(plan["timed"]["phase1"]), int(plan["timed"]["address"]), int(plan["timed"]["word"]),
-        float(plan["phase"])))
+    """(phase-1 edge, address, word, phase, every row's word) of the timed read."""
+    def fields(plan):
+        array = [int(word) for word in plan["timed"]["array"]]
+        if len(array) != ROWS:
+            raise waves.WaveError(f"the plan's array holds {len(array)} rows, not {ROWS}")
+        return (float(plan["timed"]["phase1"]), int(plan["timed"]["address"]), int(plan["timed"]["word"]),
+                float(plan["phase"]), array)
+    return waves.plan(path, "read", fields)
 
 
 def first_after(time, signal, level, start, stop, rising):
@@ -34,7 +37,9 @@ def first_after(time, signal, level, start, stop, rising):
 
 def measure(folder, stimulus=STIMULUS):
     table = waves.read(Path(folder) / "read.txt")
-    phase1, address, word, phase = load_plan(stimulus)
+    phase1, address, word, phase, array = load_plan(stimulus)
+    if array[address] != word:
+        raise waves.WaveError(f"the plan's array holds {array[address]:#06x} in row {address}, not the read's word")
     time = table["time"]
     vdd = waves.supply(table)
     half = vdd / 2
@@ -45,7 +50,8 @@ def measure(folder, stimulus=STIMULUS):
     edge = first_after(time, clock, half, phase1 - phase / 2, phase1 + phase / 2, True)
     if edge is None:
         raise waves.WaveError(f"no rising CLK edge near {phase1 * 1e9:.2f} ns")
-    stop = edge + 2 * phase
+    # Q must settle within the access, by the next phase-0 edge
+    stop = edge + 3 * phase
 
     wl = first_after(time, wordline, half, edge, stop, True)
     sae = first_after(time, sense, half, edge, stop, True)
@@ -88,23 +94,29 @@ def measure(folder, stimulus=STIMULUS):
         difference = np.interp(sae, time, bl) - np.interp(sae, time, blb)
         splits.append(difference if word >> bit & 1 else -difference)
 
-    # every cell of the read row still holds its word as the next access starts
+    # every cell of the read columns still holds its word as the next access starts
     end = edge + 3 * phase
     if end > time[-1]:
         raise waves.WaveError(f"the run stops at {time[-1] * 1e9:.2f} ns, before the timed read ends")
     held = []
-    for bit in range(BITS):
-        q, qb = waves.need(table, *(f"v(xmem.xcore.xr{address}c{bit}_{node})" for node in ("q", "qb")))
-        difference = np.interp(end, time, q) - np.interp(end, time, qb)
-        held.append(difference if word >> bit & 1 else -difference)
-        if held[-1] < HOLD * vdd:
-            raise waves.WaveError(f"cell xr{address}c{bit} lost its {word >> bit & 1} in the read "
-                                  f"(q - qb = {difference:.3f} V at {end * 1e9:.2f} ns)")
+    for row in range(ROWS):
+        for bit in range(BITS):
+            q, qb = waves.need(table, *(f"v(xmem.xcore.xr{row}c{bit}_{node})" for node in ("q", "qb")))
+            difference = np.interp(end, time, q) - np.interp(end, time, qb)
+            held.append(difference if array[row] >> bit & 1 else -difference)
+
+    # replica column: RDONE_N closing the wordline and FIRE for the latches
+    done, fire = waves.need(table, "v(xmem.rdone_n)", "v(xmem.fire)")
+    closing = first_after(time, done, half, wl, stop, False)
+    firing = first_after(time, fire, half, wl, stop, True)
+    if closing is None or firing is None:
+        raise waves.WaveError(f"{'RDONE_N' if closing is None else 'FIRE'} does not move after WL{address} rises")
 
     return {"split_mv": min(splits) * 1e3, "t_access_ns": (max(times) - edge) * 1e9,
             "wl_ns": (wl - edge) * 1e9, "sae_ns": (sae - edge) * 1e9, "q_ns": (min(times) - edge) * 1e9,
             "wl_sae_margin_ps": (fired - closed) * 1e12, "precharge_wl_gap_ps": (opened - released) * 1e12,
-            "cell_hold_v": min(held)}
+            "rdone_ns": (closing - edge) * 1e9, "fire_ns": (firing - edge) * 1e9,
+            "column_hold_pct": min(held) / vdd * 100}
 
 
 if __name__ == "__main__":

@@ -7,6 +7,7 @@ BLOCKS = {
     "colio": "i(vcol)",
     "sa": "i(vsa)",
     "rowdec": "i(vdec)",
+    "replica": "i(vrep)",
     "buffers": "i(vbuf)",
     "sequencer": "i(vseq)",
 }

@@ -12,7 +12,7 @@ TOP = "seq_check_tb"
 PACKAGE = "lorgate_corner.sv"
 FINISHED = "seq_check finished"
 FIGURES = ("failures", "unknown_outputs")
-DETAIL = re.compile(r"(FAIL|UNKNOWN|accesses:|\(\d+ more)")
+DETAIL = re.compile(r"(FAIL|UNKNOWN|RESET|accesses:|reset:|\(\d+ more)")
 
 
 class BenchError(Exception):
@@ -43,6 +43,8 @@ def parse(text):
         raise BenchError(f"no line '{missing[0]} = N' before the finish line")
     if found["failures"] == 0 and any(line.startswith("FAIL") for line in lines):
         raise BenchError("the log lists a failure but counts none")
+    if found["unknown_outputs"] == 0 and any(line.startswith(("UNKNOWN", "RESET")) for line in lines):
+        raise BenchError("the log lists an unknown output or a reset miss but counts none")
     return found
 
 

@@ -96,7 +96,7 @@ def first_read(accesses):
     return reads[0] if reads else 0
 
 
-def deck_text(name, accesses, stop):
+def deck_text(name, accesses, stop, duty=False):
     changes = transitions(accesses)
     lines = [f"* stimulus of bench {name}, written by lorgate.stimulus", ""]
 
@@ -104,8 +104,11 @@ def deck_text(name, accesses, stop):
 
     lines += ["* clock and reset"]
     delay = (PHASE - EDGE / 2) * 1e9
-    width = (PHASE / 2 - EDGE) * 1e9
-    lines.append(f"vclk s_clk 0 pulse(0 {{vdd}} {delay:.4f}n {EDGE * 1e9:.4f}n {EDGE * 1e9:.4f}n {width:.4f}n {PHASE * 1e9:.4f}n)")
+    width = f"{(PHASE / 2 - EDGE) * 1e9:.4f}n"
+    if duty:
+        # the deck's clk_high sets the high time as a fraction of the period, at 50 % of the swing
+        width = f"{{(clk_high*{PHASE * 1e9:.4f}-{EDGE * 1e9:.4f})*1e-9}}"
+    lines.append(f"vclk s_clk 0 pulse(0 {{vdd}} {delay:.4f}n {EDGE * 1e9:.4f}n {EDGE * 1e9:.4f}n {width} {PHASE * 1e9:.4f}n)")
     lines.append(f"vrst s_rst_n 0 pwl({reset_points()})")
     lines.append("xbclk clk s_clk vdrv 0 sg13g2_buf_2")
     lines.append("xbrst rst_n s_rst_n vdrv 0 sg13g2_buf_1")
@@ -133,13 +136,15 @@ def deck_text(name, accesses, stop):
     for column in range(BITS):
         bit = word >> column & 1
         lines.append(f".ic v(q{column})={{{bit}*vdd}} v({MACRO}.xsa{column}.qbint)={{{1 - bit}*vdd}}")
+    # the replica bitline's keeper and trip inverter hold either level; every access leaves it high
+    lines.append(f".ic v({MACRO}.xrep.rbl)={{vdd}}")
     lines.append("")
 
     lines.append(f".param tstop={stop * 1e9:.4f}n")
     return "\n".join(lines) + "\n"
 
 
-def plan(name, accesses, window=None, timed=None):
+def plan(name, accesses, window=None, timed=None, duty=False):
     """The stimulus deck and what the measurement needs to know about it."""
     reads = []
     written = {}
@@ -147,11 +152,11 @@ def plan(name, accesses, window=None, timed=None):
         if access.op == "write":
             written[access.address] = index
         if access.op == "read":
-            # Q moves after the read's own phase-2 edge and holds until the next read's latch fires,
-            # after the following access's phase-2 edge.
+            # The replica column fires the latches inside the read's RDEN window, which opens at its
+            # phase-1 edge, so Q moves after that edge and holds until the next access's phase-1 edge.
             reads.append({"access": index, "address": access.address, "word": access.data,
-                          "written": written.get(access.address), "fire": phase0(index) + 2 * PHASE,
-                          "sample": phase0(index + 1) + 2 * PHASE})
+                          "written": written.get(access.address), "fire": phase0(index) + PHASE,
+                          "sample": phase0(index + 1) + PHASE})
     stop = max([phase0(len(accesses))] + [read["sample"] + PHASE / 2 for read in reads])
     meta = {"bench": name, "phase": PHASE, "first_edge": FIRST_EDGE, "reset_release": RESET_RELEASE,
             "stop": stop, "accesses": [asdict(access) | {"phase0": phase0(index)} for index, access in enumerate(accesses)],
@@ -159,9 +164,14 @@ def plan(name, accesses, window=None, timed=None):
     if window is not None:
         meta["window"] = [phase0(window[0]), phase0(window[1])]
     if timed is not None:
+        # every row's word as the timed read runs, for the check of the read columns' cells
+        array = initial_array(accesses)
+        for access in accesses[:timed]:
+            if access.op == "write":
+                array[access.address] = access.data
         meta["timed"] = {"access": timed, "address": accesses[timed].address, "word": accesses[timed].data,
-                         "phase1": phase0(timed) + PHASE}
-    return deck_text(name, accesses, stop), meta
+                         "phase1": phase0(timed) + PHASE, "array": array}
+    return deck_text(name, accesses, stop, duty), meta
 
 
 def checkerboard(row, inverse=False):
@@ -177,14 +187,16 @@ def complementary(accesses):
 
 def benches():
     """{bench: (accesses, options)} for every bench that runs the whole macro."""
-    # Each pass reads every word twice. Reading the checkerboard upwards ends on 0xAAAA (row 15), so
+    # Each pass reads every word once. Reading the checkerboard upwards ends on 0xAAAA (row 15), so
     # the inverse is read downwards from row 15 (0x5555), and every read then moves every Q bit.
+    # A read that upsets its own word is not read again here; the read bench's check of every cell
+    # of the read columns (row read_column_holds) catches it at every corner.
     upwards = range(WORDS)
     downwards = range(WORDS - 1, -1, -1)
     macro = ([Access("write", row, checkerboard(row)) for row in upwards]
-             + [Access("read", row, checkerboard(row)) for row in [*upwards, *upwards]]
+             + [Access("read", row, checkerboard(row)) for row in upwards]
              + [Access("write", row, checkerboard(row, True)) for row in downwards]
-             + [Access("read", row, checkerboard(row, True)) for row in [*downwards, *downwards]]
+             + [Access("read", row, checkerboard(row, True)) for row in downwards]
              + [Access("idle")])
 
     # W and its complement in rows 5 and 10; the second read makes every Q bit toggle
@@ -196,7 +208,7 @@ def benches():
     energy = [Access("write", 2, 0x5555), Access("read", 2, 0x5555),
               Access("write", 9, 0xAAAA), Access("read", 9, 0xAAAA), Access("idle")]
 
-    return {"macro": (macro, {}), "read": (read, {"timed": 3}), "energy": (energy, {"window": (2, 4)})}
+    return {"macro": (macro, {}), "read": (read, {"timed": 3, "duty": True}), "energy": (energy, {"window": (2, 4)})}
 
 
 def main(argv=None):

@@ -1,11 +1,13 @@
 `timescale 1ns / 1ps
 
 // lorgate real-number model.
-// The sequencer is the RTL itself. What follows its outputs is modelled with the delays and levels of
-// the package lorgate_corner, which the model bench writes from block runs at one corner. A read
-// splits the bitlines by the cell's read current over the bitline capacitance for as long as the
-// wordline is on, and the sense latch then decides in a time that grows with the log of the inverse
-// split. A write lands when the wordline and the write drivers overlap for the cell's write time.
+// The sequencer is the RTL itself, and what follows its outputs is modelled with the delays and
+// levels of the package lorgate_corner, which the model bench writes from block runs at one corner.
+// On a read the replica bitline falls at the replica cells' read current over its capacitance, and
+// once it reaches the trip level the wordline closes and SAE fires after the replica wordline is low,
+// while the read bitlines split at the cell's read current over their capacitance. A write lands
+// when the wordline and the write drivers overlap for the cell's write time, the assisted one while
+// the row supply is lowered.
 
 module lorgate
     import lorgate_corner::*;
@@ -24,11 +26,11 @@ module lorgate
     localparam int WORDS = 16;
     localparam int BITS = 16;
 
-    logic pre_n, wlen, waen, wen, sae;
+    logic pre_n, wlen, waen, wen, rden;
 
     sequencer seq (
         .CLK(CLK), .RST_N(RST_N), .CE(CE), .WE(WE),
-        .PRE_N(pre_n), .WLEN(wlen), .WAEN(waen), .WEN(wen), .SAE(sae)
+        .PRE_N(pre_n), .WLEN(wlen), .WAEN(waen), .WEN(wen), .RDEN(rden)
     );
 
     wire [3:0] address = {A3, A2, A1, A0};
@@ -44,14 +46,69 @@ module lorgate
     wire supply_ok = (VDD - VSS > VDD_V - 0.01) && (VDD - VSS < VDD_V + 0.01);
 
     // control edges at the array
-    // The sequencer's outputs move at the CLK edge in zero time, and each parameter runs from that
-    // edge to the signal at the array. A write's wordline falls at a rising edge and a read's at a
-    // falling one; both take the read's delay.
-    logic wl = 1'b0, wa = 1'b0, write_drivers = 1'b0, sense = 1'b0;
-    always @(wlen) wl <= #(wlen ? T_WL_ON_NS : T_WL_OFF_NS) wlen;
+    // The sequencer's outputs move at the CLK edge in zero time. Each delay runs from that edge, or
+    // from the replica bitline passing the trip level, to the signal at the array.
+    logic wl = 1'b0, rwl = 1'b0, wa = 1'b0, write_drivers = 1'b0, sense = 1'b0;
+    logic trip = 1'b0;
+    wire read_done = rden && trip;
+    wire fire = rden && trip && !rwl;
+
+    always @(posedge wlen) begin
+        wl <= #(T_WL_ON_NS) 1'b1;
+        rwl <= #(T_RWL_ON_NS) 1'b1;
+    end
+
+    always @(negedge wlen) begin
+        wl <= #(T_WL_OFF_NS) 1'b0;
+        rwl <= #(T_RWL_OFF_NS) 1'b0;
+    end
+
+    always @(posedge read_done) begin
+        wl <= #(T_TRIP_WL_OFF_NS) 1'b0;
+        rwl <= #(T_TRIP_RWL_OFF_NS) 1'b0;
+    end
+
+    always @(posedge fire) sense <= #(T_RWL_SAE_NS) 1'b1;
+    always @(negedge fire) sense <= #(T_SAE_OFF_NS) 1'b0;
+
     always @(waen) wa <= #(waen ? T_WA_ON_NS : T_WA_OFF_NS) waen;
     always @(wen) write_drivers <= #(wen ? T_WEN_ON_NS : T_WEN_OFF_NS) wen;
-    always @(sae) sense <= #(T_SAE_NS) sae;
+
+    // replica bitline
+    // The cells on a wordline draw their read current from T_CELL_ON_NS after it rises through VDD/2
+    // until it falls. RBL keeps what it has lost until the precharge. Each RWL pulse schedules the
+    // trip for when the fall would reach the trip level, and the trip holds only if that pulse is
+    // still on by then.
+    localparam real RBL_SLEW = REPLICA_CELLS * I_READ_UA / C_RBL_FF;
+    real rbl_drop = 0.0;
+    real rwl_rise = 0.0;
+    int rwl_pulse = 0;
+    int trip_due = 0;
+
+    function automatic real conducting(input real since_rise);
+        return since_rise > T_CELL_ON_NS ? since_rise - T_CELL_ON_NS : 0.0;
+    endfunction
+
+    function automatic real trip_delay();
+        real delay;
+        delay = T_CELL_ON_NS + (VDD_V - V_TRIP_V - rbl_drop) / RBL_SLEW;
+        return delay > 0.0 ? delay : 0.0;
+    endfunction
+
+    always @(posedge rwl) begin
+        rwl_rise = $realtime;
+        rwl_pulse++;
+        if (!trip) trip_due <= #(trip_delay()) rwl_pulse;
+    end
+
+    always @(negedge rwl) rbl_drop += RBL_SLEW * conducting($realtime - rwl_rise);
+
+    always @(trip_due) if (rwl && trip_due == rwl_pulse) trip = 1'b1;
+
+    always @(negedge pre_n) begin
+        rbl_drop = 0.0;
+        trip = 1'b0;
+    end
 
     // row supply
     // VDDR of the selected row drops to the clamp's level while WA is high.
@@ -60,13 +117,17 @@ module lorgate
     always @(wa) vddr[address] = wa ? VDDR_ASSIST_V : VDD - VSS;
 
     // bitline split
+    // The read cells pull their bitlines down at I_READ_UA over C_BL_FF while they conduct, and the
+    // split holds once the wordline is off. A bitline can't fall below VSS.
     real wl_rise = 0.0;
     real split = 0.0;
 
-    function automatic real split_after(input real time_on);
-        real volts;
-        volts = I_READ_UA * time_on / C_BL_FF;
+    function automatic real limited(input real volts);
         return volts < VDD - VSS ? volts : VDD - VSS;
+    endfunction
+
+    function automatic real bitline_split();
+        return wl ? limited(split + I_READ_UA * conducting($realtime - wl_rise) / C_BL_FF) : split;
     endfunction
 
     always @(negedge pre_n) split = 0.0;
@@ -74,19 +135,24 @@ module lorgate
     always @(posedge wl) begin
         row = address;
         wl_rise = $realtime;
-        split = 0.0;
     end
 
-    always @(negedge wl) split = split_after($realtime - wl_rise);
+    always @(negedge wl) split = limited(split + I_READ_UA * conducting($realtime - wl_rise) / C_BL_FF);
 
     // write
     wire writing = wl && write_drivers;
     real write_start = 0.0;
+    logic assisted = 1'b0;
 
-    always @(posedge writing) write_start = $realtime;
+    always @(posedge writing) begin
+        write_start = $realtime;
+        assisted = vddr[address] < VDD - VSS;
+    end
 
     always @(negedge writing) begin
-        if ($realtime - write_start >= T_WRITE_NS && supply_ok)
+        real needed;
+        needed = assisted && vddr[row] < VDD - VSS ? T_WRITE_ASSIST_NS : T_WRITE_NS;
+        if ($realtime - write_start >= needed && supply_ok)
             memory[row] = data;
         else
             memory[row] = 'x;
@@ -109,7 +175,7 @@ module lorgate
         real volts;
 
         word = memory[row];
-        volts = wl ? split_after($realtime - wl_rise) : split;
+        volts = bitline_split();
         if (wl)
             $display("lorgate model: SAE at %.3f ns while WL%0d is on (read disturb)", $realtime, row);
         if (wl || volts < SPLIT_MIN_V || !supply_ok)

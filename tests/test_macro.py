@@ -17,7 +17,7 @@ def ramp(time, middle, low, high, width=50e-12):
 
 
 def write_table(folder, stuck=(), levels=None, wordline_rise=8.1e-9, stop=75e-9, drop=()):
-    """The plan's reads on every Q bit, 0.8 ns after each read's phase-2 edge.
+    """The plan's reads on every Q bit, 0.8 ns after each read's phase-1 edge.
 
     stuck holds (read, bit) pairs whose Q stays put; levels maps (read, bit) to where Q settles instead."""
     levels = levels or {}

@@ -1,3 +1,5 @@
+import json
+
 import numpy as np
 import pytest
 
@@ -6,6 +8,8 @@ from lorgate import read, waves
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
 PLAN = CASES / "read_plan.json"
 WORD = 0xA5C3
+# the plan's other rows: the complement in row 10, 0x00FF in row 3 and 0 elsewhere
+ARRAY = [0, 0, 0, 0x00FF, 0, WORD, 0, 0, 0, 0, WORD ^ 0xFFFF, 0, 0, 0, 0, 0]
 EDGE = 12.6e-9  # the plan's phase-1 edge at 12.5 ns, 100 ps late through the bench's CLK buffer
 
 
@@ -15,7 +19,7 @@ def ramp(time, start, low, high, width=40e-12):
 
 
 def write_table(folder, q_times=None, splits=None, word=WORD, vdd=1.0, drop=(), release=0.2e-9,
-                wl_fall=2.0e-9, flipped=(), sae_rise=2.8e-9):
+                wl_fall=2.0e-9, flipped=(), sae_rise=2.8e-9, sag=()):
     q_times = q_times or [3.0e-9 + 0.01e-9 * bit for bit in range(16)]
     splits = splits or [0.30 + 0.01 * bit for bit in range(16)]
     time = np.union1d(np.linspace(0, 25e-9, 2501), [EDGE + t for t in q_times])
@@ -33,12 +37,21 @@ def write_table(folder, q_times=None, splits=None, word=WORD, vdd=1.0, drop=(), 
         value = word >> bit & 1
         start, stop = (0, vdd) if value else (vdd, 0)
         columns[f"v(q{bit})"] = ramp(time, EDGE + q_times[bit], start, stop)
-    # the cells of row 5 hold WORD, except flipped ones, which lose it just after SAE
-    for bit in range(16):
-        high = WORD >> bit & 1
-        level = ramp(time, EDGE + 3.0e-9, vdd, 0) if bit in flipped else np.full_like(time, vdd)
-        columns[f"v(xmem.xcore.xr5c{bit}_q)"] = level if high else vdd - level
-        columns[f"v(xmem.xcore.xr5c{bit}_qb)"] = vdd - level if high else level
+    columns["v(xmem.rdone_n)"] = vdd - ramp(time, EDGE + wl_fall - 0.4e-9, 0, vdd) + ramp(time, EDGE + 5.0e-9, 0, vdd)
+    columns["v(xmem.fire)"] = ramp(time, EDGE + sae_rise - 0.1e-9, 0, vdd) - ramp(time, EDGE + 5.0e-9, 0, vdd)
+    # every cell holds its row's word, except flipped ones (row, bit), which lose it just after SAE,
+    # and sagging ones (row, bit, volts), whose nodes end that much closer together
+    for row in range(16):
+        for bit in range(16):
+            high = ARRAY[row] >> bit & 1
+            level = ramp(time, EDGE + 3.0e-9, vdd, 0) if (row, bit) in flipped else np.full_like(time, vdd)
+            low = vdd - level
+            for where, which, volts in sag:
+                if (where, which) == (row, bit):
+                    level = ramp(time, EDGE + 3.0e-9, vdd, (vdd + volts) / 2)
+                    low = ramp(time, EDGE + 3.0e-9, 0, (vdd - volts) / 2)
+            columns[f"v(xmem.xcore.xr{row}c{bit}_q)"] = level if high else low
+            columns[f"v(xmem.xcore.xr{row}c{bit}_qb)"] = low if high else level
     # the low bitline falls linearly from the wordline on and reaches VDD - split at SAE
     for bit in range(16):
         slope = splits[bit] / 2.3e-9
@@ -69,7 +82,10 @@ def test_known_answer(tmp_path):
     assert figures["precharge_wl_gap_ps"] == pytest.approx(500 - 14 - 200 - 14, abs=0.5)
     # WL at 10 % 16 ps after the middle of its fall, SAE at 10 % 16 ps before the middle of its rise
     assert figures["wl_sae_margin_ps"] == pytest.approx(2800 - 16 - 2000 - 16, abs=0.5)
-    assert figures["cell_hold_v"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["column_hold_pct"] == pytest.approx(100.0, abs=1e-4)
+    # RDONE_N falls 0.4 ns before WL, FIRE rises 0.1 ns before SAE
+    assert figures["rdone_ns"] == pytest.approx(1.6, abs=1e-3)
+    assert figures["fire_ns"] == pytest.approx(2.7, abs=1e-3)
 
 
 def test_late_edges_give_negative_figures(tmp_path):
@@ -79,11 +95,30 @@ def test_late_edges_give_negative_figures(tmp_path):
     assert figures["precharge_wl_gap_ps"] == pytest.approx(500 - 14 - 600 - 14, abs=0.5)
 
 
-@pytest.mark.parametrize("bit", [0, 2, 15])
-def test_cell_that_flips_in_the_read_fails(tmp_path, bit):
-    # bit 0 and bit 2 hold 1 and bit 15 holds 0 in 0xA5C3
-    with pytest.raises(waves.WaveError, match=f"xr5c{bit} lost"):
-        read.measure(write_table(tmp_path, flipped=[bit]), PLAN)
+@pytest.mark.parametrize("cell", [(5, 0), (5, 15), (10, 2), (3, 7), (0, 9)])
+def test_cell_that_flips_in_the_read_goes_negative(tmp_path, cell):
+    # cells holding 1 and 0, in the read row and in other rows of the read columns
+    figures = read.measure(write_table(tmp_path, flipped=[cell]), PLAN)
+    assert figures["column_hold_pct"] == pytest.approx(-100.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("cells", [[(2, 4, 0.6), (12, 4, 0.9)], [(12, 4, 0.9), (2, 4, 0.6)]])
+def test_column_hold_is_the_worst_cell_in_either_order(tmp_path, cells):
+    figures = read.measure(write_table(tmp_path, sag=cells), PLAN)
+    assert figures["column_hold_pct"] == pytest.approx(60.0, abs=1e-3)
+
+
+def test_plan_whose_array_disagrees_with_the_read_fails(tmp_path):
+    plan = json.loads(PLAN.read_text())
+    plan["timed"]["array"][5] = WORD ^ 0xFFFF
+    wrong = tmp_path / "wrong.json"
+    wrong.write_text(json.dumps(plan))
+    with pytest.raises(waves.WaveError, match="not the read's word"):
+        read.measure(write_table(tmp_path), wrong)
+    short = tmp_path / "short.json"
+    short.write_text(PLAN.read_text().replace(", 0]", "]"))
+    with pytest.raises(waves.WaveError, match="15 rows"):
+        read.measure(write_table(tmp_path), short)
 
 
 def test_wordline_that_never_falls_fails(tmp_path):
@@ -119,7 +154,8 @@ def test_one_bit_never_crossing_fails(tmp_path):
 def test_missing_signal_fails(tmp_path):
     with pytest.raises(waves.WaveError):
         read.measure(write_table(tmp_path, drop=["v(xmem.blb3)"]), PLAN)
-    for name in ("v(xmem.sae)", "v(xmem.pre_n)", "v(xmem.xcore.xr5c9_qb)"):
+    for name in ("v(xmem.sae)", "v(xmem.pre_n)", "v(xmem.xcore.xr5c9_qb)", "v(xmem.xcore.xr14c3_q)",
+                 "v(xmem.rdone_n)", "v(xmem.fire)"):
         with pytest.raises(waves.WaveError, match="no column"):
             read.measure(write_table(tmp_path, drop=[name]), PLAN)
 

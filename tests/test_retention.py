@@ -9,7 +9,8 @@ from lorgate import retention, waves
 CASES = Path(__file__).parent / "cases"
 TIME = np.linspace(0, 400e-9, 81)
 # drawn current of each block in nA, all unequal
-DRAWN = {"core": 230.0, "colio": 60.0, "sa": 410.0, "rowdec": 390.0, "buffers": 150.0, "sequencer": 80.0}
+DRAWN = {"core": 230.0, "colio": 60.0, "sa": 410.0, "rowdec": 390.0, "replica": 45.0, "buffers": 150.0,
+         "sequencer": 80.0}
 
 
 def make_run(folder, drawn=DRAWN, drop=None, cells="hold_cells.txt"):

@@ -85,26 +85,26 @@ def test_cells_start_opposite_to_first_write():
     assert len(re.findall(r"(?m)^\.ic v\(xmem\.xcore\.", text)) == 256
 
 
-def test_macro_plan_reads_every_word_twice_a_pass():
+def test_macro_plan_reads_every_word_once_a_pass():
     accesses, options = stimulus.benches()["macro"]
     _, meta = stimulus.plan("macro", accesses, **options)
     reads = meta["reads"]
-    assert len(reads) == 64
+    assert len(reads) == 32 and len(accesses) == 65
     assert meta["accesses"][0]["op"] == "write" and meta["accesses"][0]["phase0"] == meta["first_edge"]
-    # checkerboard upwards twice, then its inverse downwards twice
-    assert [read["address"] for read in reads] == [*range(16), *range(16), *range(15, -1, -1), *range(15, -1, -1)]
+    # checkerboard upwards, then its inverse downwards
+    assert [read["address"] for read in reads] == [*range(16), *range(15, -1, -1)]
     assert [read["word"] for read in reads[:3]] == [0x5555, 0xAAAA, 0x5555]
-    assert [read["word"] for read in reads[30:34]] == [0x5555, 0xAAAA, 0x5555, 0xAAAA]
-    assert reads[32]["address"] == 15 and reads[63]["address"] == 0
-    # every word was written in its own pass, and each write is read back exactly twice
+    assert [read["word"] for read in reads[14:18]] == [0x5555, 0xAAAA, 0x5555, 0xAAAA]
+    assert reads[16]["address"] == 15 and reads[31]["address"] == 0
+    # every word was written in its own pass, and each write is read back once
     for read in reads:
         write = meta["accesses"][read["written"]]
         assert write["op"] == "write" and write["address"] == read["address"] and write["data"] == read["word"]
-        assert read["written"] < read["access"] < read["written"] + 64
+        assert read["written"] < read["access"] < read["written"] + 32
     counts = {}
     for read in reads:
         counts[read["written"]] = counts.get(read["written"], 0) + 1
-    assert len(counts) == 32 and set(counts.values()) == {2}
+    assert len(counts) == 32 and set(counts.values()) == {1}
     assert meta["stop"] >= reads[-1]["sample"]
 
 
@@ -124,10 +124,23 @@ def test_read_windows():
     accesses = [Access("write", 2, 0x00FF), Access("read", 2, 0x00FF), Access("idle"), Access("read", 2, 0xFF00)]
     _, meta = stimulus.plan("case", accesses)
     first, second = meta["reads"]
-    # the latch fires after the read's phase-2 edge; Q is sampled at the next access's phase-2 edge
-    assert first["fire"] == pytest.approx(20.0e-9) and first["sample"] == pytest.approx(30.0e-9)
-    assert second["fire"] == pytest.approx(40.0e-9) and second["sample"] == pytest.approx(50.0e-9)
+    # Q may move from the read's phase-1 edge and is sampled at the next access's phase-1 edge
+    assert first["fire"] == pytest.approx(17.5e-9) and first["sample"] == pytest.approx(27.5e-9)
+    assert second["fire"] == pytest.approx(37.5e-9) and second["sample"] == pytest.approx(47.5e-9)
     assert first["written"] == 0 and second["written"] == 0
+
+
+def test_timed_read_plans_every_row_and_the_duty_cycle():
+    accesses = [Access("write", 2, 0x00FF), Access("write", 7, 0x1234), Access("write", 2, 0xF0F0),
+                Access("read", 2, 0xF0F0), Access("idle")]
+    text, meta = stimulus.plan("case", accesses, timed=3, duty=True)
+    array = meta["timed"]["array"]
+    # rows start opposite to their first write, and the writes before the timed read land
+    assert array[2] == 0xF0F0 and array[7] == 0x1234
+    assert array[:2] + array[3:7] + array[8:] == [0] * 14
+    assert "{(clk_high*2.5000-0.0500)*1e-9}" in text
+    plain, _ = stimulus.plan("case", accesses, timed=3)
+    assert "clk_high" not in plain and " 1.2000n 2.5000n)" in plain
 
 
 @pytest.mark.parametrize("words", [(0x5555, 0x5555), (0x5555, 0xAAAB), (0xAAAB, 0x5555), (0x0001, 0xFFFE, 0xFFFE)])
