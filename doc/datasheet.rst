@@ -56,7 +56,8 @@ Function
 
 An access fills four phases of 2.5 ns, counted from the rising CLK edges. CE and WE are sampled at
 the phase-0 edge. A write stores D0..D15 at address A0..A3. A read drives Q0..Q15 from the word at
-A0..A3 after the phase-2 edge, and Q holds its value until the next read. With CE low at the
+A0..A3 within the read, once a replica column has turned the wordline off and fired the sense
+latches, and Q holds its value until the next read. With CE low at the
 phase-0 edge nothing fires, the bitlines float and every row supply stays at VDD (retention). CLK
 may stop in retention.
 
@@ -110,13 +111,14 @@ Access timing
      - bitlines precharged, address decoded
      - the same, and VDDR of the row lowered
    * - 1
-     - wordline on until the falling CLK edge
+     - wordline on until the replica bitline trips, then SAE once the replica wordline is low;
+       Q updates (1.1 ns at fast to 3.4 ns at slow after the edge)
      - wordline and write drivers on
    * - 2
-     - SAE fires the latches at the edge, Q updates
+     - SAE held; at 0.9 V at slow Q updates here (5.1 ns)
      - wordline and drivers off, VDDR back at VDD
    * - 3
-     - precharge
+     - precharge, SAE off at the edge
      - precharge
 
 ::
@@ -125,15 +127,17 @@ Access timing
     CLK          ~~~~~~\_____/~~~~~\_____/~~~~~\_____/~~~~~\_____/~~~~~\_____/~~~~~\_____
     CE WE A D    =====X===============================================X==================
     PRE_N        ~~~~~~~~~~~~~\___________/~~~~~~~~~~~~~~~~~~~~~~~\___________/~~~~~~~~~~
-    WL, read     ___________________________/~~~~~~~~~~\_________________________________
-    SAE, read    _______________________________________/~~~~~~~~~~~\____________________
-    Q, read      ==========================================X=============================
+    WL, read     _____________________________/~~~~~\____________________________________
+    SAE, read    ______________________________________/~~~~~~~~~~~\_____________________
+    Q, read      ========================================X===============================
     WL, write    ___________________________/~~~~~~~~~~~\________________________________
     WEN, write   ___________________________/~~~~~~~~~~~\________________________________
     VDDR, write  ~~~~~~~~~~~~~~~~~~~~~~~\_______________________/~~~~~~~~~~~~~~~~~~~~~~~~
 
 The inputs change 1.5 ns before the phase-0 edge in the benches and are held until 1.0 ns after the
-phase-3 edge. PRE_N is drawn for an idle access next, and the diagram is not to scale.
+phase-3 edge. PRE_N is drawn for an idle access next. The read's WL, SAE and Q are drawn at slow
+(ss, 1.0 V, -40 C) and move with the corner, because the replica column times them from the
+phase-1 edge alone. The diagram is not to scale.
 
 .. list-table::
    :header-rows: 1
@@ -173,6 +177,15 @@ Operating range
      - -40 C to 85 C
    * - CLK
      - 400 MHz (2.5 ns phases)
+   * - CLK high time
+     - 40 % to 60 % of the period
+   * - Lowest CLK frequency
+     - 400 MHz while a write runs; none for reads, idle accesses and retention
+
+Only WAEN, the row supply's control, is clocked on the falling CLK edge, so the duty cycle moves
+nothing in a read; the read bench holds its timing rows at 40 % and 60 % at slow. A write lowers
+VDDR for two phases by a timed discharge with no DC point (design review, D3), so a write must not
+be stretched. A read is timed from its phase-1 edge, and CLK may stop with CE low.
 
 Every row is simulated at five corners unless it names fewer: typical (tt, 1.2 V, 27 C), slow
 (ss, 1.0 V, -40 C), fast (ff, 1.32 V, 85 C), sf_cold (sf, 1.0 V, -40 C) and fs_hot (fs, 1.0 V,
@@ -400,20 +413,25 @@ Model
 one corner, in a package ``lorgate_corner`` that the model bench writes from its block runs. The
 equations are:
 
-- WL rises ``T_WL_ON_NS`` after the phase-1 edge and falls ``T_WL_OFF_NS`` after the falling edge
-  in phase 1 (a write's wordline falls at the phase-2 edge, with the same delay).
-- The split is ``I_READ_UA * t_WL / C_BL_FF``, where t_WL is the time that the wordline is on,
-  and cannot exceed VDD.
-- SAE reaches the latches ``T_SAE_NS`` after the phase-2 edge, and Q moves
-  ``T_SAT + TAU * ln(1 + S_REF / split)`` later, with separate fits for Q rising and falling.
-  A split below ``SPLIT_MIN_V`` (the smallest split of the latch run), or SAE while WL is on,
-  gives an unknown Q.
-- A write lands when the wordline and the write drivers overlap for ``T_WRITE_NS``, or leaves the
-  word unknown. VDDR of the written row sits at ``VDDR_ASSIST_V`` while WA is high.
+- WL and RWL rise ``T_WL_ON_NS`` and ``T_RWL_ON_NS`` after the phase-1 edge. The cells conduct from
+  ``T_CELL_ON_NS`` after the wordline's rise.
+- The replica bitline falls at ``REPLICA_CELLS * I_READ_UA / C_RBL_FF``. When it has fallen from
+  VDD to ``V_TRIP_V``, WL and RWL close ``T_TRIP_WL_OFF_NS`` and ``T_TRIP_RWL_OFF_NS`` later, and
+  SAE reaches the latches ``T_RWL_SAE_NS`` after RWL is low, while RDEN is high. SAE falls
+  ``T_SAE_OFF_NS`` after RDEN, at the phase-3 edge. A write's wordline falls ``T_WL_OFF_NS`` after
+  the phase-2 edge.
+- A read bitline splits at ``I_READ_UA / C_BL_FF`` while its cell conducts, up to VDD, and keeps
+  its split once the wordline is off.
+- Q moves ``T_SAT + TAU * ln(1 + S_REF / split)`` after SAE, with separate fits for Q rising and
+  falling. A split below ``SPLIT_MIN_V`` (the smallest split of the latch run), or SAE while WL is
+  on, gives an unknown Q.
+- A write lands when the wordline and the write drivers overlap for ``T_WRITE_ASSIST_NS`` while the
+  row's VDDR is lowered to ``VDDR_ASSIST_V``, or for ``T_WRITE_NS`` without the assist, or leaves the
+  word unknown.
 - At any supply other than the corner's, Q is unknown.
 
-Block runs at each corner, each through the cells that signoff gives (the extracted core
-included):
+Block runs at each corner, each a plain deck under ``benches/`` through the cells that signoff
+gives (the extracted core included):
 
 .. list-table::
    :header-rows: 1
@@ -421,20 +439,33 @@ included):
 
    * - Run
      - Parameters
-   * - cell
-     - read current of one cell while its bitline falls from VDD to VDD/2
-   * - capacitance
-     - bitline and wordline capacitance of the extracted core with its column circuits, from the charge of a ramp
-   * - control
-     - the synthesized sequencer with its loads: CLK to WL, WA, WEN and SAE
-   * - latch
+   * - cell (``model_cell.sp``)
+     - read current of one cell while its bitline falls from VDD to VDD/2, the replica column's
+       current over one cell's (``REPLICA_CELLS``), and the replica's trip level
+   * - capacitance (``model_capacitance.sp``)
+     - bitline, wordline and replica bitline capacitance, from the charge of a ramp
+   * - control (``model_control.sp``)
+     - the synthesized sequencer driving rowdec, the replica column and the column circuits: CLK
+       to WL, RWL, WA and WEN, the trip to WL and RWL off, RWL off to SAE, and SAE off
+   * - latch (``model_latch.sp``)
      - 16 latches on the SAE buffer, at 8 splits each way (1 % to 95 % of VDD)
-   * - write
-     - a row of the extracted core written through rowdec and colio: write time, and VDDR 2.5 ns after WA rises
+   * - write (``model_write.sp``)
+     - row 0 of the extracted core written through rowdec and colio with VDDR lowered and without:
+       both write times, and VDDR 2.5 ns after WA rises
 
-At slow the model bench of CI gave a read current of 20.2 uA, a bitline of 19.3 fF and a
-wordline of 23.8 fF. The bitlines split fully at every corner (0.96 V to 1.25 V on
-transistors), so the model's split is clipped at VDD and the latch sits near its fastest.
+The model bench compares the model with one transistor read at the same corner in three rows:
+the whole read access (model_read_access, 15 %), the circuit's own part from WL rising through
+50 % to the last Q (model_circuit_access, 10 %), and the bitline split of the slowest of the 16
+columns where it reaches 30 % of VDD, while it is still falling (model_bitline_split, 15 %). A
+model with every parameter but the supply held at its typical value missed all three at fast
+(access 39.4 %, circuit part 37.1 %, split 100 %; ``tests/cases/model_constant.patch`` applied to a
+copy, ``signoff sim signoff/lorgate.toml model --corner fast``).
+
+The bitlines still split fully before SAE (0.86 V to 1.10 V on transistors), because the wordline
+takes about 0.5 ns at typical to close after the trip, so the access moves with the read current,
+through the replica, more than with the bitline capacitance. In the model at typical, halving
+``I_READ_UA`` adds 46 ps, halving the trip-to-WL-off delays saves 249 ps, and doubling ``C_BL_FF``
+adds 1 ps.
 
 Curves
 ------

@@ -53,28 +53,66 @@ Sense latches fired with the wordline on
    One phase-2 edge used to end the wordline and start SAE, so at slow (ss, 1.0 V, -40 C) SAE
    crossed 50 % 3.29 ns after the phase-1 edge while WL5 fell only at 3.53 ns. The latch's
    kickback pulled the high bitline from 1.06 V to 0.70 V with the wordline still on (design
-   review of the first landing, E1), and the
-   cell's high node fed it through the access device against a weak pull-up. The nominal cell
-   held, but nothing checked it, and the static SNM does not cover this disturb. Fix: on a read
-   the WLEN flop is cleared at the falling CLK edge in the middle of phase 1. A falling-edge flop,
-   read_off_n, drives the flop's asynchronous clear, so WLEN is still the Q of a flop and can't
-   glitch. Writes keep the wordline for the whole of phase 1, and SAE still rises at the phase-2
-   edge, so the read access is unchanged at 3.77 ns at slow against 4.0 ns.
+   review of the first landing, E1). The first fix cleared WLEN from a falling-edge flop in the
+   middle of phase 1 and kept SAE at the phase-2 edge. That left 170 ps from WL off to SAE at
+   slow on the extracted core, and the review of the delivered macro (D1) found that it rested
+   on a half-cycle path: the flop's input settled 1.0 ns after the phase-1 edge, so at 0.95 V,
+   0.9 V or with CLK high for 60 % of the period the clear came a cycle late and SAE fired into
+   an open wordline.
 
-   We kept SAE where it was because a later SAE costs read access, of which only 0.23 ns is left
-   at slow. Isolating the latch inputs at SAE would put more devices in the sense path.
+Read timed by a replica column
+   The fix orders the read's end in the circuit. The sequencer only opens a read window, RDEN,
+   from the phase-1 edge to the phase-3 edge, and WLEN now spans phase 1 on reads and writes
+   alike. The row decoder gates its wordline enable with RDONE_N from a replica column
+   (``cells/replica.spice``). Its replica row driver, always selected, raises RWL with the
+   selected wordline. Four replica cells, each the bitcell with qb tied to VDD, discharge RBL,
+   a bitline with a real column's 16 cells, precharge, write-driver junctions and sense-latch
+   gates. Once RBL passes a trip inverter, RDONE_N falls and closes the wordline. FIRE, which
+   drives the column SAE buffer, needs RDEN, the trip and the far end of RWL low, so SAE can't
+   rise while a read wordline is still high, whatever the supply, the temperature or the
+   clock's duty cycle. Nothing in a read is timed by the falling CLK edge any more.
 
-   The first version cleared WLEN through RST_N AND read_off_n, and the AND gate's 0.2 ns left
-   68 ps between the wordline off and SAE at slow. read_off_n now resets low by itself, which
-   holds WLEN cleared in reset, and drives the clear alone. The rest of the path at slow is the
-   flop's clear to Q (0.59 ns) and the row decoder's falling edge (0.57 ns). The wordline falls
-   1.67 ns after the falling CLK edge while it rises 0.94 ns after the phase-1 edge, so it is high
-   for about 2.0 ns of a read rather than half a phase.
+   We chose this over gating the phase-2 SAE with a replica wordline's far end. That gate would
+   have put a detector and a gate in the SAE path after the phase-2 edge and taken the access to
+   about 4.1 ns at slow (design review, P1), while the replica column times the read from the
+   rising phase-1 edge and follows the cell's own read current. The kit's macros time their
+   sense enable from the clock with a chain of delay cells, which follows process and supply
+   but not the cell's read current.
+
+   With two replica cells the read access was 3.65 ns at slow and the trip came 0.64 ns after the
+   wordline rose. Four cells take the access to 3.38 ns. The path at slow, 1.0 V, from the read
+   bench on the extracted core (``signoff sim signoff/lorgate.toml read --corner slow``):
+
+   ==============================================  ===========  =======
+   Step                                            Budget, ns   Run, ns
+   ==============================================  ===========  =======
+   phase-1 edge to WL at 50 %                      0.85         0.96
+   WL at 50 % to RDONE_N at 50 % (RBL trip)        0.70         0.58
+   RDONE_N to WL off at 50 %                       0.70         0.69
+   WL off (10 %) to SAE on (10 %)                  0.60         0.52
+   SAE at 50 % to the last Q at 50 %               0.50         0.46
+   phase-1 edge to the last Q (read_access)        4.00         3.38
+   ==============================================  ===========  =======
+
+   The first line's budget is the sequencer's 0.40 ns and the row decoder's 0.45 ns, and the
+   three replica lines are new. The steps leave out the wordline's fall from 50 % to 10 % and
+   SAE's rise from 10 % to 50 %, 0.17 ns together. The wordline's fall through the row decoder
+   is the slowest replica step, because the decoder's stages
+   are skewed towards the rising edge. At 0.9 V at slow the last Q comes 5.13 ns after the
+   phase-1 edge, after the phase-2 edge and before RDEN closes at the phase-3 edge.
+
+   A replica column that held a whole sense latch, with SAE and Q tied off, left the macro's
+   operating point singular ("singular matrix" in the core and "timestep too small" at the
+   first step) at slow. The latch is replaced by two devices with the latch's input gates, which
+   load RBL and RBLB as the latch would. A weak keeper (PMOS, 0.15 um by 1 um, gate on the trip
+   node) holds RBL high while PRE_N floats it, so the trip inverter never rests at a mid level
+   in idle accesses or in retention.
 
    The read bench times the margin from WL falling through 10 % of VDD to SAE rising through
-   10 %, and checks that every cell of the read row still holds its word as the next access
-   starts. The column bench (cellrw) reads with the same placement of WL and SAE as the macro at
-   slow, and checks its cell after each read.
+   10 %, and checks every cell of the 16 read columns after the timed read (row
+   read_column_holds), at every corner and at fs_hot, where the access devices leak most. The
+   column bench (cellrw) reads with the macro's longest read wordline (1.28 ns at slow) and its
+   least spacing from WL off to SAE (0.16 ns at fast).
 
 Precharge released late against the wordline
    PRE_N and WLEN are both launched by the phase-1 edge, and an overlap lets the precharge hold
@@ -85,34 +123,30 @@ Precharge released late against the wordline
    precharge PMOS and 0.24 V for the access device at fast. The gap is positive at every corner,
    so no change was needed.
 
-The read timing at the five corners, from ``signoff sim signoff/lorgate.toml read --corner
-typical,slow,fast,sf_cold,fs_hot --samples 0`` on the schematic:
+The read timing with the replica column, from ``signoff sim signoff/lorgate.toml read`` at each
+corner on 2026-12-26, before the landing (the drawn core extracted, wire capacitance only; the
+periphery is its schematic). Column hold is the least q - qb of the read columns' 256 cells after
+the timed read, as a share of VDD.
 
-=========  ===============  ================  ===========  =========
-Corner     WL off to SAE    PRE_N off to WL   Read access  Split
-=========  ===============  ================  ===========  =========
-typical    754 ps           76 ps             3.08 ns      1263 mV
-slow       211 ps           187 ps            3.77 ns      1049 mV
-fast       876 ps           44 ps             2.91 ns      1351 mV
-sf_cold    412 ps           122 ps            3.42 ns      1052 mV
-fs_hot     529 ps           118 ps            3.43 ns      1043 mV
-=========  ===============  ================  ===========  =========
+==========================  =============  ================  ===========  =======  ===========
+Corner                      WL off to SAE  PRE_N off to WL   Read access  Split    Column hold
+==========================  =============  ================  ===========  =======  ===========
+typical                     236 ps         98 ps             1.61 ns      1083 mV  100 %
+slow                        521 ps         231 ps            3.38 ns      913 mV   100 %
+fast                        157 ps         56 ps             1.14 ns      1116 mV  100 %
+sf_cold                     387 ps         150 ps            2.54 ns      872 mV   100 %
+fs_hot                      380 ps         154 ps            2.48 ns      920 mV   100 %
+slow, 0.9 V                 794 ps         351 ps            5.13 ns      814 mV   100 %
+slow, CLK high 40 %         521 ps         233 ps            3.39 ns      914 mV   100 %
+slow, CLK high 60 %         524 ps         231 ps            3.39 ns      913 mV   100 %
+==========================  =============  ================  ===========  =======  ===========
 
-The same figures with the drawn core extracted (wire capacitance only), from the read bench in CI
-on a clean clone of commit f6a85a6:
-
-=========  ===============  ================  ===========  =========
-Corner     WL off to SAE    PRE_N off to WL   Read access  Split
-=========  ===============  ================  ===========  =========
-typical    721 ps           84 ps             3.09 ns      1160 mV
-slow       170 ps           195 ps            3.78 ns      968 mV
-fast       865 ps           49 ps             2.91 ns      1253 mV
-sf_cold    382 ps           129 ps            3.42 ns      971 mV
-fs_hot     487 ps           130 ps            3.43 ns      964 mV
-=========  ===============  ================  ===========  =========
-
-The extracted bitlines carry more capacitance than their estimates (0.55 against 0.36 fF a cell,
-in the design review's table of extracted wire), and the split at SAE is 79 to 103 mV smaller.
+The read access fell by 0.40 ns at slow against the landed read (3.78 ns in CI on commit f6a85a6)
+and by 1.5 ns at typical, because the read no longer waits for the phase-2 edge. The split is
+still close to full swing, so the read's margin lies in its timing, not in the split over the
+latch offset (design review, D8). The sense latches' kickback still drives the low bitline below
+VSS once the wordline is off (-0.09 V at slow, -0.11 V at fs_hot, -0.08 V at fast in the same
+runs), and no cell of the read columns moves.
 
 Sequencer and macro
 -------------------
@@ -171,6 +205,14 @@ A read that never fired passed the function rows
    before it in every bit. The measurement counts a bit only when Q crossed towards its value
    after the read's own phase-2 edge, and a written bit only when both its reads are right, so
    bits_ok is still at most 512. The macro transient is half as long again (97 accesses).
+
+   The stimulus now reads each word once a pass again (65 accesses), to shorten the eleven
+   macro transients of CI, and keeps the complement order: the checkerboard is read upwards and
+   its inverse downwards from row 15, so every read still expects the complement of the read
+   before it in every bit. Q may now move from the read's phase-1 edge, since the replica column
+   fires the latches inside phase 1 at most corners, and is sampled at the next access's
+   phase-1 edge. A read that upsets its own word is no longer read again in the macro run; the
+   read bench's row read_column_holds catches it at every corner.
 
 The assisted N-curve had no operating point on the row supply
    The assisted sweep held VDDR with a source at the row supply's level 2.5 ns into a write,
@@ -282,6 +324,10 @@ Block runs of the model too slow for sign-off
    5 minutes 16 s for the five corners side by side (``signoff sim signoff/lorgate.toml model -j 5``).
 
 The sequencer's floorplan too narrow for the flow's power grid
-   At 30 % core utilisation the stock flow made the sequencer's core 46.6 um wide, and the
-   platform's power grid could not place its TopMetal straps (PDN-0185). Fix: 18 % utilisation,
-   a core about 60 um square (``flow/config.mk``).
+   A core sized by utilisation shrinks with the logic, and the platform's power grid cannot place
+   its TopMetal straps in a core under 53.6 um on a side (PDN-0185). At 30 % the core was 46.6 um
+   wide. At 18 % it held until the sequencer lost a flop, and then came out 57.6 x 52.92 um, too
+   low for the TopMetal2 straps. Fix: a fixed core of 125 sites by 16 rows, 60.0 x 60.48 um
+   (``DIE_AREA`` and ``CORE_AREA`` in ``flow/config.mk``), which the sequencer fills to 16.7 %
+   after synthesis. With it the flow routed with no DRC violations and 0.077 ns of slack at slow
+   (``signoff sim signoff/lorgate.toml seq_flow``).

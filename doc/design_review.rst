@@ -328,6 +328,232 @@ against 4.77 ns on transistors (2.5 % error), where the same bench without the p
 against 3.78 ns. The model follows the slip because its SAE delay and latch runs use the column
 buffer that the macro netlist names.
 
+Review of the delivered macro
+-----------------------------
+
+The delivered macro, with both configurations at SIGNOFF PASS, was read as a design review reads
+it, with read runs at slow at 1.0 V, 0.95 V and 0.9 V, at fast and at sf_cold, two small
+row-supply decks, and copies of the model and the sequencer with slips planted. The review of the
+plan's new sections that followed added P1 to P5. D2, D3, D4 and P2 to P4 belong to the write path
+and to retention with the periphery gated, which are not built yet; each stands in
+``signoff/pending`` until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The read wordline's early end rested on a half-cycle path. WL off to SAE was 170 ps at
+       slow, 1.0 V, -531 ps at 0.95 V, -659 ps at 0.9 V and -61 ps with CLK high for 60 % of the
+       period.
+     - serious
+     - A replica column closes the read wordline and fires SAE once the replica wordline is low,
+       timed from the phase-1 edge alone (design notes, read timed by a replica column).
+     - Rows read_wl_before_sae at every corner, read_wl_before_sae_0v9 (slow, 0.9 V) and
+       read_wl_before_sae_duty (slow, 40 % and 60 %): 157 ps (fast) to 794 ps (slow, 0.9 V)
+       in the runs of the design notes.
+   * - D2
+     - assist_level is judged on a bench unlike the macro. In a whole-row write on the
+       extracted core VDDR reaches 0.746 V at fast, and 0.367 V at sf_cold after WL falls.
+     - serious
+     - Open: a row on the least and the greatest VDDR over the whole WA pulse of a whole-row
+       write, at every corner, comes with the write path.
+     - ``signoff/pending`` (write_path_vddr_window).
+   * - D3
+     - The row supply has no DC point at its lowered level: with WA held high VDDR reaches
+       0.205 V after 100 ns at fast.
+     - medium
+     - Open, with the write path. Until then the datasheet gives 400 MHz as the lowest CLK
+       frequency while a write runs.
+     - ``signoff/pending`` (row_supply_dc_point); datasheet, operating range.
+   * - D4
+     - The write drivers leave the high-side bitline floating, and a written cell's new high
+       node reaches only about 0.52 V at slow and sf_cold.
+     - medium
+     - Open: the write is to be judged by mismatch samples with the macro's timing at sf_cold
+       (P2 shows that a holder fixes neither half).
+     - ``signoff/pending`` (write_mismatch_sf_cold).
+   * - D5
+     - The model's agreement row passed a model of constants: every read's split saturated, and
+       VDDR was written but never read.
+     - serious
+     - The model follows the replica read with every parameter from block runs, now plain decks
+       under ``benches/``, and uses VDDR: a write takes the assisted write time while its row
+       supply is lowered. Two project rows compare the circuit's own part of the access and the
+       bitline split while it is still falling.
+     - Rows model_circuit_access (10 %) and model_bitline_split (15 %) at every corner. A model of
+       typical constants missed both at fast (37.1 % and 100 %, and 39.4 % on model_read_access;
+       ``tests/cases/model_constant.patch`` on a copy).
+   * - D6
+     - The reset test counted unknown outputs only after RST_N rose, with CLK running through
+       reset, so a WAEN flop without its reset passed.
+     - medium
+     - seq_check samples the five outputs every quarter phase while RST_N is low, from a
+       stretch before CLK starts and through a reset inside a write, and counts any output off
+       the retention state in the figure that logic_reset reads.
+     - The planted fault ``tests/faults/waen_reset.patch`` against logic_reset.
+   * - D7
+     - The flow changed the platform's track pitches, its global-routing reserve and its fill
+       cells with no reason.
+     - low
+     - The flow takes the platform's own track pitches, reserve and fill cells (decaps
+       included). The core now has a fixed size, because the smaller sequencer left the 18 %
+       utilisation too narrow for the power grid again (design notes).
+     - seq_flow: 0 DRC violations, 0.077 ns slack at slow and 0.184 ns at fast in a run of
+       ``signoff sim signoff/lorgate.toml seq_flow`` before the landing.
+   * - D8
+     - The bitlines split by 0.97 V at slow, so split_over_offset is no margin, and the latch's
+       kickback takes the low bitline to -0.12 V.
+     - low
+     - None for the row. The design notes say the read's margin lies in its timing, and the read
+       bench checks every cell of the read columns after the timed read.
+     - Row read_column_holds at every corner, fs_hot included (100 % in the runs of the design
+       notes).
+   * - P1
+     - Gating the phase-2 SAE with a replica wordline's far end takes the read access to about
+       4.1 ns at slow.
+     - serious
+     - The read is timed from the rising phase-1 edge by the replica column, with a budget line
+       for each replica step (design notes).
+     - read_access at slow: 3.38 ns in the read run of the design notes.
+   * - P2
+     - Holding the unwritten bitline at VDD fixes neither half of D4.
+     - serious
+     - No holder. The write is to be judged as D4 says.
+     - ``signoff/pending`` (write_mismatch_sf_cold).
+   * - P3
+     - The retention bias has no state in which it acts, because WA drives both the header and
+       the clamp switch.
+     - serious
+     - Open: separate controls for the header and the switch come with retention gating.
+     - ``signoff/pending`` (retention_bias_states).
+   * - P4
+     - PRE_N is not held high in gated retention.
+     - medium
+     - Open, with retention gating: PRE_N held high from the always-on side.
+     - ``signoff/pending`` (retention_pre_n_hold).
+   * - P5
+     - The CI levers reach about 45 minutes, not the specification's 30.
+     - medium
+     - The macro stimulus reads each word once, and the README records the aim of 30 minutes
+       as missed while the eleven locked function transients run on the kit's PSP models.
+     - CI's time in the README and in the run-time section below.
+
+Review of the replica read timing
+---------------------------------
+
+The replica read was read against the specification and the access table before the model,
+the benches and the documents followed it, by one reviewer who had no part in it, with seven
+copies of the read bench (slow at 1.0 V and 0.9 V, slow with CLK high for 40 % and 60 %, fast,
+fs_hot and sf_cold, with the replica's nodes saved) and two small decks of the replica alone. The
+version read had two replica cells and two load devices on RBL. Cases 1 to 6 of the list below
+are reset, back-to-back reads, a read after a write to the same row, CE low, 0.9 V at slow, and
+CLK high for 40 % and 60 %. In no case did SAE rise while a read wordline was high, and nothing
+glitched.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 28 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The read access at slow, 1.0 V, was 3.65 ns, only 0.13 ns under the landed read. The
+       wordline took 0.98 ns to close after the trip, 0.47 ns of it in the row decoder's
+       falling edge, so the access was set more by the decoder than by the cell current.
+     - medium
+     - Four replica cells, and no load devices on RBL: 3.38 ns. Two sizings of the wordline's
+       falling edge were run at slow and kept out. A 1.6 um predriver PMOS gave 3.34 ns but a
+       wordline 40 ps later to rise, and that with a 0.6 um select NMOS and a 2 um RDONE_N gate
+       gave 3.38 ns. Each step has a budget line (design notes).
+     - Row read_access at slow.
+   * - T2
+     - At 0.9 V at slow the last Q came 5.55 ns after the phase-1 edge, 0.17 ns before RDEN
+       closed the read window at the phase-3 edge.
+     - medium (below the supply range)
+     - Four replica cells: 5.13 ns. The read bench now fails a read whose Q has not settled by
+       the next phase-0 edge.
+     - Row read_wl_before_sae_0v9, whose run fails if the read does not complete.
+   * - T3
+     - The bitlines split fully at every corner, because the wordline's closing delay times
+       the bitline's slope exceeds VDD.
+     - low
+     - None for the rows. The design notes say the read's margin lies in its timing, and the
+       model's split is compared with the transistors' while the bitline is still falling.
+     - Rows read_column_holds and the model's split row.
+   * - T4
+     - The two devices meant as the sense latch's input gates on RBL and RBLB were wired as off
+       NMOS drains. In a deck of the replica alone at fast, with RBL high, the replica drew 97 nA
+       as wired against 54 nA with the devices wired as gates.
+     - medium
+     - Both removed. The latch's input devices sit near cut-off while SAE is low, so RBL carries
+       the column's cells, precharge, write-driver junctions and wire.
+     - Read runs at every corner (design notes).
+   * - T5
+     - The model still connected the sequencer's SAE port, and the SAE-buffer fault no longer
+       applied.
+     - medium
+     - The model follows the replica read, and the fault was typed again against FIRE. At slow
+       the faulty read took 4.37 ns against 3.38 ns.
+     - The fault against read_access in CI; the model rows.
+   * - T6
+     - The retention bench started RBL low, where the keeper and the trip inverter also rest,
+       while every access leaves it high.
+     - low
+     - An ``.ic`` on RBL at VDD in the retention bench and in the macro stimulus.
+     - Bench retention.
+   * - T7
+     - Reset, with and without CLK running: RDEN and WLEN low hold RDONE_N high, FIRE low and
+       RWL low, and the first phase 0 precharges RBL long before the wordline rises.
+     - none
+     - None.
+     - seq_check's reset test.
+   * - T8
+     - Back-to-back reads: RBL is back at VDD and the trip low before the next read's RWL
+       rises, at every corner run.
+     - none
+     - None.
+     - Read bench (its reads follow each other).
+   * - T9
+     - A read after a write to the same row: the write's RWL discharges RBL fully, and phase 3
+       restores it.
+     - none
+     - None; the extra RBL discharge in a write costs a little energy.
+     - Read bench (row 10 written, then read); energy.
+   * - T10
+     - CE low: the keeper holds RBL at VDD and FIRE low in idle accesses, and with the clock
+       stopped no replica node rests at a mid level.
+     - none
+     - None.
+     - Bench retention.
+   * - T11
+     - CLK high for 40 % and 60 %: the read timing moved by under 10 ps, since only rising edges
+       time it.
+     - none
+     - The datasheet states the range.
+     - Row read_wl_before_sae_duty.
+   * - T12
+     - WL off to SAE at every corner: 158 ps (fast) to 802 ps (slow, 0.9 V), and RWL reaches
+       10 % 16 to 48 ps after WL5.
+     - none
+     - RWL must stay the slowest wordline, with its detector at the far end, once drawn.
+     - Rows read_wl_before_sae.
+   * - T13
+     - The access table still put SAE at the phase-2 edge, and the budget still counted 2.5 ns
+       of phase.
+     - low
+     - The datasheet's access table and waveforms show the replica read, and the design notes
+       give its budget.
+     - Datasheet, access timing.
+
 Run time (R9)
 -------------
 
@@ -367,3 +593,13 @@ model and one transistor read), seq_check 174 s and seq_flow 56 s, each from its
 file times, so each sits well inside its ``minutes`` (30, 30 and 10). The read bench took 123 s
 to 138 s a corner. CI took less time than on f6a85a6 although it holds more benches; no bench
 was profiled again to tell why.
+
+For the review of the delivered macro (P5) two levers were tried. A typical macro transient with
+``method=trap`` in place of gear, on a copy of the replica design with each word read twice
+(``signoff sim signoff/lorgate.toml macro --corner typical``), stopped at 65.6 ns with "timestep
+too small" at the bench's CLK buffer (node ``xbclk.net1``), so the macro decks keep gear. The
+macro stimulus now reads each word once a pass (65 accesses, 650 ns), which keeps both properties
+of the stimulus: every read expects the complement of the read before it in every bit, and a read
+that upsets its own word fails the read bench's row read_column_holds at every corner. ``make macro`` on the replica design with reads once (the
+typical transient alone, on one core, beside up to six other simulations) took 1,595 s and read
+back 512 bits; the same transient with each word read twice had taken 2,347 s on commit f6a85a6.

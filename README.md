@@ -15,25 +15,32 @@ mismatch.
   | sequencer |  WAEN   | rowdec |----------->| core                    |
   | kit cells |-------->|        |  WA0..15   | 16 x 16 bitcells        |
   +-----------+         +--------+----------->| 16 rowsupply, VDDR0..15 |
-     | PRE_N, WEN, SAE                        +-------------------------+
-     |                                             | BL0..15, BLB0..15
-     |      D0..D15 --->+--------------------------v-------+
-     +----------------->| 16 colio: precharge, equalize,   |
-     |                  | write drivers                    |
-     |                  +----------------------------------+
-     +----------------->| 16 sa: StrongARM and SR latch    |---> Q0..Q15
-                        +----------------------------------+
+     |  |  RDEN           ^    | RWL          +-------------------------+
+     |  |         RDONE_N |    v                   | BL0..15, BLB0..15
+     |  +-------------->+---------+                |
+     |                  | replica |--- SAE ---+    |
+     |                  +---------+           |    |
+     | PRE_N, WEN   D0..D15 --->+-------------|----v-------------+
+     +------------------------->| 16 colio: precharge, equalize, |
+     |                          | write drivers                  |
+     |                          +--------------|-----------------+
+     +------------------------->| 16 sa: StrongARM and SR latch  |---> Q0..Q15
+                                +--------------------------------+
 ```
 
 An access takes four phases of 2.5 ns. CE and WE are sampled on the phase-0 edge. In phase 0 the
 bitlines are precharged and the address decoded, and a write lowers the selected row's VDDR. In
-phase 1 the wordline rises, and a write turns on the column write drivers. A read's wordline falls
-again from the falling CLK edge in the middle of phase 1, so that it is off before SAE fires the
-sense latches at the phase-2 edge. A write's wordline falls at the phase-2 edge, and VDDR returns to
-VDD in the middle of phase 2. Phase 3 precharges. The first rising CLK edge after RST_N rises starts
+phase 1 the wordline rises, and a write turns on the column write drivers. A read ends by itself:
+a replica column, whose replica wordline rises with the selected one, discharges a replica bitline
+through four replica cells, turns the wordline off once that bitline trips, and fires the sense
+latches once the replica wordline is low. So SAE can't rise while a read wordline is on, whatever
+the supply, the temperature or the CLK duty cycle, and Q updates 1.1 ns (fast) to 3.4 ns (slow)
+after the phase-1 edge. A write's wordline falls at the phase-2 edge, and VDDR returns to VDD in
+the middle of phase 2. Phase 3 precharges. The first rising CLK edge after RST_N rises starts
 phase 0, and RST_N must rise at least 0.5 ns before it. A, D, CE and WE must be stable from 0.5 ns
 before the phase-0 edge to 1.0 ns after the phase-3 edge. With CE low the macro sits in retention:
-bitlines float, every WL and WA is low and every VDDR is at VDD.
+bitlines float, every WL and WA is low and every VDDR is at VDD. CLK is high for 40 % to 60 % of
+its period.
 
 The row supply differs from the first plan. The clamp diode sits on top, with its gate and drain
 on VDDR, and the switch (gate WA) below it with its source on VSS. With the switch on top, VDDR
@@ -181,20 +188,36 @@ it into a SPICE subcircuit of the kit's cells, writes the stimulus, and draws th
 into `build/gds/core.gds`. It stops at once with a message when `PDK_ROOT` does not hold
 `ihp-sg13g2`.
 
+A new user starts with the unit tests of the measurements, the generators and the model's
+parsers. They take about 40 seconds and run no transistor simulation:
+
+```
+make test
+```
+
 The main job runs the whole macro in transistors at typical (tt, 1.2 V, 27 C), with the extracted
-core, writing a checkerboard and its inverse and reading each word back twice (512 bits):
+core, writing a checkerboard and its inverse and reading each word back once (512 bits):
 
 ```
 make macro
 ```
 
-It runs for about 40 minutes on one core (2,347 s for the typical transient of CI on commit f6a85a6,
-profiled in the design review's section on run time) and prints where its result goes: each run is
+It ran for 1,595 s (27 minutes) on one core on 2026-12-26, beside up to six other simulations on the
+machine's eight cores, and read back all 512 bits; that misses the aim of 25 minutes. It prints
+where its result goes: each run is
 kept in its own folder `build/runs/macro-DATE-TIME/` (deck, log, `sim.log` and the table
 `macro.txt`), so a second run does not erase the first. The run is at the typical corner alone, so
 it says nothing about the row function_corners, which only `signoff run` judges. A post script
 measures any kept run again, for example `python3 -m lorgate.macro
 build/runs/macro-20261225-181500`.
+
+One bench runs alone with `signoff sim signoff/lorgate.toml BENCH --corner C -j 1`, one ngspice at a
+time. A bench runs at every `at` point of the rows that read it, so `--at vdd=1.0 --at clk_high=0.5`
+keeps the read bench at one point. On one core, each on a quiet machine or beside a few other
+simulations: read about 3 minutes a point, energy and retention about 3 minutes, hold under a
+minute, cellrw about 20 seconds a sample, the model bench about 5 minutes a corner (block runs,
+the model in Icarus and one transistor read), seq_check about 3 minutes and seq_flow about 1.5
+minutes.
 
 The tests, as CI runs them (unit tests, our own check of the kit's rules LU.b and wide-metal
 spacing on the core's GDS, `signoff run` on every configuration in `signoff/` side by side, then
@@ -213,7 +236,7 @@ crossings of the specification's ranges and writes `doc/crossings.rst`. `make la
 the pictures of the core and the bitcell in `doc/`, and `make plots` runs the benches behind the
 datasheet's curves and draws them (`doc/plots.py`).
 
-The model bench alone, at one corner, prints the model's parameters and both errors:
+The model bench alone, at one corner, prints the model's parameters and its errors:
 
 ```
 signoff sim signoff/lorgate.toml model --corner slow
