@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 
 * controls through kit buffers, one access every 10 ns: write 0, read, write 1, read
 * Phase-1 edges at 3.95, 13.95, 23.95 and 33.95 ns. A write's wordline spans phase 1. A read's
-* wordline is on for as long as the macro's longest, at slow: 1.28 ns at 50 % in the read bench on
+* wordline is on for longer than the macro's longest, at slow: 1.23 ns at 50 % in the read bench on
 * the extracted core, 1.27 ns here at fs_hot. SAE rises through 10 % 0.14 ns after the wordline
 * falls through 10 % (at fs_hot), inside the macro's least spacing of 0.16 ns, at fast.
 vpre pren_in 0 pwl(0 0 3.9n 0 3.95n {vdd} 8.9n {vdd} 8.95n 0 13.9n 0 13.95n {vdd} 18.9n {vdd} 18.95n 0 23.9n 0 23.95n {vdd} 28.9n {vdd} 28.95n 0 33.9n 0 33.95n {vdd} 38.9n {vdd} 38.95n 0)

@@ -11,7 +11,7 @@ little to the write margin (see `Write assist`_). The cell has not been resized 
 carries the write.
 
 The figures below name their run and their source. "CI" is ``bash .ci/run`` of 2026-12-26 on a
-clean clone of commit 7b51e62, which ran ``signoff run`` on ``signoff/lorgate.toml`` and
+clean clone of commit d9d4259, which ran ``signoff run`` on ``signoff/lorgate.toml`` and
 ``signoff/core.toml`` and ended with SIGNOFF PASS on both. "Extracted core" means the drawn core, extracted by Magic with its wire
 capacitance (no wire resistance), inside a macro whose periphery is still its schematic.
 "Schematic" is a bench of schematic cells, and "model" the real-number model
@@ -36,7 +36,7 @@ Summary
    * - Supply and temperature
      - 1.0 V to 1.32 V, -40 C to 85 C
    * - Read access
-     - 3.78 ns at slow from the phase-1 CLK edge (specification: 4.0 ns)
+     - 3.38 ns at slow from the phase-1 CLK edge (specification: 4.0 ns)
 
 ::
 
@@ -232,25 +232,31 @@ The limits are the specification's.
      - CI
    * - split_over_offset
      - at least 6
-     - 127.3 (967.6 mV over 7.60 mV)
+     - 118.9 (903.8 mV over 7.60 mV)
      - slow
      - split: extracted core; offset: schematic latch, 100 samples
      - CI
    * - read_access
      - at most 4.0 ns
-     - 3.78 ns
+     - 3.38 ns
      - slow
      - extracted core
      - CI
    * - model_read_access, model against transistors
      - at most 15 %
-     - 0.46 % to 1.21 %
+     - 1.83 % to 3.51 %
      - every corner
      - model and extracted core
      - CI
-   * - error on the circuit's own part of the access (access less 2.5 ns)
-     - none
-     - 1.70 % to 4.47 %
+   * - model_circuit_access, WL rising to the last Q
+     - at most 10 %
+     - 2.58 % to 4.26 %
+     - every corner
+     - model and extracted core
+     - CI
+   * - model_bitline_split, slowest column at 30 % of VDD
+     - at most 15 %
+     - 2.42 % to 4.86 %
      - every corner
      - model and extracted core
      - CI
@@ -268,7 +274,7 @@ The limits are the specification's.
      - CI
    * - energy, one write and one read
      - at most 8 pJ
-     - 7.35 pJ
+     - 7.38 pJ
      - typical
      - extracted core
      - CI
@@ -298,13 +304,31 @@ The limits are the specification's.
      - CI
    * - read_wl_before_sae
      - at least 0 ps
-     - 170 ps to 865 ps
+     - 158 ps to 525 ps
+     - every corner
+     - extracted core
+     - CI
+   * - read_wl_before_sae_0v9
+     - at least 0 ps
+     - 805 ps
+     - slow, 0.9 V
+     - extracted core
+     - CI
+   * - read_wl_before_sae_duty, CLK high 40 % and 60 %
+     - at least 0 ps
+     - 521 ps and 519 ps
+     - slow
+     - extracted core
+     - CI
+   * - read_column_holds, least q - qb of the read columns after a read
+     - at least 80 % of VDD
+     - 99.996 % to 100 %
      - every corner
      - extracted core
      - CI
    * - read_precharge_before_wl
      - at least 0 ps
-     - 48.6 ps to 195 ps
+     - 55.8 ps to 231 ps
      - every corner
      - extracted core
      - CI
@@ -316,7 +340,7 @@ The limits are the specification's.
      - CI
    * - retention_leakage (stretch), whole macro
      - at most 1.5 nA a bit
-     - 5.86 nA, missed
+     - 6.01 nA, missed
      - fast
      - extracted core
      - CI
@@ -340,13 +364,13 @@ The limits are the specification's.
      - CI
    * - flow_slack_slow
      - at least 0 ns
-     - 0.089 ns
+     - 0.077 ns
      - kit slow Liberty
      - extracted layout of the routed sequencer
      - CI
    * - flow_slack_fast
      - at least 0 ns
-     - 0.169 ns
+     - 0.184 ns
      - kit fast Liberty
      - extracted layout of the routed sequencer
      - CI
@@ -363,48 +387,56 @@ ports), and takes 1,780 um2.
 Read access by corner
 ---------------------
 
-The model bench runs the model through the read bench's accesses and compares its read access
-with one transistor read of the macro with the extracted core at the same corner. Both are timed
-from the phase-1 CLK edge to the last Q bit.
+The model bench runs the model through the read bench's accesses and compares it with one
+transistor read of the macro with the extracted core at the same corner, in CI on commit d9d4259.
+The access is timed from the phase-1 CLK edge to the last Q bit, the circuit part from the
+wordline's rise through 50 % to the last Q, and the split where the slowest column's split
+reaches 30 % of VDD.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 14 12 10 12
+   :widths: 12 14 12 10 12 10
 
    * - Corner
      - Transistors, ns
      - Model, ns
      - Error
      - Circuit part
+     - Split
    * - typical
-     - 3.09
-     - 3.08
-     - 0.56 %
-     - 2.92 %
+     - 1.59
+     - 1.56
+     - 1.83 %
+     - 2.58 %
+     - 3.72 %
    * - slow
-     - 3.78
-     - 3.73
-     - 1.14 %
-     - 3.38 %
+     - 3.38
+     - 3.26
+     - 3.51 %
+     - 4.26 %
+     - 2.74 %
    * - fast
-     - 2.91
-     - 2.89
-     - 0.58 %
-     - 4.10 %
+     - 1.13
+     - 1.10
+     - 2.53 %
+     - 3.52 %
+     - 4.86 %
    * - sf_cold
-     - 3.42
-     - 3.40
-     - 0.46 %
-     - 1.70 %
+     - 2.52
+     - 2.45
+     - 3.10 %
+     - 3.85 %
+     - 2.42 %
    * - fs_hot
-     - 3.43
-     - 3.39
-     - 1.21 %
-     - 4.47 %
+     - 2.45
+     - 2.39
+     - 2.46 %
+     - 3.14 %
+     - 3.06 %
 
-"Circuit part" is the error on the access less the 2.5 ns of clock phase that every read waits
-before SAE fires. That part is 0.4 ns to 1.3 ns, so it shows how well the model follows the
-circuit, where the error on the whole access is diluted by the phase.
+The read no longer waits for a clock edge before SAE, so the whole access is the circuit's, and
+the circuit part leaves out only the CLK pin to the wordline, which the model takes from its
+control run as one delay.
 
 Model
 -----
@@ -485,15 +517,16 @@ Curves
 
 .. figure:: read_slow.png
 
-   The timed read at slow: CLK, the wordline, one bitline pair, SAE and Q0, from the phase-1
-   edge. ``signoff sim signoff/lorgate.toml read --corner slow`` with the cells and benches of
-   commit 7b51e62 (extracted core).
+   The timed read at slow: CLK, the wordline, RDONE_N from the replica column, one bitline pair,
+   SAE and Q0, from the phase-1 edge. ``signoff sim signoff/lorgate.toml read --corner slow --at
+   vdd=1.0 --at clk_high=0.5`` with the cells and benches that commit d9d4259 holds (extracted
+   core).
 
 .. figure:: retention_fast.png
 
    Retention current of each block at fast, 1.32 V, 85 C, with CE low and CLK stopped.
-   ``signoff sim signoff/lorgate.toml retention --corner fast`` with the cells and benches of
-   commit 7b51e62 (extracted core).
+   The retention bench at fast in CI on commit d9d4259 (extracted core), the replica column
+   included.
 
 .. figure:: core_layout.png
 
@@ -572,20 +605,20 @@ Each is a patch that sign-off applies to a copy of the project, and each is caug
    * - ``sae_buffer.patch``
      - the SAE column buffer a buf_1 in place of a buf_16
      - read_access
-   * - ``sae_phase.patch``
-     - SAE decoded from phase 0
+   * - ``rden_phase.patch``
+     - RDEN decoded from phase 0 alone, so the read window closes at the phase-2 edge
      - logic_bench
+   * - ``waen_reset.patch``
+     - the WAEN flop without its asynchronous reset
+     - logic_reset
    * - ``pullup_on_vdd.patch`` (``signoff/core.toml``)
      - one cell's pull-up source on VDD in the layout
      - LVS
 
-In CI the clamp-diode fault left VDDR at 1.30 V 2.5 ns into a write at fast, the SAE-buffer fault
-read in 4.77 ns at slow, and the SAE-phase fault gave 1,506 failed checks. The layout fault is
-planted by ``signoff/core.toml`` and fails its LVS.
-
-The model bench at slow on a copy with the SAE-buffer patch (``signoff sim signoff/lorgate.toml
-model --corner slow``) gave 4.89 ns in the model and 4.77 ns on transistors, against 3.73 ns and
-3.78 ns without it (design review, R4).
+In CI on commit d9d4259 the clamp-diode fault left VDDR at 1.30 V 2.5 ns into a write at fast, the
+SAE-buffer fault read in 4.37 ns at slow, the RDEN-phase fault gave 502 failed checks and the
+WAEN-reset fault 19 outputs off the retention state in reset. The layout fault is planted by
+``signoff/core.toml`` and fails its LVS.
 
 Estimates and what was not run
 ------------------------------
@@ -601,7 +634,10 @@ Estimates and what was not run
   Its DRC count adds the detailed router's violations and the kit's KLayout deck on the final GDS
   without its density rules, which bind a whole chip after fill; the bare block fails all 15 of
   them. The flow's own LVS (``make lvs``) fails as installed and was not run.
-- The stretch row retention_leakage is missed: the whole macro draws 5.86 nA a bit at fast, most
+- The stretch row retention_leakage is missed: the whole macro draws 6.01 nA a bit at fast, most
   of it in the periphery, which has no power gating.
 - The model holds at its corner's supply only. It does not model leakage, retention or
   mismatch.
+- The range crossings (``doc/crossings.rst``) predate the replica read and were not run again.
+- The replica column is not drawn. Its wordline and bitline wires are the drawn core's
+  extracted row and column wire, entered as capacitors.

@@ -81,25 +81,24 @@ Read timed by a replica column
 
    With two replica cells the read access was 3.65 ns at slow and the trip came 0.64 ns after the
    wordline rose. Four cells take the access to 3.38 ns. The path at slow, 1.0 V, from the read
-   bench on the extracted core (``signoff sim signoff/lorgate.toml read --corner slow``):
+   bench on the extracted core in CI on a clean clone of commit d9d4259:
 
    ==============================================  ===========  =======
    Step                                            Budget, ns   Run, ns
    ==============================================  ===========  =======
    phase-1 edge to WL at 50 %                      0.85         0.96
-   WL at 50 % to RDONE_N at 50 % (RBL trip)        0.70         0.58
+   WL at 50 % to RDONE_N at 50 % (RBL trip)        0.70         0.54
    RDONE_N to WL off at 50 %                       0.70         0.69
    WL off (10 %) to SAE on (10 %)                  0.60         0.52
-   SAE at 50 % to the last Q at 50 %               0.50         0.46
+   SAE at 50 % to the last Q at 50 %               0.50         0.49
    phase-1 edge to the last Q (read_access)        4.00         3.38
    ==============================================  ===========  =======
 
    The first line's budget is the sequencer's 0.40 ns and the row decoder's 0.45 ns, and the
    three replica lines are new. The steps leave out the wordline's fall from 50 % to 10 % and
    SAE's rise from 10 % to 50 %, 0.17 ns together. The wordline's fall through the row decoder
-   is the slowest replica step, because the decoder's stages
-   are skewed towards the rising edge. At 0.9 V at slow the last Q comes 5.13 ns after the
-   phase-1 edge, after the phase-2 edge and before RDEN closes at the phase-3 edge.
+   is the slowest replica step, because the decoder's stages are skewed towards the rising
+   edge. At 0.9 V at slow the last Q comes 5.05 ns after the phase-1 edge, after the phase-2 edge and before RDEN closes at the phase-3 edge.
 
    A replica column that held a whole sense latch, with SAE and Q tied off, left the macro's
    operating point singular ("singular matrix" in the core and "timestep too small" at the
@@ -111,8 +110,9 @@ Read timed by a replica column
    The read bench times the margin from WL falling through 10 % of VDD to SAE rising through
    10 %, and checks every cell of the 16 read columns after the timed read (row
    read_column_holds), at every corner and at fs_hot, where the access devices leak most. The
-   column bench (cellrw) reads with the macro's longest read wordline (1.28 ns at slow) and its
-   least spacing from WL off to SAE (0.16 ns at fast).
+   column bench (cellrw) reads with a wordline on for longer than the macro's longest (1.23 ns
+   at 50 %, at slow) and with less time from WL off to SAE than the macro's least (0.16 ns at
+   fast).
 
 Precharge released late against the wordline
    PRE_N and WLEN are both launched by the phase-1 edge, and an overlap lets the precharge hold
@@ -123,30 +123,29 @@ Precharge released late against the wordline
    precharge PMOS and 0.24 V for the access device at fast. The gap is positive at every corner,
    so no change was needed.
 
-The read timing with the replica column, from ``signoff sim signoff/lorgate.toml read`` at each
-corner on 2026-12-26, before the landing (the drawn core extracted, wire capacitance only; the
-periphery is its schematic). Column hold is the least q - qb of the read columns' 256 cells after
-the timed read, as a share of VDD.
+The read timing with the replica column, from the read bench in CI on a clean clone of commit
+d9d4259 (the drawn core extracted, wire capacitance only; the periphery is its schematic). Column
+hold is the least q - qb of the read columns' 256 cells after the timed read, as a share of VDD.
 
 ==========================  =============  ================  ===========  =======  ===========
 Corner                      WL off to SAE  PRE_N off to WL   Read access  Split    Column hold
 ==========================  =============  ================  ===========  =======  ===========
-typical                     236 ps         98 ps             1.61 ns      1083 mV  100 %
-slow                        521 ps         231 ps            3.38 ns      913 mV   100 %
-fast                        157 ps         56 ps             1.14 ns      1116 mV  100 %
-sf_cold                     387 ps         150 ps            2.54 ns      872 mV   100 %
-fs_hot                      380 ps         154 ps            2.48 ns      920 mV   100 %
-slow, 0.9 V                 794 ps         351 ps            5.13 ns      814 mV   100 %
-slow, CLK high 40 %         521 ps         233 ps            3.39 ns      914 mV   100 %
-slow, CLK high 60 %         524 ps         231 ps            3.39 ns      913 mV   100 %
+typical                     235 ps         97 ps             1.59 ns      1070 mV  100 %
+slow                        525 ps         231 ps            3.38 ns      904 mV   100 %
+fast                        158 ps         56 ps             1.13 ns      1098 mV  100 %
+sf_cold                     385 ps         150 ps            2.52 ns      860 mV   100 %
+fs_hot                      383 ps         154 ps            2.45 ns      916 mV   100 %
+slow, 0.9 V                 805 ps         351 ps            5.05 ns      800 mV   100 %
+slow, CLK high 40 %         521 ps         233 ps            3.34 ns      902 mV   100 %
+slow, CLK high 60 %         519 ps         231 ps            3.35 ns      897 mV   100 %
 ==========================  =============  ================  ===========  =======  ===========
 
 The read access fell by 0.40 ns at slow against the landed read (3.78 ns in CI on commit f6a85a6)
-and by 1.5 ns at typical, because the read no longer waits for the phase-2 edge. The split is
+and by 1.5 ns at typical (3.09 ns), because the read no longer waits for the phase-2 edge. The split is
 still close to full swing, so the read's margin lies in its timing, not in the split over the
 latch offset (design review, D8). The sense latches' kickback still drives the low bitline below
-VSS once the wordline is off (-0.09 V at slow, -0.11 V at fs_hot, -0.08 V at fast in the same
-runs), and no cell of the read columns moves.
+VSS once the wordline is off (-0.08 V at slow, -0.11 V at fs_hot and typical, -0.07 V at fast and
+-0.05 V at sf_cold, in the same runs), and no cell of the read columns moves.
 
 Sequencer and macro
 -------------------
@@ -308,6 +307,23 @@ BL and BLB differed by 2 % in the tap rows
 
 Model and logic
 ---------------
+
+A model of constants passed the agreement row
+   With every parameter but the supply held at its typical value, the model would have passed
+   model_read_access at four corners (design review, D5). Every read split its bitlines fully,
+   so the model's split was clipped at VDD and neither the read current nor the bitline
+   capacitance moved its access, and 2.5 ns of every access was clock phase. Fix: the model
+   follows the replica read, whose trip comes from the replica cells' current over RBL's
+   capacitance, and two rows judge the circuit's own part of the access and the split while the
+   bitline still falls. The same constants now miss all three model rows at fast.
+
+The reset test did not see a flop without reset
+   seq_check counted unknown outputs only after RST_N rose, with CLK running through reset, so a
+   copy with the WAEN flop's reset removed passed: the first falling edge set WAEN to 0 before
+   the count began (design review, D6). Fix: the bench holds CLK still for the first 10 ns of
+   reset, samples the five outputs a quarter phase apart whenever RST_N is low, and counts any
+   output off the retention state in unknown_outputs. The slip is now a planted fault, caught
+   with 19 outputs off the retention state in CI.
 
 The model bench refused its own cell run
    ngspice prints a measure's value under its own name, and the deck printed the same name

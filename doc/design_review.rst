@@ -355,8 +355,8 @@ and to retention with the periphery gated, which are not built yet; each stands 
      - A replica column closes the read wordline and fires SAE once the replica wordline is low,
        timed from the phase-1 edge alone (design notes, read timed by a replica column).
      - Rows read_wl_before_sae at every corner, read_wl_before_sae_0v9 (slow, 0.9 V) and
-       read_wl_before_sae_duty (slow, 40 % and 60 %): 157 ps (fast) to 794 ps (slow, 0.9 V)
-       in the runs of the design notes.
+       read_wl_before_sae_duty (slow, 40 % and 60 %): 158 ps (fast) to 805 ps (slow, 0.9 V)
+       in CI on commit d9d4259.
    * - D2
      - assist_level is judged on a bench unlike the macro. In a whole-row write on the
        extracted core VDDR reaches 0.746 V at fast, and 0.367 V at sf_cold after WL falls.
@@ -396,7 +396,8 @@ and to retention with the periphery gated, which are not built yet; each stands 
      - seq_check samples the five outputs every quarter phase while RST_N is low, from a
        stretch before CLK starts and through a reset inside a write, and counts any output off
        the retention state in the figure that logic_reset reads.
-     - The planted fault ``tests/faults/waen_reset.patch`` against logic_reset.
+     - The planted fault ``tests/faults/waen_reset.patch`` against logic_reset, caught in CI on
+       commit d9d4259 (19 outputs off the retention state).
    * - D7
      - The flow changed the platform's track pitches, its global-routing reserve and its fill
        cells with no reason.
@@ -404,23 +405,23 @@ and to retention with the periphery gated, which are not built yet; each stands 
      - The flow takes the platform's own track pitches, reserve and fill cells (decaps
        included). The core now has a fixed size, because the smaller sequencer left the 18 %
        utilisation too narrow for the power grid again (design notes).
-     - seq_flow: 0 DRC violations, 0.077 ns slack at slow and 0.184 ns at fast in a run of
-       ``signoff sim signoff/lorgate.toml seq_flow`` before the landing.
+     - seq_flow: 0 DRC violations, 0.077 ns slack at slow and 0.184 ns at fast in CI on commit
+       d9d4259.
    * - D8
      - The bitlines split by 0.97 V at slow, so split_over_offset is no margin, and the latch's
        kickback takes the low bitline to -0.12 V.
      - low
      - None for the row. The design notes say the read's margin lies in its timing, and the read
        bench checks every cell of the read columns after the timed read.
-     - Row read_column_holds at every corner, fs_hot included (100 % in the runs of the design
-       notes).
+     - Row read_column_holds at every corner, fs_hot included (99.996 % to 100 % in CI on commit
+       d9d4259).
    * - P1
      - Gating the phase-2 SAE with a replica wordline's far end takes the read access to about
        4.1 ns at slow.
      - serious
      - The read is timed from the rising phase-1 edge by the replica column, with a budget line
        for each replica step (design notes).
-     - read_access at slow: 3.38 ns in the read run of the design notes.
+     - read_access at slow: 3.38 ns in CI on commit d9d4259.
    * - P2
      - Holding the unwritten bitline at VDD fixes neither half of D4.
      - serious
@@ -479,7 +480,7 @@ glitched.
      - At 0.9 V at slow the last Q came 5.55 ns after the phase-1 edge, 0.17 ns before RDEN
        closed the read window at the phase-3 edge.
      - medium (below the supply range)
-     - Four replica cells: 5.13 ns. The read bench now fails a read whose Q has not settled by
+     - Four replica cells: 5.05 ns in CI. The read bench now fails a read whose Q has not settled by
        the next phase-0 edge.
      - Row read_wl_before_sae_0v9, whose run fails if the read does not complete.
    * - T3
@@ -603,3 +604,12 @@ of the stimulus: every read expects the complement of the read before it in ever
 that upsets its own word fails the read bench's row read_column_holds at every corner. ``make macro`` on the replica design with reads once (the
 typical transient alone, on one core, beside up to six other simulations) took 1,595 s and read
 back 512 bits; the same transient with each word read twice had taken 2,347 s on commit f6a85a6.
+
+In CI on a clean clone of commit d9d4259 (2026-12-26), with the replica read, each word read once
+and the model's new block runs, CI took 4,455 s (74 minutes) against the aim of 50, and the spec
+check of ``signoff/lorgate.toml`` 4,077 s. The eleven macro transients took 1,529 s to 1,929 s
+each and ran in two waves, eight and then three, so they alone hold CI above 50 minutes on eight
+cores. The read bench took 152 s to 195 s a point at its eight points, the model bench 496 s to
+519 s a corner (it now runs the replica in its control deck and writes row 0 twice), seq_check
+358 s, seq_flow 93 s, energy 162 s, retention 169 s and hold 30 s, each from its run folder's file
+times, and the four faults 336 s. Each bench's ``minutes`` sits above its longest run.

@@ -62,7 +62,7 @@ did not drop at slow, 1.0 V, -40 C (see the design review).
 ## Results
 
 Every figure below names its run. "CI" is `bash .ci/run` of 2026-12-26 on a clean clone of commit
-7b51e62, which ran `signoff run signoff/lorgate.toml` and `signoff run signoff/core.toml`; `sim`
+d9d4259, which ran `signoff run signoff/lorgate.toml` and `signoff run signoff/core.toml`; `sim`
 stands for `signoff sim signoff/lorgate.toml` with the bench and corner that follow. The limits are
 the specification's, in `signoff/lorgate.limits.toml` and `signoff/core.limits.toml`. Corners:
 typical (tt, 1.2 V, 27 C), slow (ss, 1.0 V, -40 C), fast (ff, 1.32 V, 85 C), sf_cold (sf, 1.0 V,
@@ -85,47 +85,52 @@ sequencer with its extracted parasitics.
 | I_W without assist, 200 samples (reported) | slow | none | mean 32.16 uA, sigma 3.44 uA (9.35) | schematic cell | CI |
 | read_snm, 200 samples | fast, 1.0 V | sigma/mean 0.2 at most | 0.106 (mean over sigma 9.44), mean 118.5 mV | schematic cell | CI |
 | read_snm_sigma_typical (stretch) | typical | 20 mV at most | 12.4 mV | schematic cell | CI |
-| split_over_offset: bitline_split over latch_offset_sigma | slow | 6 at least | 967.6 mV over 7.60 mV (100 samples), 127.3 | split: extracted core; offset: schematic latch | CI |
-| read_access | slow | 4.0 ns at most | 3.78 ns | extracted core | CI |
+| split_over_offset: bitline_split over latch_offset_sigma | slow | 6 at least | 903.8 mV over 7.60 mV (100 samples), 118.9 | split: extracted core; offset: schematic latch | CI |
+| read_access | slow | 4.0 ns at most | 3.38 ns | extracted core | CI |
 | hold_leakage | fast | 1.5 nA a bit at most | 1.239 nA | extracted core | CI |
 | core_hold_leakage (`signoff/core.toml`) | typical, slow, fast | 1.5 nA a bit at most | 1.011 nA at fast (0.016 typical, 0.0005 slow) | extracted core | CI |
-| energy, one write and one read | typical | 8 pJ at most | 7.35 pJ | extracted core | CI |
+| energy, one write and one read | typical | 8 pJ at most | 7.38 pJ | extracted core | CI |
 | function_typical | typical | 512 bits | 512 | extracted core | CI |
 | function_corners | every corner at 1.0 V and 1.32 V | 512 bits | 512 at all ten points | extracted core | CI |
 | cell_vmin (stretch), 200 samples | slow, 0.9 V | every sample | 200 of 200 | schematic column | CI |
 | assist_level, VDDR 2.5 ns into a write | every corner | 0.30 V to 0.70 V | 0.494 V (fs_hot) to 0.640 V (slow) | schematic cell | CI |
-| read_wl_before_sae, WL off to SAE | every corner | 0 ps at least | 170 ps (slow) to 865 ps (fast) | extracted core | CI |
-| read_precharge_before_wl, precharge off to WL | every corner | 0 ps at least | 48.6 ps (fast) to 195 ps (slow) | extracted core | CI |
+| read_wl_before_sae, WL off to SAE | every corner | 0 ps at least | 158 ps (fast) to 525 ps (slow) | extracted core | CI |
+| read_wl_before_sae_0v9 | slow, 0.9 V | 0 ps at least | 805 ps | extracted core | CI |
+| read_wl_before_sae_duty, CLK high 40 % and 60 % | slow | 0 ps at least | 521 ps and 519 ps | extracted core | CI |
+| read_column_holds, least q - qb of the read columns' 256 cells after a read | every corner | 80 % of VDD at least | 99.996 % (fast) to 100 % | extracted core | CI |
+| read_precharge_before_wl, precharge off to WL | every corner | 0 ps at least | 55.8 ps (fast) to 231 ps (slow) | extracted core | CI |
 | cell_read_fs_hot, 200 samples | fs_hot | every sample | 200 of 200 | schematic column | CI |
-| retention_leakage (stretch), whole macro | fast | 1.5 nA a bit at most | 5.86 nA, **missed** | extracted core | CI |
-| model_read_access, model against transistors | every corner | 15 % at most | 0.46 % (sf_cold) to 1.21 % (fs_hot) | model and extracted core | CI |
-| error on the circuit's own part of the access (access less 2.5 ns) | every corner | none | 1.70 % (sf_cold) to 4.47 % (fs_hot) | model and extracted core | CI |
+| retention_leakage (stretch), whole macro | fast | 1.5 nA a bit at most | 6.01 nA, **missed** | extracted core | CI |
+| model_read_access, model against transistors | every corner | 15 % at most | 1.83 % (typical) to 3.51 % (slow) | model and extracted core | CI |
+| model_circuit_access, WL rising to the last Q | every corner | 10 % at most | 2.58 % (typical) to 4.26 % (slow) | model and extracted core | CI |
+| model_bitline_split, slowest column at 30 % of VDD | every corner | 15 % at most | 2.42 % (sf_cold) to 4.86 % (fast) | model and extracted core | CI |
 | logic_bench, failed checks | typical | 0 | 0 | model with the sequencer's RTL | CI |
 | logic_reset, unknown outputs after reset | typical | 0 | 0 | model with the sequencer's RTL | CI |
 | flow_route, DRC violations | flow | 0 | 0 | routed sequencer | CI |
-| flow_slack_slow, worst setup or hold slack | kit slow Liberty (1.08 V, 125 C) | 0 ns at least | 0.089 ns | routed sequencer, extracted | CI |
-| flow_slack_fast | kit fast Liberty (1.32 V, -40 C) | 0 ns at least | 0.169 ns | routed sequencer, extracted | CI |
+| flow_slack_slow, worst setup or hold slack | kit slow Liberty (1.08 V, 125 C) | 0 ns at least | 0.077 ns | routed sequencer, extracted | CI |
+| flow_slack_fast | kit fast Liberty (1.32 V, -40 C) | 0 ns at least | 0.184 ns | routed sequencer, extracted | CI |
 | flow_derate | flow | 5 % at least | 5 % | routed sequencer | CI |
 
 The core itself (`signoff run signoff/core.toml` in CI) is clean in the kit's DRC, matches its
 schematic in LVS (1,584 devices, 66 ports), takes 1,780 um2, and its planted layout fault (one
 pull-up on VDD) fails LVS. In CI the clamp-diode fault of the row supply fails assist_level, a
-buf_1 in place of the SAE column buffer fails read_access (4.77 ns at slow), and SAE decoded from
-phase 0 fails logic_bench (1,506 failed checks). In a model bench run at slow on a copy with the
-SAE-buffer patch, the model followed the slip to 4.89 ns (design review, R4).
+buf_1 in place of the SAE column buffer fails read_access (4.37 ns at slow), RDEN decoded from
+phase 0 alone fails logic_bench (502 failed checks), and the WAEN flop without its reset fails
+logic_reset (19 outputs off the retention state in reset).
 
-The model's read access is within 1.3 % of the transistors' at every corner. Because 2.5 ns of
-every read is clock phase, the model bench also prints its error on the rest of the access, which
-is 1.7 % to 4.5 %. The sequencer's flow slack comes from the kit's slow and fast Liberty, since the
-kit has none at 1.0 V, -40 C. Its DRC count adds the detailed router's violations and the kit's
-KLayout deck on the final GDS without its density rules, which bind a whole chip after fill (the
-bare block fails all 15 of them). The flow's own `make lvs` fails as installed and is not run.
+The model's read access is within 3.6 % of the transistors' at every corner, the circuit's own
+part from the wordline's rise to the last Q within 4.3 %, and its bitline split within 4.9 %. A
+model of typical constants missed all three at fast (design review, D5). The sequencer's flow
+slack comes from the kit's slow and fast Liberty, since the kit has none at 1.0 V, -40 C. Its DRC
+count adds the detailed router's violations and the kit's KLayout deck on the final GDS without
+its density rules, which bind a whole chip after fill (the bare block fails all 15 of them). The
+flow's own `make lvs` fails as installed and is not run.
 
 retention_leakage is the project's own stretch row, and it is missed. The specification's
 hold_leakage counts the core and its column circuits only, and is met. With CE low the whole
-macro draws 1,501 nA at fast, 85 C, 1.32 V: the core 258 nA, column circuits 58 nA, sense latches
-308 nA, row decoder 393 nA, column buffers 155 nA and the sequencer 329 nA (bench `retention` in
-CI). The periphery is built of the kit's standard devices and cells with no power gating.
+macro draws 1,539 nA at fast, 85 C, 1.32 V: the core 258 nA, column circuits 58 nA, sense latches
+308 nA, row decoder 417 nA, replica column 48 nA, column buffers 155 nA and the sequencer 294 nA
+(bench `retention` in CI). The periphery is built of the kit's standard devices and cells with no power gating.
 
 The write assist adds almost nothing here, and the cell writes without it inside the
 specification's whole range. The cell's pull-ups are long (L = 0.30 um), chosen for hold leakage,
@@ -160,14 +165,20 @@ Each block's shortest bench also ran once outside CI at the 16 crossings of the 
 ranges (ss, ff, sf and fs; 1.0 V and 1.32 V; -40 C and 85 C), on the schematic blocks of commit
 f6a85a6 with `make crossings CROSSING_JOBS=8`: all 240 figures pass (`doc/crossings.rst`). The
 tightest are a read access of 3.82 ns at ss, 1.0 V, -40 C (budget 4.0 ns) and a gap of 38.5 ps from
-precharge off to wordline on at ff, 1.32 V, -40 C.
+precharge off to wordline on at ff, 1.32 V, -40 C. That run predates the replica read, and the
+crossings have not been run again since, so their read figures are those of the landed read.
 
-`signoff/pending`, which CI prints, holds no row and no part: every part of the specification is
-built and every binding row is met. CI ended with SIGNOFF PASS for both `signoff/lorgate.toml` and
-`signoff/core.toml`. The stretch row retention_leakage is missed, as above.
+`signoff/pending`, which CI prints, holds the open findings of the design review of the delivered
+macro that belong to the write path and to retention with the periphery gated (D2, D3, D4 and P2
+to P4), none of them a row that fails today. Every binding row is met. CI ended with SIGNOFF PASS
+for both `signoff/lorgate.toml` and `signoff/core.toml`. The stretch row retention_leakage is
+missed, as above.
 
-CI took 4,552 s (76 minutes) on eight cores, most of it in eleven macro transients; the design
-review's section on run time gives each bench's time and a profile of one macro transient.
+CI took 4,455 s (74 minutes) on eight cores, against an aim of 50 minutes, most of it in eleven
+macro transients of 1,529 s to 1,929 s each, which ran in two waves. The specification's aim of 30
+minutes is out of reach while the eleven locked function transients run on the kit's PSP models,
+whose device evaluation is nine tenths of a transient (design review, P5). The design review's
+section on run time gives each bench's time.
 
 ## Set-up and use
 
