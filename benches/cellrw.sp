@@ -78,8 +78,10 @@ xload dload dout vdd 0 sg13g2_buf_1
 .control
 set wr_singlescale
 set wr_vecnames
+* A 0.1 ns step ceiling: the edges still set the step, and a 10 ps ceiling took twice the time
+* for the same figures (design review, run time).
 save v(vdd) v(xcut_q) v(xcut_qb) v(bl) v(blb) v(wa) v(sae) v(dout) v(vddr) v(wl)
-tran 10p 41n
+tran 100p 41n
 wrdata cellrw.txt v(vdd) v(xcut_q) v(xcut_qb) v(bl) v(blb) v(wa) v(sae) v(dout) v(vddr) v(wl)
 .endc
 .end

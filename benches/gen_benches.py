@@ -40,7 +40,11 @@ def retention_run(bench, currents):
     bitlines = " ".join(f"v(bl{column}) v(blb{column})" for column in range(COLUMNS))
     supply = f"{' '.join(currents)} v(vddcore) {bitlines}"
     every_cell = " ".join(nodes("", row) for row in range(ROWS))
-    lines = ["", "* saved nets", f".save {supply}"]
+    lines = ["",
+             "* The KLU solver: with the default one the operating point of the extracted core at typical",
+             "* spent over 20 minutes in gmin stepping, and 32 s with KLU (design review, run time).",
+             ".options klu",
+             "", "* saved nets", f".save {supply}"]
     lines += [f".save {nodes('', row)}" for row in range(ROWS)]
     lines += ["",
               ".control",

@@ -98,6 +98,10 @@ xcol15 bl15 blb15 high low low vddcol 0 colio
 .ic v(xcore.xr15c8_q)=0 v(xcore.xr15c8_qb)={vdd} v(xcore.xr15c9_q)={vdd} v(xcore.xr15c9_qb)=0 v(xcore.xr15c10_q)=0 v(xcore.xr15c10_qb)={vdd} v(xcore.xr15c11_q)={vdd} v(xcore.xr15c11_qb)=0
 .ic v(xcore.xr15c12_q)=0 v(xcore.xr15c12_qb)={vdd} v(xcore.xr15c13_q)={vdd} v(xcore.xr15c13_qb)=0 v(xcore.xr15c14_q)=0 v(xcore.xr15c14_qb)={vdd} v(xcore.xr15c15_q)={vdd} v(xcore.xr15c15_qb)=0
 
+* The KLU solver: with the default one the operating point of the extracted core at typical
+* spent over 20 minutes in gmin stepping, and 32 s with KLU (design review, run time).
+.options klu
+
 * saved nets
 .save i(vcore) i(vcol) v(vddcore) v(bl0) v(blb0) v(bl1) v(blb1) v(bl2) v(blb2) v(bl3) v(blb3) v(bl4) v(blb4) v(bl5) v(blb5) v(bl6) v(blb6) v(bl7) v(blb7) v(bl8) v(blb8) v(bl9) v(blb9) v(bl10) v(blb10) v(bl11) v(blb11) v(bl12) v(blb12) v(bl13) v(blb13) v(bl14) v(blb14) v(bl15) v(blb15)
 .save v(xcore.xr0c0_q) v(xcore.xr0c0_qb) v(xcore.xr0c1_q) v(xcore.xr0c1_qb) v(xcore.xr0c2_q) v(xcore.xr0c2_qb) v(xcore.xr0c3_q) v(xcore.xr0c3_qb) v(xcore.xr0c4_q) v(xcore.xr0c4_qb) v(xcore.xr0c5_q) v(xcore.xr0c5_qb) v(xcore.xr0c6_q) v(xcore.xr0c6_qb) v(xcore.xr0c7_q) v(xcore.xr0c7_qb) v(xcore.xr0c8_q) v(xcore.xr0c8_qb) v(xcore.xr0c9_q) v(xcore.xr0c9_qb) v(xcore.xr0c10_q) v(xcore.xr0c10_qb) v(xcore.xr0c11_q) v(xcore.xr0c11_qb) v(xcore.xr0c12_q) v(xcore.xr0c12_qb) v(xcore.xr0c13_q) v(xcore.xr0c13_qb) v(xcore.xr0c14_q) v(xcore.xr0c14_qb) v(xcore.xr0c15_q) v(xcore.xr0c15_qb)

@@ -125,7 +125,8 @@ vrbl xrep.rbl 0 pwl(0 {vdd} 3n {vdd} 5n {vdd/2})
 vkeep xrep.trip 0 {vdd}
 
 .control
-tran 20p 15n
+* The ramps are linear, so a 0.1 ns step ceiling integrates the same charge as 20 ps.
+tran 100p 15n
 meas tran q_bl integ i(vbl8) from=2.8n to=7n
 meas tran q_rbl integ i(vrbl) from=2.8n to=7n
 meas tran q_wl integ i(vwl0) from=9.8n to=15n

@@ -36,6 +36,8 @@ save v(q) v(xsa.setn) v(xsa.resetn) v(VDD)
 define decision(sf, rf) (rf gt sf) - (rf le sf)
 define disagrees(qf, sf, rf, vs) (abs(rf - sf) gt 0.6*vs)*((rf gt sf)*(qf lt 0.8*vs) + (rf lt sf)*(qf gt 0.2*vs))
 
+* A 20 ps step ceiling: 5 ps bound every step of a run and gave the same offsets (design review,
+* run time).
 let low = -0.08
 let high = 0.08
 let failed = 0
@@ -43,7 +45,7 @@ let failed = 0
 * the ends must decide each way
 alterparam vd = $&high
 reset
-tran 5p 3n
+tran 20p 3n
 let last = length(time) - 1
 let dhigh = decision(v(xsa.setn)[last], v(xsa.resetn)[last])
 let early = length(time)*mean(time lt 2.6n)
@@ -53,7 +55,7 @@ set bad_high = $&bad
 destroy all
 alterparam vd = $&low
 reset
-tran 5p 3n
+tran 20p 3n
 let last = length(time) - 1
 let dlow = decision(v(xsa.setn)[last], v(xsa.resetn)[last])
 let early = length(time)*mean(time lt 2.6n)
@@ -80,7 +82,7 @@ while step lt 11
   let middle = (low + high)/2
   alterparam vd = $&middle
   reset
-  tran 5p 3n
+  tran 20p 3n
   let last = length(time) - 1
   let dmid = decision(v(xsa.setn)[last], v(xsa.resetn)[last])
   let early = length(time)*mean(time lt 2.6n)

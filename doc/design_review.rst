@@ -613,3 +613,155 @@ cores. The read bench took 152 s to 195 s a point at its eight points, the model
 519 s a corner (it now runs the replica in its control deck and writes row 0 twice), seq_check
 358 s, seq_flow 93 s, energy 162 s, retention 169 s and hold 30 s, each from its run folder's file
 times, and the four faults 336 s. Each bench's ``minutes`` sits above its longest run.
+
+Step ceilings and tolerances
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+CI on a clean clone of commit c88eb23, alone on eight cores, took 5,299 s. Summed over each
+bench's runs from the run folders' file times, the macro transients took 378 CPU-minutes, cellrw
+116, the model bench 51, ncurve 49, read 26, corehold 15, offset 8 and the four faults 16, and
+every other bench under 7, 679 in all. Each setting below was tried on the deck and seed of one
+run that ``signoff sim`` wrote on that commit. The run was copied, the one setting changed, and
+both copies were run side by side with ngspice and judged by the bench's own post script (for the
+model bench, the whole bench ran in two work trees at slow and at fast). The times are wall
+seconds of one ngspice on a machine shared with four to nine other simulations, so they compare a
+pair rather than give a figure for CI. A setting was kept only where every figure moved by less
+than a tenth of its margin to the limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 18 20 22 8
+
+   * - Bench
+     - Setting tried
+     - Runs
+     - Time, before and after
+     - Figures, before and after
+     - Kept
+   * - cellrw
+     - step ceiling 10 ps to 100 ps
+     - seeds 1 to 8 at fs_hot and at slow, 0.9 V
+     - 135.8 s to 68.4 s (fs_hot), 147.6 s to 68.7 s (slow, 0.9 V), for eight samples
+     - ok = 1 in all 16 both ways. The margins inside ok (q - qb 1.5 ns after each write and
+       after each read against 0.8 VDD, Q against 0.9 and 0.1 VDD) moved by 0.80 mV at most,
+       0.42 % of the least of them (160.7 mV). split_mv moved by 1.6 mV at most.
+     - yes
+   * - cellrw
+     - step ceiling 200 ps
+     - seeds 1 to 4 at both corners
+     - 35.7 s (fs_hot) and 24.7 s (slow, 0.9 V) for four samples, against 35.7 s and 30.1 s
+       at 100 ps
+     - The same margins moved by up to 1.8 % of the least, four times the error at 100 ps.
+     - no
+   * - offset
+     - step ceiling 5 ps to 20 ps
+     - seeds 1 and 2 at slow
+     - 6.4 s to 3.6 s (620 to 185 time points a transient)
+     - offset_mv -7.0703 and -5.9766 both ways, to the bisection's last step of 0.08 mV
+     - yes
+   * - butterfly
+     - DC step 2 mV to 4 mV
+     - seed 1 at fast, 1.0 V
+     - 0.5 s to 0.4 s
+     - snm_mv 133.489 to 133.462
+     - no
+   * - ncurve
+     - step ceiling of the assisted curve's transients 50 ps to 200 ps
+     - seed 1 at slow
+     - 10.6 s and 16.4 s to 10.0 s and 12.7 s, within the spread of repeated runs
+     - iw_assist_ua and iw_plain_ua the same to six digits, vddr_at_trip_v 36 uV lower
+     - no
+   * - ncurve
+     - reltol 1e-3 in the assisted curve; DC step 2 mV to 5 mV
+     - seed 1 at slow
+     - no gain outside the spread
+     - iw_plain_ua 36.0769 to 36.0803 (DC step)
+     - no
+   * - model
+     - capacitance run's step ceiling 20 ps to 100 ps
+     - whole bench at slow and at fast
+     - 54 s to 19 s (slow), 49 s to 21 s (fast)
+     - c_bl_ff 19.325 to 19.326, c_wl_ff 23.823 to 23.812 (slow). access_error_pct and
+       circuit_error_pct unchanged, split_error_pct 2.744 to 2.750 (slow) and 4.857 to 4.852
+       (fast)
+     - yes
+   * - model
+     - control run's step ceiling 20 ps to 100 ps
+     - whole bench at slow
+     - 104 s to 69 s
+     - every control delay 17 to 80 ps later (t_wl_on_ns 0.948 to 0.965), and access, circuit
+       and split errors 3.51, 4.26 and 2.74 % to 1.11, 1.61 and 8.60 %
+     - no
+   * - model
+     - write run's step ceiling 20 ps to 100 ps
+     - whole bench at slow
+     - 268 s to 234 s
+     - t_write_ns 0.3147 to 0.3355, vddr_plain_v 0.8127 to 0.8028
+     - no
+   * - read
+     - step ceiling 0.1 ns to 0.2 ns
+     - slow, 1.0 V
+     - 236 s to 245 s
+     - t_access_ns 3.378 to 3.356, precharge_wl_gap_ps 231.1 to 226.5, split_mv 903.8 to 896.6
+     - no
+   * - macro
+     - trtol 7 to 14
+     - typical, 1.2 V, first 150 ns; slow, 1.0 V, whole run
+     - 536 s to 453 s (typical, 150 ns)
+     - At typical CLK differed by 0.28 V at one edge (about 10 ps) and WL0 by 0.15 V. At slow,
+       1.0 V, the run stopped at 301.9 ns with "timestep too small" at node clk.
+     - no
+   * - macro
+     - reltol 1e-3 to 2e-3
+     - typical, 1.2 V, first 150 ns
+     - 536 s to 453 s
+     - the same time points and waveforms as trtol 14; not run at slow
+     - no
+   * - hold, corehold, retention
+     - the KLU solver
+     - corehold at typical, slow and fast; hold and retention at fast
+     - corehold: 1,733 s to 32 s (typical), 124 s to 40 s (slow), 43 s to 23 s (fast); hold
+       52 s to 27 s; retention 725 s to 61 s
+     - leak_per_bit_na the same to five digits (hold 1.23897, corehold 1.01088 at fast,
+       0.0164144 at typical, 0.000548 at slow), and retention's seven block currents the same to
+       six digits (6.00986 nA a bit)
+     - yes
+   * - cellrw, ncurve, offset
+     - the KLU solver
+     - one sample each
+     - no gain outside the spread
+     - unchanged
+     - no
+
+The kept ceilings leave the step to the truncation error wherever something moves. ngspice lands
+a time point on every corner of the PWL sources, so the 50 ps edges of WL, WA, WEN and SAE in
+cellrw are still taken in steps of a few picoseconds, and the 100 ps ceiling binds only while
+the column sits still. What cellrw must resolve is the bitline split at SAE's 50 % crossing and
+the cell's new levels 1.5 ns after each write. In the offset bench the 5 ps ceiling bound every
+step of a 3 ns run, and 20 ps still resolves the latch's regeneration, whose decision is read at
+the end of the run. The capacitance run integrates the charge of linear 2 ns ramps, which has no
+edge to resolve. The control run's delays are read at the 50 % crossing of a 400 MHz CLK edge
+from a kit buffer, and a 100 ps step moved that crossing by tens of picoseconds, so it keeps
+20 ps. The read bench's 0.1 ns ceiling was set against "timestep too small" at slow, and 0.2 ns
+made no run faster.
+
+The assisted N-curve is 51 short transients, each from its own operating point, and their ceiling
+does not bind (83 and 78 time points a transient at 50 ps and 200 ps). A sample takes about 11 s
+beside other simulations, 2 s for the plain sweep and the level run and about 0.17 s for each
+assisted point, so neither the ceiling nor reltol is a lever there.
+
+The hold, corehold and retention decks ran on ngspice's default sparse solver at reltol 1e-4. With
+it the operating point of the extracted core went into dynamic gmin stepping. At typical corehold
+had not finished after 20 minutes, when signoff stopped it (``signoff sim signoff/core.toml
+corehold`` beside other simulations), and the same deck run again without a time-out took 1,733 s.
+In CI on c88eb23 the three corehold runs took 15 minutes together, so typical took about 12 of them,
+within its time-out by little. Retention at fast took 725 s here, against 169 s in CI on d9d4259.
+The KLU solver changes no device or tolerance, and gave the same currents to five digits.
+
+Two findings were not acted on. The model's write run spends about 190 s of its 265 s after its
+transient, in its 36 ``meas`` statements on the flat extracted core. A save list of the 37
+vectors that they read, and measuring a difference vector instead of two nodes, each left that
+time unchanged. Measuring the write in Python from a written table would free about
+16 CPU-minutes in CI, and belongs with the whole-row write bench that the write path adds. In
+the macro transients no setting was found (above), and device evaluation of the PSP models is
+still nine tenths of their time.
