@@ -761,7 +761,79 @@ The KLU solver changes no device or tolerance, and gave the same currents to fiv
 Two findings were not acted on. The model's write run spends about 190 s of its 265 s after its
 transient, in its 36 ``meas`` statements on the flat extracted core. A save list of the 37
 vectors that they read, and measuring a difference vector instead of two nodes, each left that
-time unchanged. Measuring the write in Python from a written table would free about
-16 CPU-minutes in CI, and belongs with the whole-row write bench that the write path adds. In
+time unchanged. The same run writing those 37 vectors with ``wrdata`` in place of the measures took
+81 s in all. The seq_check bench and its two faults repeat that write run at typical, and in CI
+on ade3eaa seq_check took 414 s, of which its write run took 282 s. Measuring the write in Python
+from the written table would free about 27 CPU-minutes in CI and about 3 minutes of the faults
+at its end. It belongs with the whole-row write bench that the write path adds, which reads the
+same run. In
 the macro transients no setting was found (above), and device evaluation of the PSP models is
 still nine tenths of their time.
+
+CI on a clean clone of commit ade3eaa (2026-12-26), with the settings kept above, took 6,657 s
+(111 minutes) and ended with SIGNOFF PASS for both configurations. Every figure was as in CI on
+d9d4259 except latch_offset_sigma (7.60 to 7.62 mV), split_over_offset (118.9 to 118.6) and
+model_bitline_split in its third digit. Summed over its runs, cellrw took 71 CPU-minutes
+(116 before), offset 6 (8), corehold 2 (15) and retention 1. The eleven macro transients, with
+their deck unchanged, took 2,520 s to 3,211 s each against 1,529 s to 1,929 s on d9d4259, 530
+CPU-minutes against 378, so CI took longer than before in spite of the savings. Their longest
+run sits 6.5 minutes inside the bench's ``minutes`` of 60. The spec check took 6,170 s and the
+four faults 423 s after it. For the last 8 minutes of the spec check only the three macro
+transients of the second wave ran. The README gives each bench's minutes.
+
+Budget for the write path and retention
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The benches that the write path and retention with the periphery gated will add are costed below
+from the times of CI on ade3eaa: a cellrw sample 10.6 s, an ncurve sample 16.4 s, the model's write
+run about 280 s (80 s with its measures in Python), a retention run 64 s, and a whole macro
+about 4.4 s a simulated ns, eight at once on eight cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Bench
+     - Runs
+     - CPU-minutes
+   * - cellrw with the macro's timing, sf_cold
+     - 200
+     - 35
+   * - ncurve, write_trip at sf_cold
+     - 200
+     - 55
+   * - row supply with WA held for 100 ns, fast and sf_cold
+     - 2
+     - under 1
+   * - VDDR over a whole-row write on the extracted core, every corner
+     - 5
+     - 7 with Python measures, 23 without
+   * - retention bias held by every sample, every corner
+     - 1,000
+     - 33 at 2 s a sample, 177 at cellrw's 10.6 s
+   * - retention function, every corner (16 writes, 100 ns with CLK stopped, 16 reads)
+     - 5
+     - about 120
+   * - short retention bench and its fault, every corner
+     - 10
+     - about 50
+   * - retention current in both states, every corner
+     - 10
+     - about 11
+   * - write measures of the model, seq_check and its faults in Python
+     - 8
+     - 27 less
+
+The new work comes to about 280 CPU-minutes with the cheaper forms above, on top of the
+793 of CI on ade3eaa. Packed perfectly on eight cores that is about 135 minutes, over the limit
+of 120, and this machine's CI already ran 111. It fits only with these three:
+
+- the retention bias check is a run of a few seconds a sample (one cell and its row supply at the
+  bias level), never a column transient;
+- the retention function bench is as short as its row allows, and the fault targets the short
+  bench alone;
+- the macro transients get faster, since every other bench together is about a third of CI's
+  work. A step setting that keeps the slow transient running is where to look (a ``trtol`` of 14
+  stopped it at 301.9 ns).
+
+Until then CI's time is recorded with every landing that adds a bench.

@@ -62,11 +62,15 @@ did not drop at slow, 1.0 V, -40 C (see the design review).
 ## Results
 
 Every figure below names its run. "CI" is `bash .ci/run` of 2026-12-26 on a clean clone of commit
-d9d4259, which ran `signoff run signoff/lorgate.toml` and `signoff run signoff/core.toml`; `sim`
+ade3eaa, which ran `signoff run signoff/lorgate.toml` and `signoff run signoff/core.toml`; `sim`
 stands for `signoff sim signoff/lorgate.toml` with the bench and corner that follow. The limits are
 the specification's, in `signoff/lorgate.limits.toml` and `signoff/core.limits.toml`. Corners:
 typical (tt, 1.2 V, 27 C), slow (ss, 1.0 V, -40 C), fast (ff, 1.32 V, 85 C), sf_cold (sf, 1.0 V,
--40 C) and fs_hot (fs, 1.0 V, 85 C). The datasheet, `doc/datasheet.rst`, carries the same figures.
+-40 C) and fs_hot (fs, 1.0 V, 85 C). The datasheet, `doc/datasheet.rst`, carries the figures of the
+CI run on commit d9d4259, which that run repeated except for three: latch_offset_sigma (7.60 to
+7.62 mV) and split_over_offset (118.9 to 118.6), after the offset bench's step ceiling went from
+5 ps to 20 ps, and model_bitline_split in its third digit (4.86 to 4.85 % at fast, 2.42 to
+2.43 % at sf_cold), after the model's capacitance run went from 20 ps to 100 ps.
 
 The column "Source" says what was simulated. "Extracted core" is the drawn core
 (`layout/core.py`), extracted by Magic with its wire capacitance (826 fF, no wire resistance),
@@ -85,7 +89,7 @@ sequencer with its extracted parasitics.
 | I_W without assist, 200 samples (reported) | slow | none | mean 32.16 uA, sigma 3.44 uA (9.35) | schematic cell | CI |
 | read_snm, 200 samples | fast, 1.0 V | sigma/mean 0.2 at most | 0.106 (mean over sigma 9.44), mean 118.5 mV | schematic cell | CI |
 | read_snm_sigma_typical (stretch) | typical | 20 mV at most | 12.4 mV | schematic cell | CI |
-| split_over_offset: bitline_split over latch_offset_sigma | slow | 6 at least | 903.8 mV over 7.60 mV (100 samples), 118.9 | split: extracted core; offset: schematic latch | CI |
+| split_over_offset: bitline_split over latch_offset_sigma | slow | 6 at least | 903.8 mV over 7.62 mV (100 samples), 118.6 | split: extracted core; offset: schematic latch | CI |
 | read_access | slow | 4.0 ns at most | 3.38 ns | extracted core | CI |
 | hold_leakage | fast | 1.5 nA a bit at most | 1.239 nA | extracted core | CI |
 | core_hold_leakage (`signoff/core.toml`) | typical, slow, fast | 1.5 nA a bit at most | 1.011 nA at fast (0.016 typical, 0.0005 slow) | extracted core | CI |
@@ -103,7 +107,7 @@ sequencer with its extracted parasitics.
 | retention_leakage (stretch), whole macro | fast | 1.5 nA a bit at most | 6.01 nA, **missed** | extracted core | CI |
 | model_read_access, model against transistors | every corner | 15 % at most | 1.83 % (typical) to 3.51 % (slow) | model and extracted core | CI |
 | model_circuit_access, WL rising to the last Q | every corner | 10 % at most | 2.58 % (typical) to 4.26 % (slow) | model and extracted core | CI |
-| model_bitline_split, slowest column at 30 % of VDD | every corner | 15 % at most | 2.42 % (sf_cold) to 4.86 % (fast) | model and extracted core | CI |
+| model_bitline_split, slowest column at 30 % of VDD | every corner | 15 % at most | 2.43 % (sf_cold) to 4.85 % (fast) | model and extracted core | CI |
 | logic_bench, failed checks | typical | 0 | 0 | model with the sequencer's RTL | CI |
 | logic_reset, unknown outputs after reset | typical | 0 | 0 | model with the sequencer's RTL | CI |
 | flow_route, DRC violations | flow | 0 | 0 | routed sequencer | CI |
@@ -174,11 +178,37 @@ to P4), none of them a row that fails today. Every binding row is met. CI ended 
 for both `signoff/lorgate.toml` and `signoff/core.toml`. The stretch row retention_leakage is
 missed, as above.
 
-CI took 4,455 s (74 minutes) on eight cores, against an aim of 50 minutes, most of it in eleven
-macro transients of 1,529 s to 1,929 s each, which ran in two waves. The specification's aim of 30
-minutes is out of reach while the eleven locked function transients run on the kit's PSP models,
-whose device evaluation is nine tenths of a transient (design review, P5). The design review's
-section on run time gives each bench's time.
+CI took 6,657 s (111 minutes) on eight cores, which misses the aim of 70 minutes and sits inside the
+limit of 120.
+The spec check of `signoff/lorgate.toml` took 6,170 s and its four faults 423 s after it, and
+`signoff/core.toml` ran beside it for about 3 minutes. The eleven macro transients took 2,520 s to
+3,211 s each, against 1,529 s to 1,929 s in CI on d9d4259 with the same deck, and ran in two
+waves, eight and then three. They alone hold CI near 110 minutes on this machine, and the last
+8 minutes of the second wave ran on three of the eight cores. The specification's aim of 30 minutes
+is out of reach while the eleven locked function transients run on the kit's PSP models, whose
+device evaluation is nine tenths of a transient (design review, P5). Each bench's minutes, summed
+over its runs from the run folders' file times:
+
+| Bench | Runs | Minutes | In CI on c88eb23 |
+|---|---|---|---|
+| macro | 11 | 530 | 378 |
+| cellrw | 400 | 71 | 116 |
+| model | 5 | 58 | 51 |
+| ncurve | 205 | 55 | 49 |
+| read | 8 | 33 | 26 |
+| the four faults | 4 | 19 | 16 |
+| seq_check | 1 | 7 | under 7 |
+| offset | 100 | 6 | 8 |
+| butterfly | 400 | 5 | under 7 |
+| energy | 1 | 4 | under 7 |
+| corehold (`signoff/core.toml`) | 3 | 2 | 15 |
+| seq_flow, retention, hold | 1 each | 4 together | under 7 each |
+| all | | 793 | 679 |
+
+cellrw, offset, corehold and retention are faster by the settings that the design review's
+section on run time records with their measurements. The macro transients took 40 % longer than
+in the earlier run with an unchanged deck, and that alone added 152 minutes of work. The same
+section gives the budget for the benches that the write path and retention will add.
 
 ## Set-up and use
 
@@ -225,10 +255,10 @@ build/runs/macro-20261225-181500`.
 One bench runs alone with `signoff sim signoff/lorgate.toml BENCH --corner C -j 1`, one ngspice at a
 time. A bench runs at every `at` point of the rows that read it, so `--at vdd=1.0 --at clk_high=0.5`
 keeps the read bench at one point. On one core, each on a quiet machine or beside a few other
-simulations: read about 3 minutes a point, energy and retention about 3 minutes, hold under a
-minute, cellrw about 20 seconds a sample, the model bench about 5 minutes a corner (block runs,
-the model in Icarus and one transistor read), seq_check about 3 minutes and seq_flow about 1.5
-minutes.
+simulations: read about 4 minutes a point, energy about 3 minutes, retention about 1 minute,
+hold under a minute, cellrw about 10 seconds a sample, ncurve about 12 seconds a sample, the model
+bench about 10 minutes a corner (block runs, the model in Icarus and one transistor read),
+seq_check about 3 minutes and seq_flow about 1.5 minutes.
 
 The tests, as CI runs them (unit tests, our own check of the kit's rules LU.b and wide-metal
 spacing on the core's GDS, `signoff run` on every configuration in `signoff/` side by side, then
