@@ -555,6 +555,58 @@ glitched.
        give its budget.
      - Datasheet, access timing.
 
+Review of the drawn-macro plan
+------------------------------
+
+The plan for the drawn periphery, the assembled macro and its views was read against the
+specification, the landed netlists, the flow's settings and the kit's typical Liberty, with no
+simulation. None of it is built yet, so no case has a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 10 30 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The assembled macro's LVS reference holds 48 estimated wire capacitors of no leaf block
+       and the project's own sequencer netlist, not the routed block with its clock tree.
+     - serious
+     - The top-level wire estimates go once the column slices are drawn, and the routed block's
+       final netlist is the sequencer in LVS and in every macro bench, with a budget line for
+       clock insertion.
+     - not built yet
+   * - V2
+     - The stock flow's power grid on the top metals gives no control block that a LEF blocking
+       Metal1 to Metal4 can describe.
+     - medium
+     - The sequencer's flow gets its own grid on Metal1 rails and low straps and routes up to
+       Metal4, each setting with its reason.
+     - not built yet
+   * - V3
+     - A column slice that merges colio and sa brings the latches' leakage into the hold row and
+       leaves no gated supply for sa.
+     - medium
+     - colio and sa are two leaf cells that abut, each with its own supply rail, both listed.
+     - not built yet
+   * - V4
+     - Registering A and D on the 400 MHz clock adds 3.4 to 5 pJ to a write and a read, past the
+       energy row.
+     - serious
+     - Input capture goes into the energy budget and bench first. Without a form that keeps the
+       energy row, A and D stay unregistered and the datasheet gives their window.
+     - not built yet
+   * - V5
+     - A Liberty check of the whole macro needs about 150 macro simulations a corner, hours
+       beside CI.
+     - serious
+     - One arc simulation is timed first, Liberty is delivered only at corners whose check fits
+       CI, and each corner left out is a pending row.
+     - not built yet
+
 Run time (R9)
 -------------
 
