@@ -178,9 +178,9 @@ to P4), none of them a row that fails today. Every binding row is met. CI ended 
 for both `signoff/lorgate.toml` and `signoff/core.toml`. The stretch row retention_leakage is
 missed, as above.
 
-CI took 6,657 s (111 minutes) on eight cores, which misses the aim of 70 minutes and sits inside the
-limit of 120.
-The spec check of `signoff/lorgate.toml` took 6,170 s and its four faults 423 s after it, and
+CI took 6,657 s (111 minutes) on eight cores, which misses the aim of 70 minutes and sits inside
+the limit of 120. The spec check of `signoff/lorgate.toml` took 6,170 s and its four faults 423 s
+after it, and
 `signoff/core.toml` ran beside it for about 3 minutes. The eleven macro transients took 2,520 s to
 3,211 s each, against 1,529 s to 1,929 s in CI on d9d4259 with the same deck, and ran in two
 waves, eight and then three. They alone hold CI near 110 minutes on this machine, and the last
@@ -258,7 +258,7 @@ keeps the read bench at one point. On one core, each on a quiet machine or besid
 simulations: read about 4 minutes a point, energy about 3 minutes, retention about 1 minute,
 hold under a minute, cellrw about 10 seconds a sample, ncurve about 12 seconds a sample, the model
 bench about 10 minutes a corner (block runs, the model in Icarus and one transistor read),
-seq_check about 3 minutes and seq_flow about 1.5 minutes.
+seq_check about 7 minutes and seq_flow about 2 minutes.
 
 The tests, as CI runs them (unit tests, our own check of the kit's rules LU.b and wide-metal
 spacing on the core's GDS, `signoff run` on every configuration in `signoff/` side by side, then
