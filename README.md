@@ -178,16 +178,15 @@ to P4), none of them a row that fails today. Every binding row is met. CI ended 
 for both `signoff/lorgate.toml` and `signoff/core.toml`. The stretch row retention_leakage is
 missed, as above.
 
-CI took 6,657 s (111 minutes) on eight cores, which misses the aim of 70 minutes and sits inside
-the limit of 120. The spec check of `signoff/lorgate.toml` took 6,170 s and its four faults 423 s
-after it, and
-`signoff/core.toml` ran beside it for about 3 minutes. The eleven macro transients took 2,520 s to
-3,211 s each, against 1,529 s to 1,929 s in CI on d9d4259 with the same deck, and ran in two
-waves, eight and then three. They alone hold CI near 110 minutes on this machine, and the last
-8 minutes of the second wave ran on three of the eight cores. The specification's aim of 30 minutes
-is out of reach while the eleven locked function transients run on the kit's PSP models, whose
-device evaluation is nine tenths of a transient (design review, P5). Each bench's minutes, summed
-over its runs from the run folders' file times:
+CI took 6,657 s (111 minutes) on eight cores, which misses the aim of 70 minutes and sits inside the
+limit of 120. The spec check of `signoff/lorgate.toml` took 6,170 s and its four faults 423 s after
+it, and `signoff/core.toml` ran beside it for about 3 minutes. The eleven macro transients took
+2,520 s to 3,211 s each, against 1,529 s to 1,929 s in CI on d9d4259 with the same deck, and ran in
+two waves, eight and then three. They alone hold CI near 110 minutes on this machine, and the last 8
+minutes of the second wave ran on three of the eight cores. The specification's aim of 30 minutes is
+out of reach while the eleven locked function transients run on the kit's PSP models, whose device
+evaluation is nine tenths of a transient (design review, P5). Each bench's minutes, summed over its
+runs from the run folders' file times:
 
 | Bench | Runs | Minutes | In CI on c88eb23 |
 |---|---|---|---|
