@@ -12,7 +12,7 @@ all: build
 KIT = $(PDK_ROOT)/ihp-sg13g2
 
 # Generated netlists and stimulus
-build: kit cells/core.spice cells/lorgate.spice benches/hold.sp benches/corehold.sp benches/energy.sp benches/retention.sp build/seq/sequencer.spice stimulus layout
+build: kit cells/core.spice cells/lorgate.spice benches/hold.sp benches/corehold.sp benches/rowhold.sp benches/energy.sp benches/retention.sp build/seq/sequencer.spice stimulus layout
 
 cells/core.spice: cells/gen_core.py
 	$(PYTHON) cells/gen_core.py > $@
@@ -27,7 +27,7 @@ layout-png: layout
 cells/lorgate.spice: cells/gen_lorgate.py
 	$(PYTHON) cells/gen_lorgate.py > $@
 
-benches/hold.sp benches/corehold.sp benches/energy.sp benches/retention.sp &: benches/gen_benches.py cells/gen_lorgate.py
+benches/hold.sp benches/corehold.sp benches/rowhold.sp benches/energy.sp benches/retention.sp &: benches/gen_benches.py cells/gen_lorgate.py
 	$(PYTHON) benches/gen_benches.py
 
 build/seq/sequencer.spice: rtl/sequencer.sv rtl/synth.ys lorgate/seqspice.py

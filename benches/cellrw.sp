@@ -6,10 +6,11 @@ vdd vdd 0 {vdd}
 * Phase-1 edges at 3.95, 13.95, 23.95 and 33.95 ns. A write's wordline spans phase 1. A read's
 * wordline is on for longer than the macro's longest, at slow: 1.23 ns at 50 % in the read bench on
 * the extracted core, 1.27 ns here at fs_hot. SAE rises through 10 % 0.14 ns after the wordline
-* falls through 10 % (at fs_hot), inside the macro's least spacing of 0.16 ns, at fast.
+* falls through 10 % (at fs_hot), inside the macro's least spacing of 0.16 ns, at fast. WA spans a
+* write from the phase-0 edge to the middle of phase 2, as WAEN does.
 vpre pren_in 0 pwl(0 0 3.9n 0 3.95n {vdd} 8.9n {vdd} 8.95n 0 13.9n 0 13.95n {vdd} 18.9n {vdd} 18.95n 0 23.9n 0 23.95n {vdd} 28.9n {vdd} 28.95n 0 33.9n 0 33.95n {vdd} 38.9n {vdd} 38.95n 0)
 vwl wl_in 0 pwl(0 0 3.9n 0 3.95n {vdd} 6.4n {vdd} 6.45n 0 14.885n 0 14.935n {vdd} 16.165n {vdd} 16.215n 0 23.9n 0 23.95n {vdd} 26.4n {vdd} 26.45n 0 34.885n 0 34.935n {vdd} 36.165n {vdd} 36.215n 0)
-vwa wa_in 0 pwl(0 0 1.4n 0 1.45n {vdd} 6.9n {vdd} 6.95n 0 21.4n 0 21.45n {vdd} 26.9n {vdd} 26.95n 0)
+vwa wa_in 0 pwl(0 0 1.4n 0 1.45n {vdd} 7.65n {vdd} 7.7n 0 21.4n 0 21.45n {vdd} 27.65n {vdd} 27.7n 0)
 vwen wen_in 0 pwl(0 0 3.9n 0 3.95n {vdd} 6.4n {vdd} 6.45n 0 23.9n 0 23.95n {vdd} 26.4n {vdd} 26.45n 0)
 vsae sae_in 0 pwl(0 0 16.365n 0 16.415n {vdd} 18.9n {vdd} 18.95n 0 36.365n 0 36.415n {vdd} 38.9n {vdd} 38.95n 0)
 vd d_in 0 pwl(0 0 19.5n 0 19.55n {vdd})

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the hold, corehold, energy and retention decks, whose per-cell lines are regular and whose
+"""Types out the hold, corehold, rowhold, energy and retention decks, whose per-cell lines are regular and whose
 retention macro comes from the same block list as cells/lorgate.spice."""
 
 import sys
@@ -35,6 +35,15 @@ def checkerboard(prefix):
     return lines
 
 
+def core_line(controls, supply):
+    """The core's instance with its bitlines, then the 16 WL and 16 WA nets given, on supply."""
+    return (f"xcore {' '.join(f'bl{c}' for c in range(COLUMNS))} {' '.join(f'blb{c}' for c in range(COLUMNS))} "
+            f"{' '.join(controls)} {supply} 0 core")
+
+
+CORE_AND_COLUMNS = [".include ../cells/core.spice", ".include ../cells/colio.spice"]
+
+
 def retention_run(bench, currents):
     """Saves, the transient and the tables of a retention bench."""
     bitlines = " ".join(f"v(bl{column}) v(blb{column})" for column in range(COLUMNS))
@@ -68,15 +77,13 @@ def core_in_retention(bench, title):
              "vcol vddcol 0 {vdd}",
              "vdrv vdddrv 0 {vdd}",
              "",
-             ".include ../cells/core.spice",
-             ".include ../cells/colio.spice",
+             *CORE_AND_COLUMNS,
              "",
              "* retention: every WL and WA low, PRE_N released, WEN low",
              "xlow low 0 vdddrv 0 sg13g2_buf_4",
              "xhigh high vdddrv vdddrv 0 sg13g2_buf_4",
              "",
-             f"xcore {' '.join(f'bl{c}' for c in range(COLUMNS))} {' '.join(f'blb{c}' for c in range(COLUMNS))} "
-             f"{' '.join(['low'] * 2 * ROWS)} vddcore 0 core",
+             core_line(["low"] * 2 * ROWS, "vddcore"),
              ""]
     lines += [f"xcol{c} bl{c} blb{c} high low low vddcol 0 colio" for c in range(COLUMNS)]
     lines += ["", "* checkerboard"] + checkerboard("")
@@ -129,6 +136,37 @@ def retention():
     return "\n".join(lines) + "\n"
 
 
+def rowhold():
+    """Row 0's supply with WA0 held high for 100 ns and every wordline low, the bitlines precharged as in
+    phase 0. A clock that stops or stretches in a write leaves WA high like this."""
+    lines = ["* rowhold: row 0's supply held lowered for 100 ns, WA0 high and every wordline low",
+             "* typed out by benches/gen_benches.py, do not edit",
+             "",
+             "vsup vdd 0 {vdd}",
+             "",
+             *CORE_AND_COLUMNS,
+             "",
+             "* WA0 through a driver like the row decoder's; PRE_N low, WEN and D low",
+             "vwa wain 0 pwl(0 0 0.1n 0 0.15n {vdd})",
+             "xwa wa0 wain vdd 0 sg13g2_buf_4",
+             "",
+             core_line(["0"] * ROWS + ["wa0"] + ["0"] * (ROWS - 1), "vdd"),
+             ""]
+    lines += [f"xcol{c} bl{c} blb{c} 0 0 0 vdd 0 colio" for c in range(COLUMNS)]
+    lines += ["", "* checkerboard"] + checkerboard("")
+    lines += ["",
+              ".options klu",
+              "",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "tran 0.1n 100.15n",
+              f"wrdata rowhold.txt v(vdd) v(wa0) v(xcore.vddr0) {nodes('', 0)}",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def energy():
     macro = ("xmem clk rst_n ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15\n"
              "+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vddm 0 lorgate")
@@ -160,7 +198,8 @@ def energy():
 
 
 def main():
-    for name, text in (("hold.sp", hold()), ("corehold.sp", corehold()), ("energy.sp", energy()),
+    for name, text in (("hold.sp", hold()), ("corehold.sp", corehold()), ("rowhold.sp", rowhold()),
+                       ("energy.sp", energy()),
                        ("retention.sp", retention())):
         (HERE / name).write_text(text)
     return 0

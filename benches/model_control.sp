@@ -177,8 +177,8 @@ tran 20p 24n
 let half = 0.5*v(vdd)[0]
 let trip = v(trip_level)[0]
 
-* write: WA in the middle of phase 0, WEN and WL at phase 1, off at phase 2, WA in its middle
-meas tran t_wa_on trig v(clk) val=$&half fall=1 td=6n targ v(wa0) val=$&half rise=1 td=6n
+* write: WA at phase 0, WEN and WL at phase 1, off at phase 2, WA in its middle
+meas tran t_wa_on trig v(clk) val=$&half rise=1 td=4.5n targ v(wa0) val=$&half rise=1 td=4.5n
 meas tran t_wen_on trig v(clk) val=$&half rise=1 td=7n targ v(wen) val=$&half rise=1 td=7n
 meas tran t_wl_off trig v(clk) val=$&half rise=1 td=9.5n targ v(wl0) val=$&half fall=1 td=9.5n
 meas tran t_rwl_off trig v(clk) val=$&half rise=1 td=9.5n targ v(rwl) val=$&half fall=1 td=9.5n

@@ -12,10 +12,10 @@ lorgate model: write time of one row, with its row supply lowered and without
 vsup vdd 0 {vdd}
 vlow low 0 0
 
-* phase 0 from 0.75 ns: precharge, and WA from its middle; phase 1 from 3.25 ns: WL and WEN.
-* The second write's phase 0 starts at 10.75 ns, and it never raises WAEN.
+* phase 0 from 0.75 ns: precharge and WA; phase 1 from 3.25 ns: WL and WEN; WA off in the middle
+* of phase 2. The second write's phase 0 starts at 10.75 ns, and it never raises WAEN.
 vpre s_pre 0 pwl(0 0 3.25n 0 3.3n {vdd} 8.25n {vdd} 8.3n 0 13.25n 0 13.3n {vdd})
-vwaen s_waen 0 pwl(0 0 2n 0 2.05n {vdd} 7n {vdd} 7.05n 0)
+vwaen s_waen 0 pwl(0 0 0.8n 0 0.85n {vdd} 7n {vdd} 7.05n 0)
 vwlen s_wlen 0 pwl(0 0 3.25n 0 3.3n {vdd} 5.75n {vdd} 5.8n 0 13.25n 0 13.3n {vdd} 15.75n {vdd} 15.8n 0)
 vwen s_wen 0 pwl(0 0 3.25n 0 3.3n {vdd} 5.75n {vdd} 5.8n 0 13.25n 0 13.3n {vdd} 15.75n {vdd} 15.8n 0)
 vdata s_data 0 pwl(0 {vdd} 9n {vdd} 9.05n 0)
@@ -123,57 +123,11 @@ xbd15 d15 data vdd 0 sg13g2_buf_1
 
 .control
 tran 20p 15n
-let half = 0.5*v(vdd)[0]
-
-* first write, with the assist
-meas tran wa_rise when v(wa0)=$&half rise=1
-meas tran wl_rise when v(wl0)=$&half rise=1
-meas tran wen_rise when v(wen)=$&half rise=1
-let t_assist = wa_rise + 2.5e-9
-meas tran vddr_assist find v(xcore.vddr0) at=$&t_assist
-meas tran t_flip0 when v(xcore.xr0c0_q)=v(xcore.xr0c0_qb) cross=1 td=3n
-meas tran t_flip1 when v(xcore.xr0c1_q)=v(xcore.xr0c1_qb) cross=1 td=3n
-meas tran t_flip2 when v(xcore.xr0c2_q)=v(xcore.xr0c2_qb) cross=1 td=3n
-meas tran t_flip3 when v(xcore.xr0c3_q)=v(xcore.xr0c3_qb) cross=1 td=3n
-meas tran t_flip4 when v(xcore.xr0c4_q)=v(xcore.xr0c4_qb) cross=1 td=3n
-meas tran t_flip5 when v(xcore.xr0c5_q)=v(xcore.xr0c5_qb) cross=1 td=3n
-meas tran t_flip6 when v(xcore.xr0c6_q)=v(xcore.xr0c6_qb) cross=1 td=3n
-meas tran t_flip7 when v(xcore.xr0c7_q)=v(xcore.xr0c7_qb) cross=1 td=3n
-meas tran t_flip8 when v(xcore.xr0c8_q)=v(xcore.xr0c8_qb) cross=1 td=3n
-meas tran t_flip9 when v(xcore.xr0c9_q)=v(xcore.xr0c9_qb) cross=1 td=3n
-meas tran t_flip10 when v(xcore.xr0c10_q)=v(xcore.xr0c10_qb) cross=1 td=3n
-meas tran t_flip11 when v(xcore.xr0c11_q)=v(xcore.xr0c11_qb) cross=1 td=3n
-meas tran t_flip12 when v(xcore.xr0c12_q)=v(xcore.xr0c12_qb) cross=1 td=3n
-meas tran t_flip13 when v(xcore.xr0c13_q)=v(xcore.xr0c13_qb) cross=1 td=3n
-meas tran t_flip14 when v(xcore.xr0c14_q)=v(xcore.xr0c14_qb) cross=1 td=3n
-meas tran t_flip15 when v(xcore.xr0c15_q)=v(xcore.xr0c15_qb) cross=1 td=3n
-let assisted = max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(t_flip0, t_flip1), t_flip2), t_flip3), t_flip4), t_flip5), t_flip6), t_flip7), t_flip8), t_flip9), t_flip10), t_flip11), t_flip12), t_flip13), t_flip14), t_flip15)
-let t_write_assist_ns = 1e9*(assisted - max(wl_rise, wen_rise))
-let vddr_assist_v = vddr_assist
-
-* second write, with VDDR at VDD
-meas tran wl_rise2 when v(wl0)=$&half rise=1 td=12n
-meas tran wen_rise2 when v(wen)=$&half rise=1 td=12n
-meas tran vddr_plain find v(xcore.vddr0) at=14.5n
-meas tran t_back0 when v(xcore.xr0c0_q)=v(xcore.xr0c0_qb) cross=1 td=12n
-meas tran t_back1 when v(xcore.xr0c1_q)=v(xcore.xr0c1_qb) cross=1 td=12n
-meas tran t_back2 when v(xcore.xr0c2_q)=v(xcore.xr0c2_qb) cross=1 td=12n
-meas tran t_back3 when v(xcore.xr0c3_q)=v(xcore.xr0c3_qb) cross=1 td=12n
-meas tran t_back4 when v(xcore.xr0c4_q)=v(xcore.xr0c4_qb) cross=1 td=12n
-meas tran t_back5 when v(xcore.xr0c5_q)=v(xcore.xr0c5_qb) cross=1 td=12n
-meas tran t_back6 when v(xcore.xr0c6_q)=v(xcore.xr0c6_qb) cross=1 td=12n
-meas tran t_back7 when v(xcore.xr0c7_q)=v(xcore.xr0c7_qb) cross=1 td=12n
-meas tran t_back8 when v(xcore.xr0c8_q)=v(xcore.xr0c8_qb) cross=1 td=12n
-meas tran t_back9 when v(xcore.xr0c9_q)=v(xcore.xr0c9_qb) cross=1 td=12n
-meas tran t_back10 when v(xcore.xr0c10_q)=v(xcore.xr0c10_qb) cross=1 td=12n
-meas tran t_back11 when v(xcore.xr0c11_q)=v(xcore.xr0c11_qb) cross=1 td=12n
-meas tran t_back12 when v(xcore.xr0c12_q)=v(xcore.xr0c12_qb) cross=1 td=12n
-meas tran t_back13 when v(xcore.xr0c13_q)=v(xcore.xr0c13_qb) cross=1 td=12n
-meas tran t_back14 when v(xcore.xr0c14_q)=v(xcore.xr0c14_qb) cross=1 td=12n
-meas tran t_back15 when v(xcore.xr0c15_q)=v(xcore.xr0c15_qb) cross=1 td=12n
-let plain = max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(t_back0, t_back1), t_back2), t_back3), t_back4), t_back5), t_back6), t_back7), t_back8), t_back9), t_back10), t_back11), t_back12), t_back13), t_back14), t_back15)
-let t_write_ns = 1e9*(plain - max(wl_rise2, wen_rise2))
-let vddr_plain_v = vddr_plain
-print t_write_assist_ns vddr_assist_v t_write_ns vddr_plain_v
+* Measured in lorgate.model: 36 meas statements on the flat extracted core took about 190 s of a
+* 280 s run, and the table takes seconds.
+set wr_singlescale
+set wr_vecnames
+wrdata write.txt v(vdd) v(wa0) v(wl0) v(wen) v(xcore.vddr0)
++ v(xcore.xr0c0_q) v(xcore.xr0c0_qb) v(xcore.xr0c1_q) v(xcore.xr0c1_qb) v(xcore.xr0c2_q) v(xcore.xr0c2_qb) v(xcore.xr0c3_q) v(xcore.xr0c3_qb) v(xcore.xr0c4_q) v(xcore.xr0c4_qb) v(xcore.xr0c5_q) v(xcore.xr0c5_qb) v(xcore.xr0c6_q) v(xcore.xr0c6_qb) v(xcore.xr0c7_q) v(xcore.xr0c7_qb) v(xcore.xr0c8_q) v(xcore.xr0c8_qb) v(xcore.xr0c9_q) v(xcore.xr0c9_qb) v(xcore.xr0c10_q) v(xcore.xr0c10_qb) v(xcore.xr0c11_q) v(xcore.xr0c11_qb) v(xcore.xr0c12_q) v(xcore.xr0c12_qb) v(xcore.xr0c13_q) v(xcore.xr0c13_qb) v(xcore.xr0c14_q) v(xcore.xr0c14_qb) v(xcore.xr0c15_q) v(xcore.xr0c15_qb)
 .endc
 .end

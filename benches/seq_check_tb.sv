@@ -92,7 +92,7 @@ module seq_check_tb;
         logic pre_n, wlen, waen, wen, rden;
         pre_n = !(kind != IDLE && (p == 0 || p == 3));
         wlen = kind != IDLE && p == 1;
-        waen = kind == WRITE && (p == 0 && late || p == 1 || p == 2 && !late);
+        waen = kind == WRITE && (p == 0 || p == 1 || p == 2 && !late);
         wen = kind == WRITE && p == 1;
         rden = kind == READ && (p == 1 || p == 2);
         return {pre_n, wlen, waen, wen, rden};

@@ -1,17 +1,26 @@
-* rowsupply: row supply VDDR, held at VDD by a PMOS header and lowered to a clamp level while WA is high
+* rowsupply: row supply VDDR, held at VDD by a PMOS header and lowered to a clamp level while WA is high,
+* with a weak PMOS diode from VDD that gives the lowered level a DC point
 .subckt rowsupply WA VDDR VDD VSS
-* Junction areas as drawn in layout/core.py. The header's VDD diffusion is shared with the next
-* row's header, and x is split between diode and switch.
+* Junction areas as drawn in layout/core.py. Header and switch share their VDD and VSS diffusions
+* with the next row's, header and leg share VDDR, and diode and switch share x.
 
 * header: brings 16 cells and the row wire back to 0.95 VDD within 2 ns at slow
-xhead VDDR WA VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p pd=1.88u as=0.114p ps=0.98u
+xhead VDDR WA VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.10725p pd=1.01u as=0.114p ps=0.98u
 
 * clamp: the diode sits on top and the switch below. With the switch on top its source rides on
 * the diode's drain, so at slow, -40 C neither device leaves subthreshold and VDDR stays at VDD.
-* diode: 0.3 um keeps the lowered level above 0.30 V through a 6 ns pulse at fast, 1.32 V, 85 C
-* and near 0.6 V by 2 ns at slow
-xdiode VDDR VDDR x VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.1035p pd=1.29u as=0.07p ps=0.81u
+* diode: 0.9 um takes VDDR of a whole-row write to 0.66 VDD or less by the time WL rises, 2.5 ns
+* after WA at slow, and sinks what the floating bitlines feed in through the written cells. With
+* 0.3 um VDDR was still 0.76 VDD there (model's write run on the extracted core)
+xdiode VDDR VDDR x VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.3105p pd=2.49u as=0.21p ps=1.81u
 * switch: wide enough to drop little under the diode; off at idle, when only it blocks the path
-xswitch x WA VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.07p pd=0.81u as=0.095p ps=0.88u
+xswitch x WA VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.21p pd=1.81u as=0.285p ps=1.88u
+
+* leg: a PMOS diode from VDD (gate and drain on VDDR), the DC point of the lowered level. Without it
+* the clamp keeps discharging VDDR while WA stays high: 0.205 V after 100 ns at fast. Its strength
+* is set against the diode's, so L = 0.35 with the 0.9 um diode holds the least VDDR over 100 ns with
+* WA high at 0.37 V at fs_hot, the weakest PMOS against the strongest clamp, and 0.44 V at fast. At
+* idle VDDR sits at VDD, so the leg has no voltage across it and no current
+xleg VDDR VDDR VDD VDD sg13_lv_pmos w=0.15u l=0.35u ad=0.10725p pd=1.01u as=0.1095p ps=1.46u
 
 .ends rowsupply

@@ -5,14 +5,18 @@ lorgate is a 16-word by 16-bit static RAM for IHP SG13G2, built from sg13_lv dev
 writes and reads one word every 10 ns from a 400 MHz phase clock, from 1.0 V to 1.32 V and from
 -40 C to 85 C, and keeps its data with the clock stopped. The 6T cell is sized for read stability.
 Each row's pull-up sources sit on a row supply VDDR, which a driver lowers to a clamp level while
-that row is written (pull-up write gating). The landed cell has long pull-ups (L = 0.30 um) for
-hold leakage and writes without the assist inside the whole operating range, so the assist adds
-little to the write margin (see `Write assist`_). The cell has not been resized so that the assist
-carries the write.
+that row is written (pull-up write gating), and a weak PMOS diode from VDD gives that level a DC
+point. The landed cell has long pull-ups (L = 0.30 um) for hold leakage and writes without the
+assist inside the whole operating range, so the assist adds under 1.5 % to I_W at slow, sf_cold
+and fs_hot and 7 % at fast (see `Write assist`_). The cell has not been resized so that the
+assist carries the write.
 
 The figures below name their run and their source. "CI" is ``bash .ci/run`` of 2026-12-26 on a
 clean clone of commit d9d4259, which ran ``signoff run`` on ``signoff/lorgate.toml`` and
-``signoff/core.toml`` and ended with SIGNOFF PASS on both. "Extracted core" means the drawn core, extracted by Magic with its wire
+``signoff/core.toml`` and ended with SIGNOFF PASS on both. "Sim, write path" is ``signoff sim``
+of the bench at the corners it names, outside CI, on the tree of the write-path change (WAEN from
+the phase-0 edge, the row supply's leg and stronger clamp), which changed those figures; every
+other figure is from CI on d9d4259, before that change. "Extracted core" means the drawn core, extracted by Magic with its wire
 capacitance (no wire resistance), inside a macro whose periphery is still its schematic.
 "Schematic" is a bench of schematic cells, and "model" the real-number model
 (``model/lorgate.sv``) with its parameters from block runs at the same corner.
@@ -30,7 +34,7 @@ Summary
    * - Process and devices
      - IHP SG13G2, sg13_lv MOS only
    * - Area
-     - 1,780 um2 for the drawn core (16 x 16 cells and 16 row supplies); the periphery is not drawn
+     - 1,793 um2 for the drawn core (16 x 16 cells and 16 row supplies); the periphery is not drawn
    * - Access
      - one read or write in four phases of a 400 MHz clock (10 ns)
    * - Supply and temperature
@@ -184,8 +188,10 @@ Operating range
 
 Only WAEN, the row supply's control, is clocked on the falling CLK edge, so the duty cycle moves
 nothing in a read; the read bench holds its timing rows at 40 % and 60 % at slow. A write lowers
-VDDR for two phases by a timed discharge with no DC point (design review, D3), so a write must not
-be stretched. A read is timed from its phase-1 edge, and CLK may stop with CE low.
+VDDR from the phase-0 edge to the middle of phase 2. With WA held high, VDDR rests at 0.368 V or
+more (row_supply_dc_point), so a stretched write no longer takes the row supply out of its window.
+A write stopped in phase 2 would keep its row's new data at that level, which has not been
+simulated under mismatch, so the lowest frequency while a write runs stays at 400 MHz. A read is timed from its phase-1 edge, and CLK may stop with CE low.
 
 Every row is simulated at five corners unless it names fewer: typical (tt, 1.2 V, 27 C), slow
 (ss, 1.0 V, -40 C), fast (ff, 1.32 V, 85 C), sf_cold (sf, 1.0 V, -40 C) and fs_hot (fs, 1.0 V,
@@ -244,40 +250,40 @@ The limits are the specification's.
      - CI
    * - model_read_access, model against transistors
      - at most 15 %
-     - 1.83 % to 3.51 %
+     - 1.91 % to 3.05 %
      - every corner
      - model and extracted core
-     - CI
+     - sim, write path
    * - model_circuit_access, WL rising to the last Q
      - at most 10 %
-     - 2.58 % to 4.26 %
+     - 2.84 % to 3.53 %
      - every corner
      - model and extracted core
-     - CI
+     - sim, write path
    * - model_bitline_split, slowest column at 30 % of VDD
      - at most 15 %
-     - 2.42 % to 4.86 %
+     - 0.98 % to 4.57 %
      - every corner
      - model and extracted core
-     - CI
+     - sim, write path
    * - hold_leakage
      - at most 1.5 nA a bit
-     - 1.239 nA
+     - 1.359 nA
      - fast
      - extracted core
-     - CI
+     - sim, write path
    * - core_hold_leakage, core alone
      - at most 1.5 nA a bit
-     - 1.011 nA
+     - 1.131 nA
      - fast
      - extracted core
-     - CI
+     - sim, write path
    * - energy, one write and one read
      - at most 8 pJ
-     - 7.38 pJ
+     - 7.61 pJ
      - typical
      - extracted core
-     - CI
+     - sim, write path
    * - function_typical
      - 512 bits
      - 512
@@ -298,10 +304,34 @@ The limits are the specification's.
      - CI
    * - assist_level, VDDR 2.5 ns into a write
      - 0.30 V to 0.70 V
-     - 0.494 V to 0.640 V
+     - 0.402 V to 0.539 V
      - every corner
      - schematic cell
-     - CI
+     - sim, write path
+   * - write_vddr_min, least VDDR from WL on to WA off in a whole-row write
+     - at least 0.30 V
+     - 0.336 V to 0.437 V
+     - every corner
+     - model's write run, extracted core
+     - sim, write path
+   * - write_vddr_max, greatest VDDR from WL on to WA off, share of VDD
+     - at most 0.70
+     - 0.480 to 0.663
+     - every corner
+     - model's write run, extracted core
+     - sim, write path
+   * - row_supply_dc_point, least VDDR with WA held high for 100 ns
+     - at least 0.30 V
+     - 0.368 V to 0.483 V
+     - every corner
+     - extracted core
+     - sim, write path
+   * - write_mismatch_sf_cold, 200 samples
+     - every sample
+     - 200 of 200
+     - sf_cold
+     - schematic column
+     - sim, write path
    * - read_wl_before_sae
      - at least 0 ps
      - 158 ps to 525 ps
@@ -381,8 +411,8 @@ The limits are the specification's.
      - extracted layout of the routed sequencer
      - CI
 
-The drawn core is clean in the kit's DRC and matches its schematic in LVS (1,584 devices, 66
-ports), and takes 1,780 um2.
+The drawn core is clean in the kit's DRC and matches its schematic in LVS (1,600 devices, 66
+ports), and takes 1,793 um2 (``signoff run signoff/core.toml`` on the write path's tree).
 
 Read access by corner
 ---------------------
@@ -536,8 +566,8 @@ Write assist
 ------------
 
 The cell writes without the assist at every corner, and the assist adds little to I_W. From the
-nominal N-curve, ``signoff sim signoff/lorgate.toml ncurve --corner C --samples 0`` on commit
-f6a85a6 (schematic cell with the extracted row wire):
+nominal N-curve, ``signoff sim signoff/lorgate.toml ncurve --corner C --samples 0`` on the write
+path's tree (schematic cell with the extracted row wire):
 
 .. list-table::
    :header-rows: 1
@@ -549,43 +579,43 @@ f6a85a6 (schematic cell with the extracted row wire):
      - I_W without assist
      - Assist adds
    * - slow
-     - 0.640 V
+     - 0.539 V
      - 31.89 uA
      - 31.79 uA
      - 0.3 %
    * - sf_cold
-     - 0.610 V
-     - 37.92 uA
+     - 0.519 V
+     - 37.89 uA
      - 37.38 uA
      - 1.4 %
    * - fast
-     - 0.513 V
+     - 0.473 V
      - 108.09 uA
      - 100.94 uA
      - 7.1 %
    * - slow at 0.9 V
-     - 0.637 V
+     - 0.540 V
      - 20.03 uA
      - 19.91 uA
      - 0.6 %
    * - typical
-     - 0.561 V
+     - 0.495 V
      - 74.17 uA
      - 71.88 uA
      - 3.2 %
    * - fs_hot
-     - 0.494 V
+     - 0.402 V
      - 49.78 uA
      - 49.64 uA
      - 0.3 %
 
-In a write of a whole row the lowered level is not held as well. The model's write run (a row of
-the extracted core written through rowdec and colio) reads VDDR 2.5 ns after WA rises at 0.52 V
-(sf_cold, fs_hot) to 0.73 V (fast). The fast deck ran once more outside sign-off with its
-waveforms written out: VDDR fell to 0.59 V before the wordline opened and then climbed back to
-0.73 V, while the new high node of a written cell sat near 0.8 V, pulled up from its floating
-bitline, above VDDR, so its pull-up fed VDDR. That run is no row of the specification, and the
-write still completed in 94 ps at fast.
+A whole-row write through rowdec and colio on the extracted core is judged by the model's write
+run, from WL on to WA off. As the wordline opens, each written cell's old high node is pulled up
+from its precharged bitline before the write driver has pulled that bitline down, and its pull-up
+feeds VDDR. With WA from the phase-0 edge and the clamp of a 0.9 um diode over a 1.5 um switch,
+VDDR stays between 0.336 V (fs_hot) and 0.663 VDD (slow) over that window (rows write_vddr_min
+and write_vddr_max, sim on the write path's tree). With WA from the middle of phase 0 and the
+first clamp it reached 0.815 VDD at slow.
 
 Planted faults
 --------------
@@ -609,7 +639,7 @@ Each is a patch that sign-off applies to a copy of the project, and each is caug
      - RDEN decoded from phase 0 alone, so the read window closes at the phase-2 edge
      - logic_bench
    * - ``waen_reset.patch``
-     - the WAEN flop without its asynchronous reset
+     - the falling-edge WAEN flop without its asynchronous reset
      - logic_reset
    * - ``pullup_on_vdd.patch`` (``signoff/core.toml``)
      - one cell's pull-up source on VDD in the layout

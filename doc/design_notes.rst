@@ -20,6 +20,29 @@ A wide clamp diode let VDDR fall below 0.30 V
    the diode's subthreshold tail keeps discharging the row once it is near its threshold. Fix: a
    0.3 um diode, whose lowest level over a 6 ns pulse is 0.319 V at fast.
 
+The lowered level had no DC point
+   With WA held high the clamp kept discharging VDDR, to 0.206 V after 100 ns at fast on the
+   extracted core, so a clock that stopped or stretched in a write would take the row below
+   0.30 V (design review, D3). Fix: a leg, a PMOS diode from VDD to VDDR, which conducts only
+   once VDDR is lowered and sets the level where its current meets the clamp's. At idle VDDR
+   sits at VDD and the leg has no voltage across it. With the first clamp (0.3 um diode) a
+   1.0 um long leg held 0.379 V at fs_hot, the weakest PMOS against the strongest clamp, and
+   0.453 V at fast (``signoff sim`` of rowhold, WA0 high for 100 ns, extracted core).
+
+VDDR was still falling when the wordline rose
+   WAEN rose in the middle of phase 0, 1.25 ns before the wordline. In the model's whole-row
+   write on the extracted core (row 0 through rowdec and colio) VDDR was 0.72 V at slow as WL
+   rose, and then climbed to 0.815 V: as WL opens, each written cell's old high node is pulled
+   up from its precharged bitline before the write driver has pulled that bitline down, and
+   its pull-up feeds VDDR. The greatest VDDR from WL on to WA off was 0.815 VDD at slow and
+   0.801 VDD at sf_cold against 0.7 VDD. WAEN from the phase-0 edge alone gave 0.761 VDD at
+   slow, and a clamp twice as strong alone 0.736 VDD. Fix: both. WAEN is now the OR
+   of a rising-edge flop (the phase-0 edge to the phase-1 edge) and the falling-edge flop (the
+   middle of phase 0 to the middle of phase 2), and the clamp is a 0.9 um diode over a 1.5 um
+   switch with a 0.35 um leg, which keeps the leg's DC level. On the old layout with these sizes
+   edited into the extraction, the greatest VDDR was 0.66 VDD at slow and 0.65 VDD at sf_cold,
+   and the least 0.336 V (fs_hot).
+
 Row decoder and sense latch
 ---------------------------
 
@@ -223,6 +246,12 @@ The assisted N-curve had no operating point on the row supply
    qb, the current and VDDR read 2.5 ns after WA. q steps by 20 mV, which gives the same I_W at
    slow as 10 mV steps (31.89 uA); each sample takes 9 s at slow. The cell under test is held
    by a ``.nodeset`` for the write, since an ``.ic`` on q overrode its source at every point.
+
+The model's write measures took most of its run
+   The write run on the flat extracted core measured with 36 ``meas`` statements, which took
+   about 190 s of a run of about 280 s at slow. The deck now writes its 37 vectors with
+   ``wrdata`` and ``lorgate.model`` measures the table: 88 s for the whole run at fast, with
+   the same write times to the picosecond.
 
 The clamp-diode fault no longer applied
    The patch of the planted clamp-diode fault carried the row supply's estimated junction areas

@@ -224,8 +224,9 @@ Review of the first landing and the layout plan
      - serious
      - The bitcell's storage nets are ports, and the core names them xr<row>c<column>_q and _qb,
        which the flat extracted core keeps. Post scripts read both forms.
-     - ``tests/test_probes.py`` checks every probe of hold, corehold, energy and retention
-       against the schematic and a hand-made flat core (``tests/flat_core.py``). hold gave
+     - ``tests/test_probes.py`` checks every probe of hold, corehold, energy and retention, and
+       the row-0 probes of rowhold and the model's write run, against the schematic and a
+       hand-made flat core (``tests/flat_core.py``). hold gave
        1.2453 nA a bit and energy 6.7081 pJ on the flat core, as on the schematic.
    * - L3
      - The cell does not fit 2.6 by 1.8 um under the logic rules.
@@ -334,9 +335,10 @@ Review of the delivered macro
 The delivered macro, with both configurations at SIGNOFF PASS, was read as a design review reads
 it, with read runs at slow at 1.0 V, 0.95 V and 0.9 V, at fast and at sf_cold, two small
 row-supply decks, and copies of the model and the sequencer with slips planted. The review of the
-plan's new sections that followed added P1 to P5. D2, D3, D4 and P2 to P4 belong to the write path
-and to retention with the periphery gated, which are not built yet; each stands in
-``signoff/pending`` until it is.
+plan's new sections that followed added P1 to P5. P3 and P4 belong to retention with the periphery
+gated, which is not built yet, and each stands in ``signoff/pending`` until it is. The figures for
+D2 to D4 are from ``signoff sim`` runs of the working tree of the write-path change (extracted core
+for rowhold and the model's write run, schematic column for cellrw), ahead of its CI run.
 
 .. list-table::
    :header-rows: 1
@@ -359,25 +361,35 @@ and to retention with the periphery gated, which are not built yet; each stands 
        in CI on commit d9d4259.
    * - D2
      - assist_level is judged on a bench unlike the macro. In a whole-row write on the
-       extracted core VDDR reaches 0.746 V at fast, and 0.367 V at sf_cold after WL falls.
+       extracted core VDDR reaches 0.746 V at fast, and 0.367 V at sf_cold after WL falls. With
+       the window from WL on to WA off, VDDR reached 0.815 VDD at slow and 0.801 VDD at
+       sf_cold: it was still falling when WL rose, and the written cells fed it from their
+       precharged bitlines.
      - serious
-     - Open: a row on the least and the greatest VDDR over the whole WA pulse of a whole-row
-       write, at every corner, comes with the write path.
-     - ``signoff/pending`` (write_path_vddr_window).
+     - WAEN rises with the phase-0 edge, 2.5 ns before WL, and the clamp is three times as
+       strong (0.9 um diode over a 1.5 um switch), with the leg of D3 sized against it (design
+       notes, VDDR was still falling when the wordline rose).
+     - Rows write_vddr_min (0.30 V) and write_vddr_max (0.7 VDD) at every corner, read from the
+       model's whole-row write on the extracted core: least 0.336 V (fs_hot) to 0.437 V (fast),
+       greatest 0.480 VDD (fast) to 0.663 VDD (slow).
    * - D3
      - The row supply has no DC point at its lowered level: with WA held high VDDR reaches
        0.205 V after 100 ns at fast.
      - medium
-     - Open, with the write path. Until then the datasheet gives 400 MHz as the lowest CLK
-       frequency while a write runs.
-     - ``signoff/pending`` (row_supply_dc_point); datasheet, operating range.
+     - A leg, a PMOS diode from VDD to VDDR (W 0.15 um, L 0.35 um), which conducts only once VDDR
+       is lowered.
+     - Row row_supply_dc_point at every corner (rowhold: row 0 of the extracted core, WA0 high
+       for 100 ns): least VDDR 0.368 V at fs_hot to 0.483 V at sf_cold, against 0.206 V at fast
+       without the leg.
    * - D4
      - The write drivers leave the high-side bitline floating, and a written cell's new high
        node reaches only about 0.52 V at slow and sf_cold.
      - medium
-     - Open: the write is to be judged by mismatch samples with the macro's timing at sf_cold
-       (P2 shows that a holder fixes neither half).
-     - ``signoff/pending`` (write_mismatch_sf_cold).
+     - No holder (P2). The write is judged by mismatch samples with the macro's timing at
+       sf_cold, where the cell finishes the flip once VDDR returns. cellrw now raises WA at the
+       phase-0 edge and drops it in the middle of phase 2, as WAEN does.
+     - Row write_mismatch_sf_cold (cellrw, 200 samples at sf_cold, every sample writes and
+       reads back).
    * - D5
      - The model's agreement row passed a model of constants: every read's split saturated, and
        VDDR was written but never read.
@@ -425,13 +437,15 @@ and to retention with the periphery gated, which are not built yet; each stands 
    * - P2
      - Holding the unwritten bitline at VDD fixes neither half of D4.
      - serious
-     - No holder. The write is to be judged as D4 says.
-     - ``signoff/pending`` (write_mismatch_sf_cold).
+     - No holder. The write is judged as D4 says.
+     - Row write_mismatch_sf_cold, as D4.
    * - P3
      - The retention bias has no state in which it acts, because WA drives both the header and
        the clamp switch.
      - serious
-     - Open: separate controls for the header and the switch come with retention gating.
+     - Open: separate controls for the header and the switch come with the retention bias. The
+       leg of D3 is a diode, so with the header off it would hold VDDR one diode drop below VDD,
+       and could serve as the bias device.
      - ``signoff/pending`` (retention_bias_states).
    * - P4
      - PRE_N is not held high in gated retention.

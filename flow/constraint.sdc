@@ -17,8 +17,8 @@ set_input_delay -clock CLK -min 1.0 $inputs
 
 # Reset assertion is asynchronous and clears every flop at once, so nothing launched by a falling
 # RST_N is timed. Its rise is timed against the rising edges alone, as the access rules place it.
-# Whichever falling edge the WAEN flop leaves reset at, the counter still holds phase 3 there, so
-# WAEN takes 0, its reset value.
+# Whichever falling edge the falling-edge WAEN flop leaves reset at, the counter still holds phase 3
+# there, so that flop takes 0, its reset value.
 set_false_path -fall_from [get_ports RST_N]
 set_false_path -rise_from [get_ports RST_N] -fall_to [get_clocks CLK]
 

@@ -18,7 +18,7 @@ TEXT = 25
 # Bitcell pitch along WL (x) and BL (y), tap row height, row supply width
 W, H = 3.19, 1.91
 TAP = 1.05
-SUPPLY = 2.8
+SUPPLY = 3.2
 
 
 def shape(cell, layer, x0, y0, x1, y1):
@@ -102,35 +102,49 @@ def bitcell():
 
 
 def rowsupply():
-    """Header, clamp diode and switch for one row, drawn left of the array (x < 0) to the row pitch.
-    Its VSS contact lands on the array's VSS bar at the cell edge."""
+    """Header, clamp diode, switch and leg for one row, drawn left of the array (x < 0) to the row
+    pitch. Its VSS contacts land on the array's VSS bar at the cell edge."""
     cell = gdstk.Cell("rowsupply")
     for entry in [
-        # switch (W 0.5) under the diode (W 0.3), one strip from VSS up to VDDR
-        (ACTIV, -0.77, -0.15, -0.27, 0.555),
-        (ACTIV, -0.57, 0.555, -0.27, 1.105),
-        # header (W 0.6), VDD contact shared with the row below
-        (ACTIV, -1.99, -0.15, -1.39, 0.66),
+        # switch (W 1.5) under the diode (W 0.9), one strip from VSS up to VDDR
+        (ACTIV, -1.50, -0.15, 0, 0.555),
+        (ACTIV, -1.17, 0.555, -0.27, 1.105),
+        # header (W 0.6), VDD contact shared with the row below. The leg (W 0.15, L 0.35) climbs
+        # out of the header's drain to its own VDD contact.
+        (ACTIV, -2.72, -0.15, -2.12, 0.66),
+        (ACTIV, -2.495, 0.66, -2.345, 1.21),
+        (ACTIV, -2.57, 1.21, -2.27, 1.51),
         # WA gate across header and switch, diode gate with its contact pad
-        (GATPOLY, -2.36, 0.105, -2.06, 0.405),
-        (GATPOLY, -2.06, 0.19, -0.09, 0.32),
-        (GATPOLY, -1.14, 0.545, -0.84, 0.845),
-        (GATPOLY, -0.84, 0.63, -0.09, 0.76),
-        cut(CONT, -0.52, 0),
-        cut(CONT, -0.42, 0.955),
-        cut(CONT, -0.99, 0.695),
-        cut(CONT, -2.21, 0.255),
-        cut(CONT, -1.69, 0),
-        cut(CONT, -1.69, 0.51),
-        (METAL1, -0.65, -0.105, 0, 0.105),
-        (METAL1, -1.795, -0.215, -1.585, 0.215),
-        (METAL1, -SUPPLY, 0.175, -2.08, 0.335),
-        (METAL1, -1.82, 0.43, -1.12, 0.59),
-        (METAL1, -1.12, 0.43, -0.30, 1.085),
-        cut(VIA1, -1.69, 0),
+        (GATPOLY, -3.09, 0.105, -2.79, 0.405),
+        (GATPOLY, -2.79, 0.19, 0.18, 0.32),
+        (GATPOLY, -1.54, 0.63, -1.24, 0.93),
+        (GATPOLY, -1.24, 0.63, -0.09, 0.76),
+        # leg gate, contacted beside the leg
+        (GATPOLY, -2.675, 0.73, -1.975, 1.08),
+        *[cut(CONT, x, 0) for x in (-1.26, -0.92, -0.58, -0.24)],
+        cut(CONT, -1.02, 0.955),
+        cut(CONT, -0.47, 0.955),
+        cut(CONT, -1.39, 0.78),
+        cut(CONT, -2.94, 0.255),
+        cut(CONT, -2.42, 0),
+        cut(CONT, -2.42, 0.51),
+        cut(CONT, -2.125, 0.905),
+        cut(CONT, -2.42, 1.36),
+        (METAL1, -1.39, -0.105, 0, 0.105),
+        (METAL1, -2.525, -0.215, -2.315, 0.215),
+        (METAL1, -SUPPLY, 0.135, -2.81, 0.375),
+        # VDDR: header drain, leg gate, diode gate and drain
+        (METAL1, -2.55, 0.43, -1.31, 0.59),
+        (METAL1, -2.205, 0.43, -2.045, 1.035),
+        (METAL1, -1.47, 0.43, -1.31, 1.06),
+        (METAL1, -1.47, 0.85, -0.325, 1.06),
+        # leg source onto the VDD strap
+        (METAL1, -2.525, 1.215, -2.315, 1.65),
+        cut(VIA1, -2.42, 0),
+        cut(VIA1, -2.42, 1.36),
         cut(VIA1, -0.47, 0.955),
         # Metal2: VDD and VSS straps along the column, VDDR up past the WL wire
-        (METAL2, -1.79, -0.2, -1.59, H + 0.2),
+        (METAL2, -2.52, -0.2, -2.32, H + 0.2),
         (METAL2, -1.28, -0.2, -1.08, H + 0.2),
         (METAL2, -0.57, 0.81, -0.37, 1.585),
         cut(VIA2, -1.18, 0),
@@ -147,8 +161,8 @@ def rowsupply():
         cut(VIA3, -0.47, 1.44),
         (METAL4, -0.57, H / 2 - 0.1, -0.37, 1.585),
         (METAL4, -0.57, H / 2 - 0.1, 0, H / 2 + 0.1),
-        (NWELL, -2.30, -0.46, -1.08, H + 0.46),
-        (PSD, -2.29, -0.33, -1.09, H + 0.33),
+        (NWELL, -3.03, -0.46, -1.81, H + 0.46),
+        (PSD, -3.02, -0.33, -1.82, H + 0.33),
     ]:
         shape(cell, *entry)
     return cell
@@ -195,14 +209,14 @@ def tap_supply():
     """The tap row under the row supplies: the n-well tie, and the VDD strap onto the VDD wire."""
     cell = gdstk.Cell("tap_supply")
     for entry in [
-        (NWELL, -2.30, -0.94, -1.08, 0),
-        (ACTIV, -2.06, -0.70, -1.32, -0.40),
-        cut(CONT, -1.88, -0.55),
-        cut(CONT, -1.50, -0.55),
-        (METAL1, -2.01, -0.66, -1.37, -0.44),
-        cut(VIA1, -1.69, -0.55),
-        (METAL2, -1.79, -0.74, -1.59, 0),
-        cut(VIA2, -1.69, -0.55),
+        (NWELL, -3.03, -0.94, -1.81, 0),
+        (ACTIV, -2.79, -0.70, -2.05, -0.40),
+        cut(CONT, -2.61, -0.55),
+        cut(CONT, -2.23, -0.55),
+        (METAL1, -2.74, -0.66, -2.10, -0.44),
+        cut(VIA1, -2.42, -0.55),
+        (METAL2, -2.52, -0.74, -2.32, 0),
+        cut(VIA2, -2.42, -0.55),
         (METAL3, -SUPPLY, -0.65, 0, -0.45),
     ]:
         shape(cell, *entry)

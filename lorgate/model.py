@@ -176,11 +176,71 @@ def latch_directions(latch):
     return rising, falling
 
 
+# write run
+
+# VDDR is read this long after WA rises, where the write with the assist begins in the macro
+ASSIST_AFTER = 2.5e-9
+# and at this time in the second write, without the assist, 1.2 ns after the deck raises its WLEN
+PLAIN_AT = 14.5e-9
+# A flip of a row-0 cell is looked for from this long before its write's WL rises
+FLIP_LEAD = 0.5e-9
+
+
+def first_crossing(time, signal, level, after, before=None, name="signal"):
+    found = waves.crossings(time, signal, level)
+    found = found[(found >= after) & (found < (time[-1] if before is None else before))]
+    if not found.size:
+        raise ModelError(f"{name} does not cross {level:.3f} V between {1e9 * after:.3f} ns and "
+                         f"{1e9 * (time[-1] if before is None else before):.3f} ns")
+    return float(found[0])
+
+
+def write_figures(table):
+    """The write run's figures from its table: the time from WL and WEN on to the last of row 0's 16 cells
+    flipping, first with the assist (WA high) and then without, VDDR 2.5 ns after WA rises and at 14.5 ns
+    in the second write, and the least and greatest VDDR from WL rising to WA falling in the first write."""
+    time, supply, wa, wl, wen, vddr = waves.need(table, "time", "v(vdd)", "v(wa0)", "v(wl0)", "v(wen)",
+                                                 "v(xcore.vddr0)")
+    cells = [waves.need(table, f"v(xcore.xr0c{column}_q)", f"v(xcore.xr0c{column}_qb)") for column in range(BITS)]
+    vdd = float(supply[0])
+    if vdd <= 0:
+        raise ModelError(f"the write run's supply reads {vdd} V")
+    half = vdd / 2
+    edges = {name: (waves.crossings(time, signal, half, True), waves.crossings(time, signal, half, False))
+             for name, signal in (("WA0", wa), ("WL0", wl), ("WEN", wen))}
+    counts = {"WA0": (1, 1), "WL0": (2, 1), "WEN": (2, 1)}
+    for name, (rises, falls) in edges.items():
+        if (rises.size, falls.size) != counts[name]:
+            raise ModelError(f"{name} rises {rises.size} and falls {falls.size} times in the write run, "
+                             f"not {counts[name][0]} and {counts[name][1]}")
+    (wa_on,), (wa_off,) = edges["WA0"]
+    wl_on, wl_off = edges["WL0"]
+    wen_on = edges["WEN"][0]
+    if not wa_on < wl_on[0] < wl_off[0] < wa_off < wl_on[1]:
+        raise ModelError(f"the first write's WA0 pulse ({1e9 * wa_on:.3f} to {1e9 * wa_off:.3f} ns) does not "
+                         f"span its WL0 pulse ({1e9 * wl_on[0]:.3f} to {1e9 * wl_off[0]:.3f} ns) alone")
+
+    def last_flip(start, end):
+        return max(first_crossing(time, q - qb, 0.0, start - FLIP_LEAD, end, name=f"q - qb of row 0, column {column}")
+                   for column, (q, qb) in enumerate(cells))
+
+    assisted = last_flip(wl_on[0], wl_on[1])
+    plain = last_flip(wl_on[1], None)
+    window = (time > wl_on[0]) & (time < wa_off)
+    lowered = np.concatenate([vddr[window], np.interp([wl_on[0], wa_off], time, vddr)])
+    return {"t_write_assist_ns": 1e9 * (assisted - max(wl_on[0], wen_on[0])),
+            "t_write_ns": 1e9 * (plain - max(wl_on[1], wen_on[1])),
+            "vddr_assist_v": float(np.interp(wa_on + ASSIST_AFTER, time, vddr)),
+            "vddr_plain_v": float(np.interp(PLAIN_AT, time, vddr)),
+            "vddr_write_min_v": float(lowered.min()), "vddr_write_max_v": float(lowered.max()),
+            "vddr_write_max_share": float(lowered.max()) / vdd}
+
+
 # parameters
 
 def block_parameters(folder):
     """The model's parameters at this corner, from the block runs in folder, and figures for the report:
-    the latch fit's residuals, RBL's fall in the control run and VDDR in the write without the assist."""
+    the latch fit's residuals, RBL's fall in the control run, and VDDR in the write with and without the assist."""
     folder = Path(folder)
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not math.isfinite(vdd) or vdd <= 0:
@@ -204,7 +264,8 @@ def block_parameters(folder):
                       folder / "control", names)
     latch = ngspice(deck("latch", {"c_bl_ff": capacitance["c_bl_ff"]}), folder / "latch",
                     [f"split{k}_v" for k in range(BITS)] + [f"t_q{k}_ns" for k in range(BITS)])
-    write = ngspice(deck("write"), folder / "write", ["t_write_assist_ns", "vddr_assist_v", "t_write_ns", "vddr_plain_v"])
+    ngspice(deck("write"), folder / "write", [])
+    write = write_figures(waves.read(folder / "write" / "write.txt"))
 
     rising, falling = latch_directions(latch)
     rise, fall = fit_latch(*rising), fit_latch(*falling)
@@ -225,7 +286,9 @@ def block_parameters(folder):
         "VDDR_ASSIST_V": write["vddr_assist_v"],
     }
     checks = {"latch_fit_rise_ps": 1e3 * rise[3], "latch_fit_fall_ps": 1e3 * fall[3],
-              "rbl_fall_ns": control["t_rbl_fall_ns"], "vddr_plain_v": write["vddr_plain_v"]}
+              "rbl_fall_ns": control["t_rbl_fall_ns"],
+              **{name: write[name] for name in ("vddr_plain_v", "vddr_write_min_v", "vddr_write_max_v",
+                                                "vddr_write_max_share")}}
     return parameters, checks
 
 

@@ -3,9 +3,11 @@
 // fills one count of four phases. CE and WE are sampled on the phase-0 edge, and every output is
 // the Q of its own flop, so no output can glitch. The read's end is not timed here: RDEN opens the
 // read window from the phase-1 edge to the phase-3 edge, and the replica column in the macro closes
-// the wordline and fires the sense latches inside it. WAEN is the one output clocked on the falling
-// edge: it rises in the middle of phase 0 and falls in the middle of phase 2, after the wordline is
-// off. With CE low nothing fires and PRE_N stays high, so the bitlines float (retention).
+// the wordline and fires the sense latches inside it. WAEN rises with the phase-0 edge, so that the
+// row supply has fallen by the time the wordline rises, and falls in the middle of phase 2, after the
+// wordline is off. It is the OR of a rising-edge flop (phase 0) and a falling-edge flop (middle of
+// phase 0 to middle of phase 2), which overlap, so it cannot glitch. With CE low nothing fires and
+// PRE_N stays high, so the bitlines float (retention).
 //
 // Reset: RST_N is asynchronous and active low, and leaves every output in the retention state.
 // The counter resets to phase 3, so the first rising CLK edge after RST_N goes high is a phase-0
@@ -27,6 +29,8 @@ module sequencer (
     logic [1:0] phase;
     logic       active;
     logic       write;
+    logic       assist_early;
+    logic       assist_late;
 
     // phase counter and the sampled request
     always_ff @(posedge CLK or negedge RST_N) begin
@@ -62,10 +66,17 @@ module sequencer (
         end
     end
 
-    // row-supply assist, on the falling edges of phases 0 and 2
-    always_ff @(negedge CLK or negedge RST_N) begin
-        if (!RST_N) WAEN <= 1'b0;
-        else        WAEN <= (phase == 2'd0 || phase == 2'd1) && write;
+    // row-supply assist: phase 0 from its rising edge, then the falling edges of phases 0 and 2
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N) assist_early <= 1'b0;
+        else        assist_early <= (phase == 2'd3) && CE && WE;
     end
+
+    always_ff @(negedge CLK or negedge RST_N) begin
+        if (!RST_N) assist_late <= 1'b0;
+        else        assist_late <= (phase == 2'd0 || phase == 2'd1) && write;
+    end
+
+    assign WAEN = assist_early || assist_late;
 
 endmodule

@@ -377,3 +377,70 @@ def test_errors_are_absolute():
 def test_errors_need_an_access_that_ends_after_the_wordline():
     with pytest.raises(ModelError):
         model.errors({"access_ns": 1.8, "wl_ns": 0.5}, {"access_ns": 0.4, "wl_ns": 0.45})
+
+
+# write run
+
+def write_table(flips=None, backs=None, wa=(2.1, 7.1), never=None):
+    """A write run at 1.0 V: WL0 and WEN on from 3.3 to 5.8 ns and from 13.3 ns, column k's cell flips at
+    flips[k] and back at backs[k] (ns), VDDR falls to 0.5 V by WL on, rises to 0.7 V with WL high, sinks to
+    0.4 V once WL is off and is back at VDD 0.3 ns after WA falls."""
+    vdd = 1.0
+    time = np.round(np.arange(0, 15.0001, 0.01), 6)
+    pulse = lambda on, off: np.where((time >= on) & (time < off), vdd, 0.0)
+    flips = [3.5 + 0.01 * k for k in range(16)] if flips is None else flips
+    backs = [13.5 + 0.02 * k for k in range(16)] if backs is None else backs
+    vddr = np.interp(time, [0, wa[0], 3.3, 3.6, 5.8, 6.2, wa[1], wa[1] + 0.3, 15],
+                     [vdd, vdd, 0.5, 0.7, 0.7, 0.4, 0.4, vdd, vdd])
+    table = {"time": time * 1e-9, "v(vdd)": np.full_like(time, vdd), "v(wa0)": pulse(*wa),
+             "v(wl0)": pulse(3.3, 5.8) + pulse(13.3, 99), "v(wen)": pulse(3.3, 5.8) + pulse(13.3, 99),
+             "v(xcore.vddr0)": vddr}
+    for column in range(16):
+        # q - qb goes from +VDD to -VDD at the flip and back at the second write
+        high = np.interp(time, [0, flips[column] - 0.05, flips[column] + 0.05, backs[column] - 0.05,
+                                backs[column] + 0.05, 15], [vdd, vdd, 0, 0, vdd, vdd])
+        if column == never:
+            high = np.full_like(time, vdd)
+        table[f"v(xcore.xr0c{column}_q)"], table[f"v(xcore.xr0c{column}_qb)"] = high, vdd - high
+    return table
+
+
+def test_write_figures_of_a_known_run():
+    figures = model.write_figures(write_table())
+    assert figures["t_write_assist_ns"] == pytest.approx(3.65 - 3.295, abs=2e-3)
+    assert figures["t_write_ns"] == pytest.approx(13.8 - 13.295, abs=2e-3)
+    assert figures["vddr_assist_v"] == pytest.approx(0.7, abs=1e-3)
+    assert figures["vddr_plain_v"] == pytest.approx(1.0, abs=1e-6)
+    # VDDR at VDD while it falls before WL rises is not part of the window
+    assert figures["vddr_write_min_v"] == pytest.approx(0.4, abs=1e-3)
+    assert figures["vddr_write_max_v"] == pytest.approx(0.7, abs=1e-3)
+    assert figures["vddr_write_max_share"] == pytest.approx(0.7, abs=1e-3)
+
+
+@pytest.mark.parametrize("slowest", [0, 15])
+def test_write_time_is_the_last_cell_wherever_it_is(slowest):
+    flips = [3.5] * 16
+    flips[slowest] = 4.0
+    backs = [13.5] * 16
+    backs[15 - slowest] = 14.2
+    figures = model.write_figures(write_table(flips, backs))
+    assert figures["t_write_assist_ns"] == pytest.approx(4.0 - 3.295, abs=2e-3)
+    assert figures["t_write_ns"] == pytest.approx(14.2 - 13.295, abs=2e-3)
+
+
+def test_write_figures_fail_when_a_cell_never_flips():
+    with pytest.raises(ModelError, match="column 7"):
+        model.write_figures(write_table(never=7))
+
+
+@pytest.mark.parametrize("wa", [(2.1, 15.5), (3.5, 7.1), (2.1, 5.0)])
+def test_write_figures_need_a_wa_pulse_around_the_first_wl_pulse(wa):
+    with pytest.raises(ModelError, match="WA0"):
+        model.write_figures(write_table(wa=wa))
+
+
+def test_write_figures_need_every_cell():
+    table = write_table()
+    del table["v(xcore.xr0c12_qb)"]
+    with pytest.raises(waves.WaveError):
+        model.write_figures(table)

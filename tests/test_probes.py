@@ -44,3 +44,12 @@ def test_flat_core_has_no_cell_instances():
     text = flat_core.flat_core()
     assert not re.search(r"\b(bitcell|rowsupply)\s*$", text, re.M)
     assert {"xs0_x", "xr15c15_q", "xr0c0_qb"} <= FLAT
+
+
+@pytest.mark.parametrize("deck", ["rowhold.sp", "model_write.sp"])
+def test_row_supply_probes_exist_in_schematic_and_flat_core(deck):
+    found = probes(deck, "xcore.")
+    assert "vddr0" in found
+    assert {f"xr0c{column}_{side}" for column in range(16) for side in ("q", "qb")} <= found
+    assert found <= SCHEMATIC
+    assert found <= FLAT

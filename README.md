@@ -29,7 +29,8 @@ mismatch.
 ```
 
 An access takes four phases of 2.5 ns. CE and WE are sampled on the phase-0 edge. In phase 0 the
-bitlines are precharged and the address decoded, and a write lowers the selected row's VDDR. In
+bitlines are precharged and the address decoded, and a write lowers the selected row's VDDR from
+the phase-0 edge on. In
 phase 1 the wordline rises, and a write turns on the column write drivers. A read ends by itself:
 a replica column, whose replica wordline rises with the selected one, discharges a replica bitline
 through four replica cells, turns the wordline off once that bitline trips, and fires the sense
@@ -44,7 +45,11 @@ its period.
 
 The row supply differs from the first plan. The clamp diode sits on top, with its gate and drain
 on VDDR, and the switch (gate WA) below it with its source on VSS. With the switch on top, VDDR
-did not drop at slow, 1.0 V, -40 C (see the design review).
+did not drop at slow, 1.0 V, -40 C (see the design review). A weak PMOS diode from VDD, the leg,
+gives the lowered level a DC point, so VDDR stays above 0.30 V however long WA is held high. The
+clamp (a 0.9 um diode over a 1.5 um switch) and WA from the phase-0 edge take VDDR below 0.7 VDD
+before the wordline rises, where a write's floating bitlines feed VDDR through the written cells.
+What the assist adds to the write margin of this cell is small (see the table of I_W below).
 
 ## Ports
 
@@ -63,7 +68,10 @@ did not drop at slow, 1.0 V, -40 C (see the design review).
 
 Every figure below names its run. "CI" is `bash .ci/run` of 2026-12-26 on a clean clone of commit
 ade3eaa, which ran `signoff run signoff/lorgate.toml` and `signoff run signoff/core.toml`; `sim`
-stands for `signoff sim signoff/lorgate.toml` with the bench and corner that follow. The limits are
+stands for `signoff sim signoff/lorgate.toml` with the bench and corner that follow, and "sim,
+write path" for such runs at every corner that the row names, outside CI, on the tree of the
+write-path change (WAEN from the phase-0 edge, the row supply's leg and stronger clamp, the rows
+of the design review's D2 to D4); every other figure is from CI on ade3eaa, before it. The limits are
 the specification's, in `signoff/lorgate.limits.toml` and `signoff/core.limits.toml`. Corners:
 typical (tt, 1.2 V, 27 C), slow (ss, 1.0 V, -40 C), fast (ff, 1.32 V, 85 C), sf_cold (sf, 1.0 V,
 -40 C) and fs_hot (fs, 1.0 V, 85 C). The datasheet, `doc/datasheet.rst`, carries the figures of the
@@ -91,13 +99,17 @@ sequencer with its extracted parasitics.
 | read_snm_sigma_typical (stretch) | typical | 20 mV at most | 12.4 mV | schematic cell | CI |
 | split_over_offset: bitline_split over latch_offset_sigma | slow | 6 at least | 903.8 mV over 7.62 mV (100 samples), 118.6 | split: extracted core; offset: schematic latch | CI |
 | read_access | slow | 4.0 ns at most | 3.38 ns | extracted core | CI |
-| hold_leakage | fast | 1.5 nA a bit at most | 1.239 nA | extracted core | CI |
-| core_hold_leakage (`signoff/core.toml`) | typical, slow, fast | 1.5 nA a bit at most | 1.011 nA at fast (0.016 typical, 0.0005 slow) | extracted core | CI |
-| energy, one write and one read | typical | 8 pJ at most | 7.38 pJ | extracted core | CI |
+| hold_leakage | fast | 1.5 nA a bit at most | 1.359 nA (1.239 nA before the write path) | extracted core | sim, write path |
+| core_hold_leakage (`signoff/core.toml`) | typical, slow, fast | 1.5 nA a bit at most | 1.131 nA at fast (1.011 nA before the write path) | extracted core | `signoff run signoff/core.toml`, write path |
+| energy, one write and one read | typical | 8 pJ at most | 7.61 pJ (7.38 pJ before the write path) | extracted core | sim, write path |
 | function_typical | typical | 512 bits | 512 | extracted core | CI |
 | function_corners | every corner at 1.0 V and 1.32 V | 512 bits | 512 at all ten points | extracted core | CI |
 | cell_vmin (stretch), 200 samples | slow, 0.9 V | every sample | 200 of 200 | schematic column | CI |
-| assist_level, VDDR 2.5 ns into a write | every corner | 0.30 V to 0.70 V | 0.494 V (fs_hot) to 0.640 V (slow) | schematic cell | CI |
+| assist_level, VDDR 2.5 ns into a write | every corner | 0.30 V to 0.70 V | 0.402 V (fs_hot) to 0.539 V (slow) | schematic cell | sim, write path |
+| write_vddr_min, least VDDR from WL on to WA off in a whole-row write | every corner | 0.30 V at least | 0.336 V (fs_hot) to 0.437 V (fast) | model's write run, extracted core | sim, write path |
+| write_vddr_max, greatest VDDR from WL on to WA off, share of VDD | every corner | 0.70 at most | 0.480 (fast) to 0.663 (slow) | model's write run, extracted core | sim, write path |
+| row_supply_dc_point, least VDDR with WA held high for 100 ns | every corner | 0.30 V at least | 0.368 V (fs_hot) to 0.483 V (sf_cold) | extracted core | sim, write path |
+| write_mismatch_sf_cold, 200 samples | sf_cold | every sample | 200 of 200 | schematic column | sim, write path |
 | read_wl_before_sae, WL off to SAE | every corner | 0 ps at least | 158 ps (fast) to 525 ps (slow) | extracted core | CI |
 | read_wl_before_sae_0v9 | slow, 0.9 V | 0 ps at least | 805 ps | extracted core | CI |
 | read_wl_before_sae_duty, CLK high 40 % and 60 % | slow | 0 ps at least | 521 ps and 519 ps | extracted core | CI |
@@ -105,9 +117,9 @@ sequencer with its extracted parasitics.
 | read_precharge_before_wl, precharge off to WL | every corner | 0 ps at least | 55.8 ps (fast) to 231 ps (slow) | extracted core | CI |
 | cell_read_fs_hot, 200 samples | fs_hot | every sample | 200 of 200 | schematic column | CI |
 | retention_leakage (stretch), whole macro | fast | 1.5 nA a bit at most | 6.01 nA, **missed** | extracted core | CI |
-| model_read_access, model against transistors | every corner | 15 % at most | 1.83 % (typical) to 3.51 % (slow) | model and extracted core | CI |
-| model_circuit_access, WL rising to the last Q | every corner | 10 % at most | 2.58 % (typical) to 4.26 % (slow) | model and extracted core | CI |
-| model_bitline_split, slowest column at 30 % of VDD | every corner | 15 % at most | 2.43 % (sf_cold) to 4.85 % (fast) | model and extracted core | CI |
+| model_read_access, model against transistors | every corner | 15 % at most | 1.91 % (typical) to 3.05 % (slow) | model and extracted core | sim, write path |
+| model_circuit_access, WL rising to the last Q | every corner | 10 % at most | 2.84 % (typical) to 3.53 % (fs_hot) | model and extracted core | sim, write path |
+| model_bitline_split, slowest column at 30 % of VDD | every corner | 15 % at most | 0.98 % (slow) to 4.57 % (typical) | model and extracted core | sim, write path |
 | logic_bench, failed checks | typical | 0 | 0 | model with the sequencer's RTL | CI |
 | logic_reset, unknown outputs after reset | typical | 0 | 0 | model with the sequencer's RTL | CI |
 | flow_route, DRC violations | flow | 0 | 0 | routed sequencer | CI |
@@ -115,15 +127,17 @@ sequencer with its extracted parasitics.
 | flow_slack_fast | kit fast Liberty (1.32 V, -40 C) | 0 ns at least | 0.184 ns | routed sequencer, extracted | CI |
 | flow_derate | flow | 5 % at least | 5 % | routed sequencer | CI |
 
-The core itself (`signoff run signoff/core.toml` in CI) is clean in the kit's DRC, matches its
-schematic in LVS (1,584 devices, 66 ports), takes 1,780 um2, and its planted layout fault (one
-pull-up on VDD) fails LVS. In CI the clamp-diode fault of the row supply fails assist_level, a
-buf_1 in place of the SAE column buffer fails read_access (4.37 ns at slow), RDEN decoded from
-phase 0 alone fails logic_bench (502 failed checks), and the WAEN flop without its reset fails
-logic_reset (19 outputs off the retention state in reset).
+The core itself (`signoff run signoff/core.toml` on the write path's tree) is clean in the kit's
+DRC, matches its schematic in LVS (1,600 devices, 66 ports), takes 1,793 um2, and its planted layout
+fault (one pull-up on VDD) fails LVS. The row supply's leg and its wider clamp added 16 devices and
+13 um2, and 0.12 nA a bit of hold leakage at fast. The leg has no voltage across it at idle, so that
+leakage comes from the larger clamp. In CI the clamp-diode fault of the row supply fails
+assist_level, a buf_1 in place of the SAE column buffer fails read_access (4.37 ns at slow), RDEN
+decoded from phase 0 alone fails logic_bench (502 failed checks), and the falling-edge WAEN flop
+without its reset fails logic_reset (19 outputs off the retention state in reset).
 
-The model's read access is within 3.6 % of the transistors' at every corner, the circuit's own
-part from the wordline's rise to the last Q within 4.3 %, and its bitline split within 4.9 %. A
+The model's read access is within 3.1 % of the transistors' at every corner, the circuit's own
+part from the wordline's rise to the last Q within 3.6 %, and its bitline split within 4.6 %. A
 model of typical constants missed all three at fast (design review, D5). The sequencer's flow
 slack comes from the kit's slow and fast Liberty, since the kit has none at 1.0 V, -40 C. Its DRC
 count adds the detailed router's violations and the kit's KLayout deck on the final GDS without
@@ -141,29 +155,33 @@ specification's whole range. The cell's pull-ups are long (L = 0.30 um), chosen 
 and are weak enough that the access device overpowers them unaided. Resizing the cell so that the
 assist carries the write waited until the whole specification was built, and has not been done.
 I_W from the nominal N-curve, on the schematic cell with the row's extracted VDDR wire, from
-`sim ncurve --corner C --samples 0` on commit f6a85a6 (slow at 0.9 V with `--at vdd=0.9`):
+`sim ncurve --corner C --samples 0` on the write path's tree (slow at 0.9 V with `--at vdd=0.9`):
 
 | Corner | VDDR 2.5 ns into a write | VDDR at the trip point | I_W with assist | I_W without assist | Assist adds |
 |---|---|---|---|---|---|
-| slow (ss, 1.0 V, -40 C) | 0.640 V | 0.639 V | 31.89 uA | 31.79 uA | 0.3 % |
-| sf_cold (sf, 1.0 V, -40 C) | 0.610 V | 0.609 V | 37.92 uA | 37.38 uA | 1.4 % |
-| fast (ff, 1.32 V, 85 C) | 0.513 V | 0.460 V | 108.09 uA | 100.94 uA | 7.1 % |
-| slow at 0.9 V | 0.637 V | 0.637 V | 20.03 uA | 19.91 uA | 0.6 % |
-| typical (tt, 1.2 V, 27 C) | 0.561 V | 0.550 V | 74.17 uA | 71.88 uA | 3.2 % |
-| fs_hot (fs, 1.0 V, 85 C) | 0.494 V | 0.488 V | 49.78 uA | 49.64 uA | 0.3 % |
+| slow (ss, 1.0 V, -40 C) | 0.539 V | 0.538 V | 31.89 uA | 31.79 uA | 0.3 % |
+| sf_cold (sf, 1.0 V, -40 C) | 0.519 V | 0.518 V | 37.89 uA | 37.38 uA | 1.4 % |
+| fast (ff, 1.32 V, 85 C) | 0.473 V | 0.448 V | 108.09 uA | 100.94 uA | 7.1 % |
+| slow at 0.9 V | 0.540 V | 0.539 V | 20.03 uA | 19.91 uA | 0.6 % |
+| typical (tt, 1.2 V, 27 C) | 0.495 V | 0.486 V | 74.17 uA | 71.88 uA | 3.2 % |
+| fs_hot (fs, 1.0 V, 85 C) | 0.402 V | 0.395 V | 49.78 uA | 49.64 uA | 0.3 % |
 
 At slow, sf_cold, fs_hot and slow at 0.9 V the assist adds under 1.5 % to I_W, nothing that
 matters: the trip point sits where the lowered VDDR changes the pull-up's current little. Only at
-fast and typical does it add 3 % to 7 %. The assist's level is checked by
-the project's row assist_level.
+fast and typical does it add 3 % to 7 %. The stronger clamp of the write path lowered VDDR by 40 mV
+to 100 mV and left every I_W as it was to the second decimal (37.92 to 37.89 uA at sf_cold), so
+below about 0.55 V this cell's pull-up no longer takes part at the trip point. The assist's level
+is checked by the project's row assist_level.
 
-In a write of a whole row the lowered level is not held as well. The model bench's write run (row
-0 of the extracted core written through rowdec and colio, in CI) reads VDDR 2.5 ns after WA rises
-at 0.52 V (sf_cold, fs_hot) to 0.73 V (fast). The fast deck ran once more outside sign-off with its
-waveforms written out: VDDR fell to 0.59 V before the wordline opened and then climbed back to
-0.73 V, while the new high node of a written cell sat near 0.8 V, pulled up from its floating
-bitline, above VDDR, so its pull-up fed VDDR. That run is no row of the specification, and the
-write still completed in 94 ps at fast.
+A whole-row write through rowdec and colio on the extracted core is judged by the model's write
+run, from WL on to WA off. With WA from the middle of phase 0 and the first clamp, VDDR was still
+0.72 V at slow as the wordline rose, and then climbed to 0.815 V, because each written cell's old
+high node is pulled up from its precharged bitline before the write driver has pulled that bitline
+down, and its pull-up feeds VDDR. WA now rises with the phase-0 edge and the clamp is three times
+as strong, and the greatest VDDR is 0.663 VDD at slow and 0.651 VDD at sf_cold (rows
+write_vddr_min and write_vddr_max). The row supply's leg holds VDDR at 0.368 V or more (fs_hot)
+with WA held high for 100 ns, where it reached 0.206 V without the leg at fast (row
+row_supply_dc_point).
 
 Each block's shortest bench also ran once outside CI at the 16 crossings of the specification's
 ranges (ss, ff, sf and fs; 1.0 V and 1.32 V; -40 C and 85 C), on the schematic blocks of commit
@@ -172,14 +190,17 @@ tightest are a read access of 3.82 ns at ss, 1.0 V, -40 C (budget 4.0 ns) and a 
 precharge off to wordline on at ff, 1.32 V, -40 C. That run predates the replica read, and the
 crossings have not been run again since, so their read figures are those of the landed read.
 
-`signoff/pending`, which CI prints, holds the open findings of the design review of the delivered
-macro that belong to the write path and to retention with the periphery gated (D2, D3, D4 and P2
-to P4), none of them a row that fails today. Every binding row is met. CI ended with SIGNOFF PASS
+`signoff/pending`, which CI prints, holds what is not built yet: the separate header and switch
+controls that a retention bias needs and PRE_N held high in gated retention (design review P3 and
+P4), and the cell sized for read stability with the assist carrying its write, with its rows. None
+of them is a row that fails today. Every binding row is met. CI on ade3eaa ended with SIGNOFF PASS
 for both `signoff/lorgate.toml` and `signoff/core.toml`. The stretch row retention_leakage is
 missed, as above.
 
-CI took 6,657 s (111 minutes) on eight cores, which misses the aim of 70 minutes and sits inside the
-limit of 120. The spec check of `signoff/lorgate.toml` took 6,170 s and its four faults 423 s after
+CI on ade3eaa took 6,657 s (111 minutes) on eight cores, which misses the aim of 70 minutes and
+sits inside the limit of 120. The write path since added the rowhold bench (five runs of about a
+minute) and cellrw's 200 samples at sf_cold, and took about three minutes out of each of the five
+model runs and the seq_check run by measuring the write run's table in Python. The spec check of `signoff/lorgate.toml` took 6,170 s and its four faults 423 s after
 it, and `signoff/core.toml` ran beside it for about 3 minutes. The eleven macro transients took
 2,520 s to 3,211 s each, against 1,529 s to 1,929 s in CI on d9d4259 with the same deck, and ran in
 two waves, eight and then three. They alone hold CI near 110 minutes on this machine, and the last 8
@@ -290,7 +311,7 @@ signoff sim signoff/lorgate.toml model --corner slow
 | rtl/ | the sequencer in SystemVerilog and its Yosys script |
 | model/ | the real-number model of the macro in SystemVerilog |
 | flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow |
-| benches/ | ngspice decks, one a bench, and the testbenches of the model and the sequencer; hold, corehold, energy and retention are typed out by `gen_benches.py`, the crossings configuration by `gen_crossings.py` |
+| benches/ | ngspice decks, one a bench, and the testbenches of the model and the sequencer; hold, corehold, rowhold, energy and retention are typed out by `gen_benches.py`, the crossings configuration by `gen_crossings.py` |
 | layout/ | the core's layout, drawn by `core.py` with gdstk (`make layout` writes build/gds/core.gds), `plot.py` for the pictures in doc/, and `rules.py`, our own check of LU.b and the wide-metal spacing |
 | lorgate/ | measurements, stimulus generator, the sequencer netlist converter, and the model, seq_check and seq_flow benches |
 | sizing/ | sizing sweeps; `make leakage` and `make gmid` write the tables in doc/ |
