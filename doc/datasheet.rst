@@ -14,9 +14,10 @@ assist carries the write.
 The figures below name their run and their source. "CI" is ``bash .ci/run`` of 2026-12-26 on a
 clean clone of commit d9d4259, which ran ``signoff run`` on ``signoff/lorgate.toml`` and
 ``signoff/core.toml`` and ended with SIGNOFF PASS on both. "Sim, write path" is ``signoff sim``
-of the bench at the corners it names, outside CI, on the tree of the write-path change (WAEN from
-the phase-0 edge, the row supply's leg and stronger clamp), which changed those figures; every
-other figure is from CI on d9d4259, before that change. "Extracted core" means the drawn core, extracted by Magic with its wire
+of the bench at the corners it names, outside CI, on the working tree that became commit 06fec3c
+with the same cells and benches (WAEN from the phase-0 edge, the row supply's leg and stronger
+clamp), which changed those figures. Every other figure is from CI on d9d4259, before that change.
+"Extracted core" means the drawn core, extracted by Magic with its wire
 capacitance (no wire resistance), inside a macro whose periphery is still its schematic.
 "Schematic" is a bench of schematic cells, and "model" the real-number model
 (``model/lorgate.sv``) with its parameters from block runs at the same corner.
@@ -412,7 +413,7 @@ The limits are the specification's.
      - CI
 
 The drawn core is clean in the kit's DRC and matches its schematic in LVS (1,600 devices, 66
-ports), and takes 1,793 um2 (``signoff run signoff/core.toml`` on the write path's tree).
+ports), and takes 1,793 um2 (``signoff run signoff/core.toml`` on commit 06fec3c's tree).
 
 Read access by corner
 ---------------------
@@ -567,7 +568,7 @@ Write assist
 
 The cell writes without the assist at every corner, and the assist adds little to I_W. From the
 nominal N-curve, ``signoff sim signoff/lorgate.toml ncurve --corner C --samples 0`` on the write
-path's tree (schematic cell with the extracted row wire):
+path's tree, commit 06fec3c (schematic cell with the extracted row wire):
 
 .. list-table::
    :header-rows: 1
@@ -614,7 +615,7 @@ run, from WL on to WA off. As the wordline opens, each written cell's old high n
 from its precharged bitline before the write driver has pulled that bitline down, and its pull-up
 feeds VDDR. With WA from the phase-0 edge and the clamp of a 0.9 um diode over a 1.5 um switch,
 VDDR stays between 0.336 V (fs_hot) and 0.663 VDD (slow) over that window (rows write_vddr_min
-and write_vddr_max, sim on the write path's tree). With WA from the middle of phase 0 and the
+and write_vddr_max, sim on commit 06fec3c's tree). With WA from the middle of phase 0 and the
 first clamp it reached 0.815 VDD at slow.
 
 Planted faults

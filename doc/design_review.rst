@@ -337,8 +337,9 @@ it, with read runs at slow at 1.0 V, 0.95 V and 0.9 V, at fast and at sf_cold, t
 row-supply decks, and copies of the model and the sequencer with slips planted. The review of the
 plan's new sections that followed added P1 to P5. P3 and P4 belong to retention with the periphery
 gated, which is not built yet, and each stands in ``signoff/pending`` until it is. The figures for
-D2 to D4 are from ``signoff sim`` runs of the working tree of the write-path change (extracted core
-for rowhold and the model's write run, schematic column for cellrw), ahead of its CI run.
+D2 to D4 are from ``signoff sim`` runs of the working tree that became commit 06fec3c, with the
+same cells and benches (extracted core for rowhold and the model's write run, schematic column for
+cellrw), ahead of its CI run.
 
 .. list-table::
    :header-rows: 1

@@ -69,9 +69,10 @@ What the assist adds to the write margin of this cell is small (see the table of
 Every figure below names its run. "CI" is `bash .ci/run` of 2026-12-26 on a clean clone of commit
 ade3eaa, which ran `signoff run signoff/lorgate.toml` and `signoff run signoff/core.toml`; `sim`
 stands for `signoff sim signoff/lorgate.toml` with the bench and corner that follow, and "sim,
-write path" for such runs at every corner that the row names, outside CI, on the tree of the
-write-path change (WAEN from the phase-0 edge, the row supply's leg and stronger clamp, the rows
-of the design review's D2 to D4); every other figure is from CI on ade3eaa, before it. The limits are
+write path" for such runs at every corner that the row names, outside CI, on the working tree
+that became commit 06fec3c with the same cells and benches (WAEN from the phase-0 edge, the row
+supply's leg and stronger clamp, the rows of the design review's D2 to D4). Every other figure is
+from CI on ade3eaa, before that change. The limits are
 the specification's, in `signoff/lorgate.limits.toml` and `signoff/core.limits.toml`. Corners:
 typical (tt, 1.2 V, 27 C), slow (ss, 1.0 V, -40 C), fast (ff, 1.32 V, 85 C), sf_cold (sf, 1.0 V,
 -40 C) and fs_hot (fs, 1.0 V, 85 C). The datasheet, `doc/datasheet.rst`, carries the figures of the
@@ -127,7 +128,7 @@ sequencer with its extracted parasitics.
 | flow_slack_fast | kit fast Liberty (1.32 V, -40 C) | 0 ns at least | 0.184 ns | routed sequencer, extracted | CI |
 | flow_derate | flow | 5 % at least | 5 % | routed sequencer | CI |
 
-The core itself (`signoff run signoff/core.toml` on the write path's tree) is clean in the kit's
+The core itself (`signoff run signoff/core.toml` on commit 06fec3c's tree) is clean in the kit's
 DRC, matches its schematic in LVS (1,600 devices, 66 ports), takes 1,793 um2, and its planted layout
 fault (one pull-up on VDD) fails LVS. The row supply's leg and its wider clamp added 16 devices and
 13 um2, and 0.12 nA a bit of hold leakage at fast. The leg has no voltage across it at idle, so that
@@ -155,7 +156,7 @@ specification's whole range. The cell's pull-ups are long (L = 0.30 um), chosen 
 and are weak enough that the access device overpowers them unaided. Resizing the cell so that the
 assist carries the write waited until the whole specification was built, and has not been done.
 I_W from the nominal N-curve, on the schematic cell with the row's extracted VDDR wire, from
-`sim ncurve --corner C --samples 0` on the write path's tree (slow at 0.9 V with `--at vdd=0.9`):
+`sim ncurve --corner C --samples 0` on commit 06fec3c's tree (slow at 0.9 V with `--at vdd=0.9`):
 
 | Corner | VDDR 2.5 ns into a write | VDDR at the trip point | I_W with assist | I_W without assist | Assist adds |
 |---|---|---|---|---|---|
