@@ -16,7 +16,8 @@ clean clone of commit d9d4259, which ran ``signoff run`` on ``signoff/lorgate.to
 ``signoff/core.toml`` and ended with SIGNOFF PASS on both. "Sim, write path" is ``signoff sim``
 of the bench at the corners it names, outside CI, on the working tree that became commit 06fec3c
 with the same cells and benches (WAEN from the phase-0 edge, the row supply's leg and stronger
-clamp), which changed those figures. Every other figure is from CI on d9d4259, before that change.
+clamp), which changed those figures, and CI on a clean clone of commit 43b70fb repeated them.
+Every other figure is from CI on d9d4259, before that change.
 "Extracted core" means the drawn core, extracted by Magic with its wire
 capacitance (no wire resistance), inside a macro whose periphery is still its schematic.
 "Schematic" is a bench of schematic cells, and "model" the real-number model

@@ -339,7 +339,7 @@ plan's new sections that followed added P1 to P5. P3 and P4 belong to retention 
 gated, which is not built yet, and each stands in ``signoff/pending`` until it is. The figures for
 D2 to D4 are from ``signoff sim`` runs of the working tree that became commit 06fec3c, with the
 same cells and benches (extracted core for rowhold and the model's write run, schematic column for
-cellrw), ahead of its CI run.
+cellrw), and CI on a clean clone of commit 43b70fb repeated every one of them.
 
 .. list-table::
    :header-rows: 1
@@ -904,3 +904,10 @@ of 120, and this machine's CI already ran 111. It fits only with these three:
   stopped it at 301.9 ns).
 
 Until then CI's time is recorded with every landing that adds a bench.
+
+The write path (commit 06fec3c) built three lines of that table (cellrw at sf_cold, the row supply
+with WA held, run at every corner, and VDDR over a whole-row write) and the Python measures of the
+write run. CI on a clean clone of commit 43b70fb took 6,664 s, against 6,657 s on ade3eaa. cellrw's
+200 samples at sf_cold cost 38 CPU-minutes (10.9 s a sample), rowhold 5, and the Python measures
+saved 18. The work ran beside the second wave of macro transients, so the spec check grew by only
+185 s, while the fault tail fell from 423 s to 239 s. About 9 minutes are left under the limit.

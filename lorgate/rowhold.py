@@ -4,7 +4,7 @@ import numpy as np
 
 from lorgate import waves
 
-# the lowered level is judged from this long after WA rises through VDD/2 to the end of the run
+# WA0 must stay high at least this long, and VDDR is judged from its rise to the end of the run
 HELD = 90e-9
 
 

@@ -66,23 +66,25 @@ What the assist adds to the write margin of this cell is small (see the table of
 
 ## Results
 
-Every figure below names its run. "CI" is `bash .ci/run` of 2026-12-26 on a clean clone of commit
-ade3eaa, which ran `signoff run signoff/lorgate.toml` and `signoff run signoff/core.toml`; `sim`
-stands for `signoff sim signoff/lorgate.toml` with the bench and corner that follow, and "sim,
-write path" for such runs at every corner that the row names, outside CI, on the working tree
-that became commit 06fec3c with the same cells and benches (WAEN from the phase-0 edge, the row
-supply's leg and stronger clamp, the rows of the design review's D2 to D4). Every other figure is
-from CI on ade3eaa, before that change. The limits are
+Every figure below names its run. "CI" is `bash .ci/run` of 2026-12-27 on a clean clone of commit
+43b70fb, which ran `signoff run signoff/lorgate.toml` and `signoff run signoff/core.toml`; `sim`
+stands for `signoff sim signoff/lorgate.toml` with the bench and corner that follow. The limits are
 the specification's, in `signoff/lorgate.limits.toml` and `signoff/core.limits.toml`. Corners:
 typical (tt, 1.2 V, 27 C), slow (ss, 1.0 V, -40 C), fast (ff, 1.32 V, 85 C), sf_cold (sf, 1.0 V,
 -40 C) and fs_hot (fs, 1.0 V, 85 C). The datasheet, `doc/datasheet.rst`, carries the figures of the
-CI run on commit d9d4259, which that run repeated except for three: latch_offset_sigma (7.60 to
-7.62 mV) and split_over_offset (118.9 to 118.6), after the offset bench's step ceiling went from
-5 ps to 20 ps, and model_bitline_split in its third digit (4.86 to 4.85 % at fast, 2.42 to
-2.43 % at sf_cold), after the model's capacitance run went from 20 ps to 100 ps.
+CI run on commit d9d4259, with those of the rows that the write path changed or added taken from
+`signoff sim` runs on the tree of commit 06fec3c, which CI on 43b70fb repeated.
+
+The write path (commit 06fec3c) moved some figures against CI on ade3eaa. The design moved hold
+(1.239 to 1.359 nA), core_hold (1.011 to 1.131 nA), energy (7.38 to 7.61 pJ), retention_leakage
+(6.01 to 6.21 nA), assist_level and the model's errors. The statistics of write_trip (mean over
+sigma 9.38 to 9.07) and read_snm (9.44 to 9.83) most likely moved with the random draws: both
+benches hold the row supply, whose new leg changes the order of every sample's mismatch draws, and
+the nominal I_W stayed at 31.79 uA without assist and 31.89 uA with it. The read rows moved by 20 ps
+at most (read_wl_before_sae_0v9, 805 to 785 ps).
 
 The column "Source" says what was simulated. "Extracted core" is the drawn core
-(`layout/core.py`), extracted by Magic with its wire capacitance (826 fF, no wire resistance),
+(`layout/core.py`), extracted by Magic with its wire capacitance (825 fF, no wire resistance),
 inside a macro whose row decoder, column circuits, sense latches and sequencer are still their
 schematics; signoff's own table calls these rows "met on the schematic" for that reason.
 "Schematic cell" is a bench of one schematic cell (ncurve, butterfly) and "schematic column" one
@@ -94,48 +96,48 @@ sequencer with its extracted parasitics.
 
 | Row | Corner | Limit | Figure | Source | Run |
 |---|---|---|---|---|---|
-| write_trip, I_W with assist, 200 samples | slow | sigma/mean 0.2 at most | 0.107 (mean over sigma 9.38), mean 32.33 uA | schematic cell | CI |
-| I_W without assist, 200 samples (reported) | slow | none | mean 32.16 uA, sigma 3.44 uA (9.35) | schematic cell | CI |
-| read_snm, 200 samples | fast, 1.0 V | sigma/mean 0.2 at most | 0.106 (mean over sigma 9.44), mean 118.5 mV | schematic cell | CI |
-| read_snm_sigma_typical (stretch) | typical | 20 mV at most | 12.4 mV | schematic cell | CI |
-| split_over_offset: bitline_split over latch_offset_sigma | slow | 6 at least | 903.8 mV over 7.62 mV (100 samples), 118.6 | split: extracted core; offset: schematic latch | CI |
-| read_access | slow | 4.0 ns at most | 3.38 ns | extracted core | CI |
-| hold_leakage | fast | 1.5 nA a bit at most | 1.359 nA (1.239 nA before the write path) | extracted core | sim, write path |
-| core_hold_leakage (`signoff/core.toml`) | typical, slow, fast | 1.5 nA a bit at most | 1.131 nA at fast (1.011 nA before the write path) | extracted core | `signoff run signoff/core.toml`, write path |
-| energy, one write and one read | typical | 8 pJ at most | 7.61 pJ (7.38 pJ before the write path) | extracted core | sim, write path |
+| write_trip, I_W with assist, 200 samples | slow | sigma/mean 0.2 at most | 0.110 (mean over sigma 9.07), mean 31.99 uA | schematic cell | CI |
+| I_W without assist, 200 samples (reported) | slow | none | mean 31.84 uA, sigma 3.52 uA (9.04) | schematic cell | CI |
+| read_snm, 200 samples | fast, 1.0 V | sigma/mean 0.2 at most | 0.102 (mean over sigma 9.83), mean 118.6 mV | schematic cell | CI |
+| read_snm_sigma_typical (stretch) | typical | 20 mV at most | 12.0 mV | schematic cell | CI |
+| split_over_offset: bitline_split over latch_offset_sigma | slow | 6 at least | 897.5 mV over 7.62 mV (100 samples), 117.8 | split: extracted core; offset: schematic latch | CI |
+| read_access | slow | 4.0 ns at most | 3.37 ns | extracted core | CI |
+| hold_leakage | fast | 1.5 nA a bit at most | 1.359 nA | extracted core | CI |
+| core_hold_leakage (`signoff/core.toml`) | typical, slow, fast | 1.5 nA a bit at most | 1.131 nA at fast (0.018 typical, 0.0005 slow) | extracted core | CI |
+| energy, one write and one read | typical | 8 pJ at most | 7.61 pJ | extracted core | CI |
 | function_typical | typical | 512 bits | 512 | extracted core | CI |
 | function_corners | every corner at 1.0 V and 1.32 V | 512 bits | 512 at all ten points | extracted core | CI |
 | cell_vmin (stretch), 200 samples | slow, 0.9 V | every sample | 200 of 200 | schematic column | CI |
-| assist_level, VDDR 2.5 ns into a write | every corner | 0.30 V to 0.70 V | 0.402 V (fs_hot) to 0.539 V (slow) | schematic cell | sim, write path |
-| write_vddr_min, least VDDR from WL on to WA off in a whole-row write | every corner | 0.30 V at least | 0.336 V (fs_hot) to 0.437 V (fast) | model's write run, extracted core | sim, write path |
-| write_vddr_max, greatest VDDR from WL on to WA off, share of VDD | every corner | 0.70 at most | 0.480 (fast) to 0.663 (slow) | model's write run, extracted core | sim, write path |
-| row_supply_dc_point, least VDDR with WA held high for 100 ns | every corner | 0.30 V at least | 0.368 V (fs_hot) to 0.483 V (sf_cold) | extracted core | sim, write path |
-| write_mismatch_sf_cold, 200 samples | sf_cold | every sample | 200 of 200 | schematic column | sim, write path |
-| read_wl_before_sae, WL off to SAE | every corner | 0 ps at least | 158 ps (fast) to 525 ps (slow) | extracted core | CI |
-| read_wl_before_sae_0v9 | slow, 0.9 V | 0 ps at least | 805 ps | extracted core | CI |
-| read_wl_before_sae_duty, CLK high 40 % and 60 % | slow | 0 ps at least | 521 ps and 519 ps | extracted core | CI |
+| assist_level, VDDR 2.5 ns into a write | every corner | 0.30 V to 0.70 V | 0.402 V (fs_hot) to 0.539 V (slow) | schematic cell | CI |
+| write_vddr_min, least VDDR from WL on to WA off in a whole-row write | every corner | 0.30 V at least | 0.336 V (fs_hot) to 0.437 V (fast) | model's write run, extracted core | CI |
+| write_vddr_max, greatest VDDR from WL on to WA off, share of VDD | every corner | 0.70 at most | 0.480 (fast) to 0.663 (slow) | model's write run, extracted core | CI |
+| row_supply_dc_point, least VDDR with WA held high for 100 ns | every corner | 0.30 V at least | 0.368 V (fs_hot) to 0.483 V (sf_cold) | extracted core | CI |
+| write_mismatch_sf_cold, 200 samples | sf_cold | every sample | 200 of 200 | schematic column | CI |
+| read_wl_before_sae, WL off to SAE | every corner | 0 ps at least | 156 ps (fast) to 526 ps (slow) | extracted core | CI |
+| read_wl_before_sae_0v9 | slow, 0.9 V | 0 ps at least | 785 ps | extracted core | CI |
+| read_wl_before_sae_duty, CLK high 40 % and 60 % | slow | 0 ps at least | 527 ps and 525 ps | extracted core | CI |
 | read_column_holds, least q - qb of the read columns' 256 cells after a read | every corner | 80 % of VDD at least | 99.996 % (fast) to 100 % | extracted core | CI |
-| read_precharge_before_wl, precharge off to WL | every corner | 0 ps at least | 55.8 ps (fast) to 231 ps (slow) | extracted core | CI |
+| read_precharge_before_wl, precharge off to WL | every corner | 0 ps at least | 57.8 ps (fast) to 225 ps (slow) | extracted core | CI |
 | cell_read_fs_hot, 200 samples | fs_hot | every sample | 200 of 200 | schematic column | CI |
-| retention_leakage (stretch), whole macro | fast | 1.5 nA a bit at most | 6.01 nA, **missed** | extracted core | CI |
-| model_read_access, model against transistors | every corner | 15 % at most | 1.91 % (typical) to 3.05 % (slow) | model and extracted core | sim, write path |
-| model_circuit_access, WL rising to the last Q | every corner | 10 % at most | 2.84 % (typical) to 3.53 % (fs_hot) | model and extracted core | sim, write path |
-| model_bitline_split, slowest column at 30 % of VDD | every corner | 15 % at most | 0.98 % (slow) to 4.57 % (typical) | model and extracted core | sim, write path |
+| retention_leakage (stretch), whole macro | fast | 1.5 nA a bit at most | 6.21 nA, **missed** | extracted core | CI |
+| model_read_access, model against transistors | every corner | 15 % at most | 1.91 % (typical) to 3.05 % (slow) | model and extracted core | CI |
+| model_circuit_access, WL rising to the last Q | every corner | 10 % at most | 2.84 % (typical) to 3.53 % (fs_hot) | model and extracted core | CI |
+| model_bitline_split, slowest column at 30 % of VDD | every corner | 15 % at most | 0.98 % (slow) to 4.57 % (typical) | model and extracted core | CI |
 | logic_bench, failed checks | typical | 0 | 0 | model with the sequencer's RTL | CI |
 | logic_reset, unknown outputs after reset | typical | 0 | 0 | model with the sequencer's RTL | CI |
 | flow_route, DRC violations | flow | 0 | 0 | routed sequencer | CI |
-| flow_slack_slow, worst setup or hold slack | kit slow Liberty (1.08 V, 125 C) | 0 ns at least | 0.077 ns | routed sequencer, extracted | CI |
+| flow_slack_slow, worst setup or hold slack | kit slow Liberty (1.08 V, 125 C) | 0 ns at least | 0.071 ns | routed sequencer, extracted | CI |
 | flow_slack_fast | kit fast Liberty (1.32 V, -40 C) | 0 ns at least | 0.184 ns | routed sequencer, extracted | CI |
 | flow_derate | flow | 5 % at least | 5 % | routed sequencer | CI |
 
-The core itself (`signoff run signoff/core.toml` on commit 06fec3c's tree) is clean in the kit's
-DRC, matches its schematic in LVS (1,600 devices, 66 ports), takes 1,793 um2, and its planted layout
-fault (one pull-up on VDD) fails LVS. The row supply's leg and its wider clamp added 16 devices and
-13 um2, and 0.12 nA a bit of hold leakage at fast. The leg has no voltage across it at idle, so that
-leakage comes from the larger clamp. In CI the clamp-diode fault of the row supply fails
-assist_level, a buf_1 in place of the SAE column buffer fails read_access (4.37 ns at slow), RDEN
-decoded from phase 0 alone fails logic_bench (502 failed checks), and the falling-edge WAEN flop
-without its reset fails logic_reset (19 outputs off the retention state in reset).
+The core itself (`signoff run signoff/core.toml` in CI) is clean in the kit's DRC, matches its
+schematic in LVS (1,600 devices, 66 ports), takes 1,793 um2, and its planted layout fault (one pull-
+up on VDD) fails LVS. The row supply's leg and its wider clamp added 16 devices and 13 um2, and 0.12
+nA a bit of hold leakage at fast. The leg has no voltage across it at idle, so that leakage comes
+from the larger clamp. In CI the clamp-diode fault of the row supply fails assist_level, a buf_1 in
+place of the SAE column buffer fails read_access (4.37 ns at slow), RDEN decoded from phase 0 alone
+fails logic_bench (502 failed checks), and the falling-edge WAEN flop without its reset fails
+logic_reset (19 outputs off the retention state in reset).
 
 The model's read access is within 3.1 % of the transistors' at every corner, the circuit's own
 part from the wordline's rise to the last Q within 3.6 %, and its bitline split within 4.6 %. A
@@ -146,10 +148,12 @@ its density rules, which bind a whole chip after fill (the bare block fails all 
 flow's own `make lvs` fails as installed and is not run.
 
 retention_leakage is the project's own stretch row, and it is missed. The specification's
-hold_leakage counts the core and its column circuits only, and is met. With CE low the whole
-macro draws 1,539 nA at fast, 85 C, 1.32 V: the core 258 nA, column circuits 58 nA, sense latches
-308 nA, row decoder 417 nA, replica column 48 nA, column buffers 155 nA and the sequencer 294 nA
-(bench `retention` in CI). The periphery is built of the kit's standard devices and cells with no power gating.
+hold_leakage counts the core and its column circuits only, and is met. With CE low the whole macro
+draws 1,590 nA at fast, 85 C, 1.32 V: the core 289 nA, column circuits 58 nA, sense latches 308 nA,
+row decoder 417 nA, replica column 48 nA, column buffers 155 nA and the sequencer 315 nA (bench
+`retention` in CI). The write path's larger clamp added 31 nA to the core, and WAEN's second flop
+and OR gate 21 nA to the sequencer. The periphery is built of the kit's standard devices and cells
+with no power gating.
 
 The write assist adds almost nothing here, and the cell writes without it inside the
 specification's whole range. The cell's pull-ups are long (L = 0.30 um), chosen for hold leakage,
@@ -194,42 +198,42 @@ crossings have not been run again since, so their read figures are those of the 
 `signoff/pending`, which CI prints, holds what is not built yet: the separate header and switch
 controls that a retention bias needs and PRE_N held high in gated retention (design review P3 and
 P4), and the cell sized for read stability with the assist carrying its write, with its rows. None
-of them is a row that fails today. Every binding row is met. CI on ade3eaa ended with SIGNOFF PASS
+of them is a row that fails today. Every binding row is met. CI on 43b70fb ended with SIGNOFF PASS
 for both `signoff/lorgate.toml` and `signoff/core.toml`. The stretch row retention_leakage is
 missed, as above.
 
-CI on ade3eaa took 6,657 s (111 minutes) on eight cores, which misses the aim of 70 minutes and
-sits inside the limit of 120. The write path since added the rowhold bench (five runs of about a
-minute) and cellrw's 200 samples at sf_cold, and took about three minutes out of each of the five
-model runs and the seq_check run by measuring the write run's table in Python. The spec check of `signoff/lorgate.toml` took 6,170 s and its four faults 423 s after
-it, and `signoff/core.toml` ran beside it for about 3 minutes. The eleven macro transients took
-2,520 s to 3,211 s each, against 1,529 s to 1,929 s in CI on d9d4259 with the same deck, and ran in
-two waves, eight and then three. They alone hold CI near 110 minutes on this machine, and the last 8
-minutes of the second wave ran on three of the eight cores. The specification's aim of 30 minutes is
-out of reach while the eleven locked function transients run on the kit's PSP models, whose device
-evaluation is nine tenths of a transient (design review, P5). Each bench's minutes, summed over its
-runs from the run folders' file times:
+CI on 43b70fb took 6,664 s (111 minutes) on eight cores, which misses the aim of 70 minutes and sits
+inside the limit of 120. The spec check of `signoff/lorgate.toml` took 6,355 s and its four faults
+239 s after it, and `signoff/core.toml` ran beside it for about 4 minutes. The eleven macro
+transients took 2,640 s to 3,120 s each and ran in two waves, eight and then three, which alone hold
+CI near 110 minutes on this machine. The write path added the rowhold bench and cellrw's 200 samples
+at sf_cold (38 CPU-minutes), and measuring the model's write run in Python took 15 minutes out of
+the five model runs and 3 out of seq_check, which the two logic faults rerun, so the fault tail fell
+from 423 s to 239 s. The specification's aim of 30 minutes is out of reach while the eleven locked
+function transients run on the kit's PSP models, whose device evaluation is nine tenths of a
+transient (design review, P5). Each bench's minutes, summed over its runs from the run folders' file
+times:
 
-| Bench | Runs | Minutes | In CI on c88eb23 |
+| Bench | Runs | Minutes | In CI on ade3eaa |
 |---|---|---|---|
-| macro | 11 | 530 | 378 |
-| cellrw | 400 | 71 | 116 |
-| model | 5 | 58 | 51 |
-| ncurve | 205 | 55 | 49 |
-| read | 8 | 33 | 26 |
-| the four faults | 4 | 19 | 16 |
-| seq_check | 1 | 7 | under 7 |
-| offset | 100 | 6 | 8 |
-| butterfly | 400 | 5 | under 7 |
-| energy | 1 | 4 | under 7 |
-| corehold (`signoff/core.toml`) | 3 | 2 | 15 |
-| seq_flow, retention, hold | 1 each | 4 together | under 7 each |
-| all | | 793 | 679 |
+| macro | 11 | 535 | 530 |
+| cellrw | 600 | 109 | 71 (400 runs) |
+| ncurve | 205 | 63 | 55 |
+| model | 5 | 43 | 58 |
+| read | 8 | 35 | 33 |
+| the four faults | 12 | 25 | 19 |
+| butterfly | 400 | 6 | 5 |
+| offset | 100 | 6 | 6 |
+| rowhold | 5 | 5 | not built |
+| energy | 1 | 5 | 4 |
+| seq_check | 1 | 4 | 7 |
+| corehold (`signoff/core.toml`) | 3 | 3 | 2 |
+| seq_flow, retention, hold | 1 each | 5 together | 4 together |
+| all | | 841 | 793 |
 
-cellrw, offset, corehold and retention are faster by the settings that the design review's
-section on run time records with their measurements. The macro transients took 40 % longer than
-in the earlier run with an unchanged deck, and that alone added 152 minutes of work. The same
-section gives the budget for the benches that the write path and retention will add.
+The design review's section on run time records the settings behind these times with their
+measurements, and the budget for the benches that the cell sizing and retention will add. CI now
+has about 9 minutes left under its limit on this machine, so those benches must come with savings.
 
 ## Set-up and use
 
