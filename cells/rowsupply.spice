@@ -9,9 +9,9 @@ xhead VDDR WA VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.10725p pd=1.01u as=0.114p
 
 * clamp: the diode sits on top and the switch below. With the switch on top its source rides on
 * the diode's drain, so at slow, -40 C neither device leaves subthreshold and VDDR stays at VDD.
-* diode: 0.9 um takes VDDR of a whole-row write to 0.66 VDD or less by the time WL rises, 2.5 ns
-* after WA at slow, and sinks what the floating bitlines feed in through the written cells. With
-* 0.3 um VDDR was still 0.76 VDD there (model's write run on the extracted core)
+* diode: 0.9 um sinks what the floating bitlines feed in through the written cells, and with WA
+* 2.5 ns ahead of WL keeps VDDR of a whole-row write at 0.66 VDD or less from WL on to WA off at
+* slow. With 0.3 um it reached 0.76 VDD there (model's write run on the extracted core)
 xdiode VDDR VDDR x VSS sg13_lv_nmos w=0.9u l=0.13u ad=0.3105p pd=2.49u as=0.21p ps=1.81u
 * switch: wide enough to drop little under the diode; off at idle, when only it blocks the path
 xswitch x WA VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.21p pd=1.81u as=0.285p ps=1.88u

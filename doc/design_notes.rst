@@ -41,7 +41,8 @@ VDDR was still falling when the wordline rose
    middle of phase 0 to the middle of phase 2), and the clamp is a 0.9 um diode over a 1.5 um
    switch with a 0.35 um leg, which keeps the leg's DC level. On the old layout with these sizes
    edited into the extraction, the greatest VDDR was 0.66 VDD at slow and 0.65 VDD at sf_cold,
-   and the least 0.336 V (fs_hot).
+   and the least 0.336 V (fs_hot). On the redrawn core in CI on commit 43b70fb they are 0.663 VDD,
+   0.651 VDD and 0.336 V.
 
 Row decoder and sense latch
 ---------------------------

@@ -1,7 +1,7 @@
 // lorgate access sequencer.
 // A two-bit phase counter runs on the rising edges of the 400 MHz phase clock CLK, and each access
-// fills one count of four phases. CE and WE are sampled on the phase-0 edge, and every output is
-// the Q of its own flop, so no output can glitch. The read's end is not timed here: RDEN opens the
+// fills one count of four phases. CE and WE are sampled on the phase-0 edge, and every output but
+// WAEN is the Q of its own flop, so no output can glitch. The read's end is not timed here: RDEN opens the
 // read window from the phase-1 edge to the phase-3 edge, and the replica column in the macro closes
 // the wordline and fires the sense latches inside it. WAEN rises with the phase-0 edge, so that the
 // row supply has fallen by the time the wordline rises, and falls in the middle of phase 2, after the
