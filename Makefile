@@ -64,7 +64,7 @@ macro: build
 
 # Each block's shortest bench at the 16 crossings of the specification's ranges (outside CI)
 CROSSING_JOBS ?= 3
-CROSSINGS = $(SIGNOFF) sim build/crossings/crossings.toml butterfly ncurve blocks offset read --samples 0 --out build/crossings/run
+CROSSINGS = $(SIGNOFF) sim build/crossings/crossings.toml butterfly ncurve biashold blocks offset read --samples 0 --out build/crossings/run
 crossings: build
 	$(PYTHON) benches/gen_crossings.py config build/crossings/crossings.toml
 	status=0; $(CROSSINGS) -j $(CROSSING_JOBS) || status=1; \
@@ -78,8 +78,8 @@ RUNS = build/signoff/lorgate.sim
 plots: build
 	$(SIM) butterfly --corner fast --samples 0 --at vdd=1.0
 	$(PYTHON) doc/plots.py butterfly $(RUNS).butterfly/spec/butterfly/fast_vdd_1.0 doc/butterfly_fast.png
-	$(SIM) ncurve --corner slow --samples 0
-	$(PYTHON) doc/plots.py ncurve $(RUNS).ncurve/spec/ncurve/slow doc/ncurve_slow.png
+	$(SIM) ncurve --corner sf_cold --samples 0
+	$(PYTHON) doc/plots.py ncurve $(RUNS).ncurve/spec/ncurve/sf_cold doc/ncurve_sf_cold.png
 	$(SIM) read --corner slow --at vdd=1.0 --at clk_high=0.5
 	$(PYTHON) doc/plots.py read $(RUNS).read/spec/read/slow_clk_high_0.5_vdd_1.0 doc/read_slow.png
 	$(SIM) retention --corner fast

@@ -17,9 +17,9 @@ xbuf_a3 a3 alo VDD 0 sg13g2_buf_1
 * RDONE_N held high, as on a write: the replica column that drives it is timed in the read bench
 xdec a0 a1 a2 a3 WLEN VDD WAEN wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + wa0 wa1 wa2 wa3 wa4 wa5 wa6 wa7 wa8 wa9 wa10 wa11 wa12 wa13 wa14 wa15 rwl VDD 0 rowdec
-cwirerwl rwl 0 18.1f
+cwirerwl rwl 0 18.8f
 
-* row 0 load: 16 cells on precharged bitlines, the row's wire (18.1 fF) and its row supply with its
+* row 0 load: 16 cells on precharged bitlines, the row's wire (18.8 fF) and its row supply with its
 * wire (22.5 fF), as extracted from the drawn core
 xr0c0 VDD VDD wl0 vddr0 VDD 0 xr0c0_q xr0c0_qb bitcell
 xr0c1 VDD VDD wl0 vddr0 VDD 0 xr0c1_q xr0c1_qb bitcell
@@ -37,9 +37,9 @@ xr0c12 VDD VDD wl0 vddr0 VDD 0 xr0c12_q xr0c12_qb bitcell
 xr0c13 VDD VDD wl0 vddr0 VDD 0 xr0c13_q xr0c13_qb bitcell
 xr0c14 VDD VDD wl0 vddr0 VDD 0 xr0c14_q xr0c14_qb bitcell
 xr0c15 VDD VDD wl0 vddr0 VDD 0 xr0c15_q xr0c15_qb bitcell
-cwl0 wl0 0 18.1f
+cwl0 wl0 0 18.8f
 cvddr0 vddr0 0 22.5f
-xrs0 wa0 vddr0 VDD 0 rowsupply
+xrs0 wa0 vddr0 VDD VDD 0 rowsupply
 
 * colio: one column, the written cell on wl_col and 15 idle ones
 * PRE_N low 0 to 2 ns, WEN high 3 to 5 ns with D = 0, PRE_N low again 6 to 9 ns

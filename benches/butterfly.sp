@@ -1,7 +1,7 @@
 * butterfly: read static noise margin of one bitcell, WL, BL and BLB at VDD
 
 vdd vdd 0 {vdd}
-xsupply 0 vddr vdd 0 rowsupply
+xsupply 0 vddr vdd vdd 0 rowsupply
 xcell vdd vdd vdd vddr vdd 0 xcell_q xcell_qb bitcell
 * forcing paths: one side at a time is tied to its sweep source, the other is left open
 .param rq=1m rqb=1e15

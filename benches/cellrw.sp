@@ -23,9 +23,9 @@ xbd d d_in vdd 0 sg13g2_buf_1
 
 * the row of the cell under test: its rowsupply, 15 more cells on VDDR and the row wire
 * (wire of a row and of a column as extracted from the drawn core)
-xsupply wa vddr vdd 0 rowsupply
+xsupply wa vddr vdd vdd 0 rowsupply
 xcut bl blb wl vddr vdd 0 xcut_q xcut_qb bitcell
-cwirewl wl 0 18.1f
+cwirewl wl 0 18.8f
 cwirevddr vddr 0 22.5f
 xrow1 rbl1 rblb1 0 vddr vdd 0 xrow1_q xrow1_qb bitcell
 xrow2 rbl2 rblb2 0 vddr vdd 0 xrow2_q xrow2_qb bitcell
@@ -43,22 +43,22 @@ xrow13 rbl13 rblb13 0 vddr vdd 0 xrow13_q xrow13_qb bitcell
 xrow14 rbl14 rblb14 0 vddr vdd 0 xrow14_q xrow14_qb bitcell
 xrow15 rbl15 rblb15 0 vddr vdd 0 xrow15_q xrow15_qb bitcell
 * the column: 15 cells of other rows, each row supply held at VDD, and the bitline wire
-xheld 0 vddh vdd 0 rowsupply
-xcol1 bl blb 0 vddh vdd 0 xcol1_q xcol1_qb bitcell
-xcol2 bl blb 0 vddh vdd 0 xcol2_q xcol2_qb bitcell
-xcol3 bl blb 0 vddh vdd 0 xcol3_q xcol3_qb bitcell
-xcol4 bl blb 0 vddh vdd 0 xcol4_q xcol4_qb bitcell
-xcol5 bl blb 0 vddh vdd 0 xcol5_q xcol5_qb bitcell
-xcol6 bl blb 0 vddh vdd 0 xcol6_q xcol6_qb bitcell
-xcol7 bl blb 0 vddh vdd 0 xcol7_q xcol7_qb bitcell
-xcol8 bl blb 0 vddh vdd 0 xcol8_q xcol8_qb bitcell
-xcol9 bl blb 0 vddh vdd 0 xcol9_q xcol9_qb bitcell
-xcol10 bl blb 0 vddh vdd 0 xcol10_q xcol10_qb bitcell
-xcol11 bl blb 0 vddh vdd 0 xcol11_q xcol11_qb bitcell
-xcol12 bl blb 0 vddh vdd 0 xcol12_q xcol12_qb bitcell
-xcol13 bl blb 0 vddh vdd 0 xcol13_q xcol13_qb bitcell
-xcol14 bl blb 0 vddh vdd 0 xcol14_q xcol14_qb bitcell
-xcol15 bl blb 0 vddh vdd 0 xcol15_q xcol15_qb bitcell
+xheld 0 vddrc vdd vdd 0 rowsupply
+xcol1 bl blb 0 vddrc vdd 0 xcol1_q xcol1_qb bitcell
+xcol2 bl blb 0 vddrc vdd 0 xcol2_q xcol2_qb bitcell
+xcol3 bl blb 0 vddrc vdd 0 xcol3_q xcol3_qb bitcell
+xcol4 bl blb 0 vddrc vdd 0 xcol4_q xcol4_qb bitcell
+xcol5 bl blb 0 vddrc vdd 0 xcol5_q xcol5_qb bitcell
+xcol6 bl blb 0 vddrc vdd 0 xcol6_q xcol6_qb bitcell
+xcol7 bl blb 0 vddrc vdd 0 xcol7_q xcol7_qb bitcell
+xcol8 bl blb 0 vddrc vdd 0 xcol8_q xcol8_qb bitcell
+xcol9 bl blb 0 vddrc vdd 0 xcol9_q xcol9_qb bitcell
+xcol10 bl blb 0 vddrc vdd 0 xcol10_q xcol10_qb bitcell
+xcol11 bl blb 0 vddrc vdd 0 xcol11_q xcol11_qb bitcell
+xcol12 bl blb 0 vddrc vdd 0 xcol12_q xcol12_qb bitcell
+xcol13 bl blb 0 vddrc vdd 0 xcol13_q xcol13_qb bitcell
+xcol14 bl blb 0 vddrc vdd 0 xcol14_q xcol14_qb bitcell
+xcol15 bl blb 0 vddrc vdd 0 xcol15_q xcol15_qb bitcell
 cwirebl bl 0 8.9f
 cwireblb blb 0 8.9f
 

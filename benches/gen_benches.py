@@ -21,40 +21,53 @@ def nodes(prefix, row):
     return " ".join(f"v({cell}_q) v({cell}_qb)" for cell in cells(prefix, row))
 
 
-def checkerboard(prefix):
-    """.ic lines that start every cell in a checkerboard, q high where row + column is even."""
+def checkerboard(prefix, high="{vdd}"):
+    """.ic lines that start every cell in a checkerboard, q high where row + column is even, each high
+    node at high."""
     lines = []
     for row in range(ROWS):
         for first in range(0, COLUMNS, 4):
             words = []
             for column in range(first, first + 4):
-                high = (row + column) % 2 == 0
+                up = (row + column) % 2 == 0
                 cell = f"{prefix}xcore.xr{row}c{column}"
-                words.append(f"v({cell}_q)={'{vdd}' if high else '0'} v({cell}_qb)={'0' if high else '{vdd}'}")
+                words.append(f"v({cell}_q)={high if up else '0'} v({cell}_qb)={'0' if up else high}")
             lines.append(".ic " + " ".join(words))
     return lines
 
 
-def core_line(controls, supply):
-    """The core's instance with its bitlines, then the 16 WL and 16 WA nets given, on supply."""
+# An .ic holds each high node while the operating point is found, and 128 high nodes held above the
+# retention bias would hold the rows above it. The idle benches start them at VDD less 0.2 V, the
+# bias of the biashold bench at fast (1.118 V), where the hold rows bind. rowhold starts them at VDD
+# less 0.3 V, below the bias at every corner (0.736 V at fs_hot is 0.264 V under VDD), so its rows
+# wake from no higher than their real bias.
+IDLE_HIGH = "{vdd-0.2}"
+WAKE_HIGH = "{vdd-0.3}"
+RAILS = " ".join(f"v(xcore.vddr{row})" for row in range(ROWS))
+
+
+def core_line(controls, supply, rail="vddh"):
+    """The core's instance with its bitlines, then the 16 WL and 16 WA nets given, its header rail, on
+    supply."""
     return (f"xcore {' '.join(f'bl{c}' for c in range(COLUMNS))} {' '.join(f'blb{c}' for c in range(COLUMNS))} "
-            f"{' '.join(controls)} {supply} 0 core")
+            f"{' '.join(controls)} {rail} {supply} 0 core")
 
 
-CORE_AND_COLUMNS = [".include ../cells/core.spice", ".include ../cells/colio.spice"]
+CORE_AND_COLUMNS = [".include ../cells/core.spice", ".include ../cells/colio.spice",
+                    ".include ../cells/arrayhead.spice"]
 
 
 def retention_run(bench, currents):
     """Saves, the transient and the tables of a retention bench."""
     bitlines = " ".join(f"v(bl{column}) v(blb{column})" for column in range(COLUMNS))
     supply = f"{' '.join(currents)} v(vddcore) {bitlines}"
-    every_cell = " ".join(nodes("", row) for row in range(ROWS))
+    every_cell = " ".join(nodes("", row) for row in range(ROWS)) + " " + RAILS
     lines = ["",
              "* The KLU solver: with the default one the operating point of the extracted core at typical",
              "* spent over 20 minutes in gmin stepping, and 32 s with KLU (design review, run time).",
              ".options klu",
              "", "* saved nets", f".save {supply}"]
-    lines += [f".save {nodes('', row)}" for row in range(ROWS)]
+    lines += [f".save {nodes('', row)}" for row in range(ROWS)] + [f".save {RAILS}"]
     lines += ["",
               ".control",
               "set wr_singlescale",
@@ -79,14 +92,16 @@ def core_in_retention(bench, title):
              "",
              *CORE_AND_COLUMNS,
              "",
-             "* retention: every WL and WA low, PRE_N released, WEN low",
+             "* retention, the state that the datasheet calls idle: every WL and WA low, PRE_N released,",
+             "* WEN low, and BIAS high, so the array header is off and the legs hold the rows at the bias",
              "xlow low 0 vdddrv 0 sg13g2_buf_4",
              "xhigh high vdddrv vdddrv 0 sg13g2_buf_4",
              "",
+             "xah high vddh vddcore arrayhead",
              core_line(["low"] * 2 * ROWS, "vddcore"),
              ""]
     lines += [f"xcol{c} bl{c} blb{c} high low low vddcol 0 colio" for c in range(COLUMNS)]
-    lines += ["", "* checkerboard"] + checkerboard("")
+    lines += ["", "* checkerboard, each high node at the retention bias"] + checkerboard("", IDLE_HIGH)
     lines += retention_run(bench, ["i(vcore)", "i(vcol)"])
     return "\n".join(lines) + "\n"
 
@@ -115,6 +130,7 @@ def retention():
              "vgnd VSS 0 0",
              "",
              ".include ../cells/core.spice",
+             ".include ../cells/arrayhead.spice",
              ".include ../build/seq/sequencer.spice",
              "",
              "* inputs through kit buffers: one reset pulse, every other input low",
@@ -126,7 +142,8 @@ def retention():
     lines += [f"xload{bit} qload{bit} Q{bit} vdddrv 0 sg13g2_inv_1" for bit in range(COLUMNS)]
     lines.append("")
     lines += gen_lorgate.blocks(supplies)
-    lines += ["* checkerboard, and every sense latch's SR latch holding Q = 0"] + checkerboard("")
+    lines += ["* checkerboard with each high node at the retention bias, and every sense latch's SR latch",
+              "* holding Q = 0"] + checkerboard("", IDLE_HIGH)
     for first in range(0, COLUMNS, 8):
         lines.append(".ic " + " ".join(f"v(Q{bit})=0 v(xsa{bit}.qbint)={{vdd}}" for bit in range(first, first + 8)))
     # The replica bitline's keeper and trip inverter hold either level. Every access leaves RBL
@@ -137,31 +154,39 @@ def retention():
 
 
 def rowhold():
-    """Row 0's supply with WA0 held high for 100 ns and every wordline low, the bitlines precharged as in
-    phase 0. A clock that stops or stretches in a write leaves WA high like this."""
-    lines = ["* rowhold: row 0's supply held lowered for 100 ns, WA0 high and every wordline low",
+    """The rows from the retention bias into a write of row 0 whose WA0 is then held high for 100 ns,
+    every wordline low and the bitlines precharged as in phase 0. BIAS falls with WA0 rising, as at
+    the phase-0 edge of a write after an idle stretch. A clock that stops or stretches in a write
+    leaves WA high like this."""
+    rails = " ".join(f"v(xcore.vddr{row})" for row in range(ROWS))
+    lines = ["* rowhold: the rows woken from the retention bias, and row 0's supply held lowered for 100 ns",
+             "* with WA0 high and every wordline low",
              "* typed out by benches/gen_benches.py, do not edit",
              "",
              "vsup vdd 0 {vdd}",
              "",
              *CORE_AND_COLUMNS,
              "",
-             "* WA0 through a driver like the row decoder's; PRE_N low, WEN and D low",
-             "vwa wain 0 pwl(0 0 0.1n 0 0.15n {vdd})",
+             "* BIAS and WA0 through drivers like the sequencer's and the row decoder's, both at 1 ns;",
+             "* PRE_N low, WEN and D low",
+             "vbias biasin 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)",
+             "xbias bias biasin vdd 0 sg13g2_buf_4",
+             "vwa wain 0 pwl(0 0 1n 0 1.05n {vdd})",
              "xwa wa0 wain vdd 0 sg13g2_buf_4",
              "",
+             "xah bias vddh vdd arrayhead",
              core_line(["0"] * ROWS + ["wa0"] + ["0"] * (ROWS - 1), "vdd"),
              ""]
     lines += [f"xcol{c} bl{c} blb{c} 0 0 0 vdd 0 colio" for c in range(COLUMNS)]
-    lines += ["", "* checkerboard"] + checkerboard("")
+    lines += ["", "* checkerboard, each high node below the retention bias"] + checkerboard("", WAKE_HIGH)
     lines += ["",
               ".options klu",
               "",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
-              "tran 0.1n 100.15n",
-              f"wrdata rowhold.txt v(vdd) v(wa0) v(xcore.vddr0) {nodes('', 0)}",
+              "tran 0.1n 101.15n",
+              f"wrdata rowhold.txt v(vdd) v(bias) v(wa0) {rails} {nodes('', 0)}",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"

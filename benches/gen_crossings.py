@@ -11,8 +11,8 @@ TEMPERATURES = [-40, 85]
 # passives follow the process, as in the specification's slow and fast corners
 PASSIVES = {"ss": "wcs", "ff": "bcs"}
 
-BENCHES = [("butterfly", "lorgate.butterfly"), ("ncurve", "lorgate.ncurve"), ("blocks", None),
-           ("offset", None), ("read", "lorgate.read")]
+BENCHES = [("butterfly", "lorgate.butterfly"), ("ncurve", "lorgate.ncurve"), ("biashold", "lorgate.biashold"),
+           ("blocks", None), ("offset", None), ("read", "lorgate.read")]
 
 # Each block's shortest bench and its bars. A bar given as a share of VDD is written "vdd * k".
 # Budgets named at slow are held at every crossing.
@@ -21,6 +21,9 @@ ROWS = [
     ("bitcell", "bitcell_write", "ncurve.iw_assist_ua", "uA", 0, None, "write-trip current with assist"),
     ("rowsupply", "rowsupply_lowered", "ncurve.vddr_lowered_v", "V", 0.30, "vdd * 0.7",
      "VDDR 2.5 ns into a write"),
+    ("rowsupply", "rowsupply_bias_kept", "biashold.cells_kept", "cells", 16, None,
+     "cells of a row that keep their data at the retention bias"),
+    ("rowsupply", "rowsupply_bias_snm", "biashold.hold_snm_mv", "mV", 0, None, "hold SNM at the retention bias"),
     ("rowsupply", "rowsupply_settled", "blocks.vddr_settle_mv", "mV", None, 50,
      "VDDR change over the last 0.5 ns of a 3 ns write"),
     ("rowsupply", "rowsupply_restore", "blocks.t_vddr_restore_ns", "ns", None, 2.0,
@@ -63,7 +66,7 @@ def config():
              'kind = "models"', 'kit = "ihp-sg13g2"', "",
              "[models]",
              'no_liberty = "block benches at the crossings of the supply, temperature and process ranges"', "",
-             "[library]", 'cells = ["bitcell", "rowsupply", "rowdec", "colio", "sa"]',
+             "[library]", 'cells = ["bitcell", "rowsupply", "arrayhead", "rowdec", "replica", "colio", "sa"]',
              'schematic = "cells/{cell}.spice"', "",
              "[spice]", 'options = "method=gear reltol=1e-4"', ""]
     for name, process, vdd, temp in corners():

@@ -31,7 +31,7 @@ xbwe we s_we vdd 0 sg13g2_buf_1
 xba a low vdd 0 sg13g2_buf_1
 
 * the macro's blocks
-xseq clk rst_n ce we pre_n_seq wlen waen wen_seq rden vdd 0 sequencer
+xseq clk rst_n ce we pre_n_seq wlen waen wen_seq rden bias vdd 0 sequencer
 xdec a a a a wlen rdone_n waen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + wa0 wa1 wa2 wa3 wa4 wa5 wa6 wa7 wa8 wa9 wa10 wa11 wa12 wa13 wa14 wa15 rwl vdd 0 rowdec
 xrep rwl rden pre_n rdone_n fire vdd 0 replica
@@ -41,37 +41,37 @@ xbsae sae fire vdd 0 sg13g2_buf_16
 
 * rows
 cwl0 wl0 0 {c_wl_ff*1e-15}
-xrs0 wa0 vddr0 vdd 0 rowsupply
+xrs0 wa0 vddr0 vdd vdd 0 rowsupply
 cwl1 wl1 0 {c_wl_ff*1e-15}
-xrs1 wa1 vddr1 vdd 0 rowsupply
+xrs1 wa1 vddr1 vdd vdd 0 rowsupply
 cwl2 wl2 0 {c_wl_ff*1e-15}
-xrs2 wa2 vddr2 vdd 0 rowsupply
+xrs2 wa2 vddr2 vdd vdd 0 rowsupply
 cwl3 wl3 0 {c_wl_ff*1e-15}
-xrs3 wa3 vddr3 vdd 0 rowsupply
+xrs3 wa3 vddr3 vdd vdd 0 rowsupply
 cwl4 wl4 0 {c_wl_ff*1e-15}
-xrs4 wa4 vddr4 vdd 0 rowsupply
+xrs4 wa4 vddr4 vdd vdd 0 rowsupply
 cwl5 wl5 0 {c_wl_ff*1e-15}
-xrs5 wa5 vddr5 vdd 0 rowsupply
+xrs5 wa5 vddr5 vdd vdd 0 rowsupply
 cwl6 wl6 0 {c_wl_ff*1e-15}
-xrs6 wa6 vddr6 vdd 0 rowsupply
+xrs6 wa6 vddr6 vdd vdd 0 rowsupply
 cwl7 wl7 0 {c_wl_ff*1e-15}
-xrs7 wa7 vddr7 vdd 0 rowsupply
+xrs7 wa7 vddr7 vdd vdd 0 rowsupply
 cwl8 wl8 0 {c_wl_ff*1e-15}
-xrs8 wa8 vddr8 vdd 0 rowsupply
+xrs8 wa8 vddr8 vdd vdd 0 rowsupply
 cwl9 wl9 0 {c_wl_ff*1e-15}
-xrs9 wa9 vddr9 vdd 0 rowsupply
+xrs9 wa9 vddr9 vdd vdd 0 rowsupply
 cwl10 wl10 0 {c_wl_ff*1e-15}
-xrs10 wa10 vddr10 vdd 0 rowsupply
+xrs10 wa10 vddr10 vdd vdd 0 rowsupply
 cwl11 wl11 0 {c_wl_ff*1e-15}
-xrs11 wa11 vddr11 vdd 0 rowsupply
+xrs11 wa11 vddr11 vdd vdd 0 rowsupply
 cwl12 wl12 0 {c_wl_ff*1e-15}
-xrs12 wa12 vddr12 vdd 0 rowsupply
+xrs12 wa12 vddr12 vdd vdd 0 rowsupply
 cwl13 wl13 0 {c_wl_ff*1e-15}
-xrs13 wa13 vddr13 vdd 0 rowsupply
+xrs13 wa13 vddr13 vdd vdd 0 rowsupply
 cwl14 wl14 0 {c_wl_ff*1e-15}
-xrs14 wa14 vddr14 vdd 0 rowsupply
+xrs14 wa14 vddr14 vdd vdd 0 rowsupply
 cwl15 wl15 0 {c_wl_ff*1e-15}
-xrs15 wa15 vddr15 vdd 0 rowsupply
+xrs15 wa15 vddr15 vdd vdd 0 rowsupply
 
 * columns
 xcol0 bh bx pre_n wen low vdd 0 colio

@@ -37,7 +37,9 @@ xdec low low low low wlen vdd waen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 
 
 * the core, rows 1 to 15 holding the checkerboard and row 0 its complement
 xcore bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wa0 wa1 wa2 wa3 wa4 wa5 wa6 wa7 wa8 wa9 wa10 wa11 wa12 wa13 wa14 wa15 vdd 0 core
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wa0 wa1 wa2 wa3 wa4 wa5 wa6 wa7 wa8 wa9 wa10 wa11 wa12 wa13 wa14 wa15 vddh vdd 0 core
+* the array header on, as in every access
+xah low vddh vdd arrayhead
 .ic v(xcore.xr1c0_q)=0 v(xcore.xr1c0_qb)={vdd} v(xcore.xr1c1_q)={vdd} v(xcore.xr1c1_qb)=0 v(xcore.xr1c2_q)=0 v(xcore.xr1c2_qb)={vdd} v(xcore.xr1c3_q)={vdd} v(xcore.xr1c3_qb)=0 v(xcore.xr1c4_q)=0 v(xcore.xr1c4_qb)={vdd} v(xcore.xr1c5_q)={vdd} v(xcore.xr1c5_qb)=0 v(xcore.xr1c6_q)=0 v(xcore.xr1c6_qb)={vdd} v(xcore.xr1c7_q)={vdd} v(xcore.xr1c7_qb)=0 v(xcore.xr1c8_q)=0 v(xcore.xr1c8_qb)={vdd} v(xcore.xr1c9_q)={vdd} v(xcore.xr1c9_qb)=0 v(xcore.xr1c10_q)=0 v(xcore.xr1c10_qb)={vdd} v(xcore.xr1c11_q)={vdd} v(xcore.xr1c11_qb)=0 v(xcore.xr1c12_q)=0 v(xcore.xr1c12_qb)={vdd} v(xcore.xr1c13_q)={vdd} v(xcore.xr1c13_qb)=0 v(xcore.xr1c14_q)=0 v(xcore.xr1c14_qb)={vdd} v(xcore.xr1c15_q)={vdd} v(xcore.xr1c15_qb)=0
 .ic v(xcore.xr2c0_q)={vdd} v(xcore.xr2c0_qb)=0 v(xcore.xr2c1_q)=0 v(xcore.xr2c1_qb)={vdd} v(xcore.xr2c2_q)={vdd} v(xcore.xr2c2_qb)=0 v(xcore.xr2c3_q)=0 v(xcore.xr2c3_qb)={vdd} v(xcore.xr2c4_q)={vdd} v(xcore.xr2c4_qb)=0 v(xcore.xr2c5_q)=0 v(xcore.xr2c5_qb)={vdd} v(xcore.xr2c6_q)={vdd} v(xcore.xr2c6_qb)=0 v(xcore.xr2c7_q)=0 v(xcore.xr2c7_qb)={vdd} v(xcore.xr2c8_q)={vdd} v(xcore.xr2c8_qb)=0 v(xcore.xr2c9_q)=0 v(xcore.xr2c9_qb)={vdd} v(xcore.xr2c10_q)={vdd} v(xcore.xr2c10_qb)=0 v(xcore.xr2c11_q)=0 v(xcore.xr2c11_qb)={vdd} v(xcore.xr2c12_q)={vdd} v(xcore.xr2c12_qb)=0 v(xcore.xr2c13_q)=0 v(xcore.xr2c13_qb)={vdd} v(xcore.xr2c14_q)={vdd} v(xcore.xr2c14_qb)=0 v(xcore.xr2c15_q)=0 v(xcore.xr2c15_qb)={vdd}
 .ic v(xcore.xr3c0_q)=0 v(xcore.xr3c0_qb)={vdd} v(xcore.xr3c1_q)={vdd} v(xcore.xr3c1_qb)=0 v(xcore.xr3c2_q)=0 v(xcore.xr3c2_qb)={vdd} v(xcore.xr3c3_q)={vdd} v(xcore.xr3c3_qb)=0 v(xcore.xr3c4_q)=0 v(xcore.xr3c4_qb)={vdd} v(xcore.xr3c5_q)={vdd} v(xcore.xr3c5_qb)=0 v(xcore.xr3c6_q)=0 v(xcore.xr3c6_qb)={vdd} v(xcore.xr3c7_q)={vdd} v(xcore.xr3c7_qb)=0 v(xcore.xr3c8_q)=0 v(xcore.xr3c8_qb)={vdd} v(xcore.xr3c9_q)={vdd} v(xcore.xr3c9_qb)=0 v(xcore.xr3c10_q)=0 v(xcore.xr3c10_qb)={vdd} v(xcore.xr3c11_q)={vdd} v(xcore.xr3c11_qb)=0 v(xcore.xr3c12_q)=0 v(xcore.xr3c12_qb)={vdd} v(xcore.xr3c13_q)={vdd} v(xcore.xr3c13_qb)=0 v(xcore.xr3c14_q)=0 v(xcore.xr3c14_qb)={vdd} v(xcore.xr3c15_q)={vdd} v(xcore.xr3c15_qb)=0

@@ -1,7 +1,7 @@
 * ncurve: write-trip current of one bitcell from N-curves, plain and with the row supply lowered
-* by the row supply itself. The row supply has no DC point at its lowered level (with WA held high
-* its clamp takes VDDR to 0.03 V at slow), so each point of the assisted curve is a transient: q
-* held by its source, WA and the wordline rising as in a write, the current read 2.5 ns after WA.
+* by the row supply itself. A write of the cell under test gives the level of VDDR 2.5 ns after WA
+* rises, with the row's other 15 cells and its wire on VDDR. The assisted N-curve is then a DC sweep
+* with VDDR held at that level of the same sample, and the plain one a DC sweep with VDDR at VDD.
 
 vdd vdd 0 {vdd}
 
@@ -9,8 +9,14 @@ vdd vdd 0 {vdd}
 * (22.5 fF, the extracted VDDR wire of a row of the drawn core)
 vwa wain 0 pwl(0 0 0.1n 0 0.15n {vdd})
 xwabuf wa wain vdd 0 sg13g2_buf_4
-xsupply wa vddr vdd 0 rowsupply
+xsupply wa vddrs vdd vdd 0 rowsupply
 cwire vddr 0 22.5f
+* the row supply drives the row in the write; in the assisted sweep a source holds VDDR at the level
+* that the write reached, and the row supply is cut off
+.param rs=1m rf=1e15 vlevel=0
+rsupply vddrs vddr r={rs}
+rhold vddr fvddr r={rf}
+vlevel fvddr 0 {vlevel}
 
 * cell under test: BL at 0 V, BLB at VDD. Its wordline rises with WA in the write of the first
 * transient and is high from the start in the sweeps.
@@ -60,8 +66,8 @@ set top = $&supply
 meas tran twa when v(wa)=$&half rise=1
 let tlevel = twa + 2.5n
 set tlevel = $&tlevel
-let tend = tlevel + 50p
-set tend = $&tend
+meas tran level find v(vddr) at=$tlevel
+set level = $&level
 wrdata ncurve_tran.txt v(wa) v(vddr)
 
 * no assist: a DC sweep with WA low, so the header holds VDDR at VDD
@@ -72,36 +78,13 @@ save v(xcut_q) v(xcut_qb) i(vq) v(vddr)
 dc vq 0 $top 2m
 wrdata ncurve_plain.txt v(xcut_q) v(xcut_qb) i(vq) v(vddr)
 
-* assist: q in 20 mV steps, each a transient from the idle operating point; qb, the current of
-* the q source and VDDR are taken 2.5 ns after WA rises
-set curplot = new
-set sweep = $curplot
-let points = floor($top / 20m + 0.5) + 1
-let q = vector(points) * 20m
-let qb = vector(points)
-let iq = vector(points)
-let vddr = vector(points)
-let k = 0
-dowhile k lt points
-  let qset = q[k]
-  alter vq dc = $&qset
-  save v(xcut_qb) i(vq) v(vddr)
-  tran 50p $tend
-  meas tran at_qb find v(xcut_qb) at=$tlevel
-  meas tran at_i find i(vq) at=$tlevel
-  meas tran at_vddr find v(vddr) at=$tlevel
-  set done = $curplot
-  set got_qb = $&at_qb
-  set got_i = $&at_i
-  set got_vddr = $&at_vddr
-  setplot $sweep
-  let qb[k] = $got_qb
-  let iq[k] = $got_i
-  let vddr[k] = $got_vddr
-  destroy $done
-  let k = k + 1
-end
-setscale q
-wrdata ncurve_assist.txt qb iq vddr
+* assist: the same sweep with WL high and VDDR held at the write's level
+alterparam vlevel = $level
+alterparam rs = 1e15
+alterparam rf = 1m
+reset
+save v(xcut_q) v(xcut_qb) i(vq) v(vddr)
+dc vq 0 $top 2m
+wrdata ncurve_assist.txt v(xcut_q) v(xcut_qb) i(vq) v(vddr)
 .endc
 .end

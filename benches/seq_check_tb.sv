@@ -38,8 +38,9 @@ module seq_check_tb;
         .VDD, .VSS
     );
 
-    wire [4:0] outputs = {dut.seq.PRE_N, dut.seq.WLEN, dut.seq.WAEN, dut.seq.WEN, dut.seq.RDEN};
-    string names [5] = '{"RDEN", "WEN", "WAEN", "WLEN", "PRE_N"};
+    localparam int OUTPUTS = 6;
+    wire [OUTPUTS-1:0] outputs = {dut.seq.BIAS, dut.seq.PRE_N, dut.seq.WLEN, dut.seq.WAEN, dut.seq.WEN, dut.seq.RDEN};
+    string names [OUTPUTS] = '{"RDEN", "WEN", "WAEN", "WLEN", "PRE_N", "BIAS"};
 
     // unknown_outputs is the reset figure. It counts the sequencer outputs and Q bits that are unknown
     // at a CLK edge with RST_N high, and every sequencer output that is off the retention state
@@ -87,15 +88,16 @@ module seq_check_tb;
     bit q_checked = 0;
     logic [15:0] q_last;
 
-    // expected {PRE_N, WLEN, WAEN, WEN, RDEN} in the first (late = 0) or second half of a phase
-    function automatic logic [4:0] expected(input op_t kind, input int p, input bit late);
-        logic pre_n, wlen, waen, wen, rden;
+    // expected {BIAS, PRE_N, WLEN, WAEN, WEN, RDEN} in the first (late = 0) or second half of a phase
+    function automatic logic [OUTPUTS-1:0] expected(input op_t kind, input int p, input bit late);
+        logic bias, pre_n, wlen, waen, wen, rden;
+        bias = kind == IDLE;
         pre_n = !(kind != IDLE && (p == 0 || p == 3));
         wlen = kind != IDLE && p == 1;
         waen = kind == WRITE && (p == 0 || p == 1 || p == 2 && !late);
         wen = kind == WRITE && p == 1;
         rden = kind == READ && (p == 1 || p == 2);
-        return {pre_n, wlen, waen, wen, rden};
+        return {bias, pre_n, wlen, waen, wen, rden};
     endfunction
 
     function automatic string op_name(input op_t kind);
@@ -155,7 +157,7 @@ module seq_check_tb;
         if (released && RST_N === 1'b1) begin
             count = 0;
             which = "";
-            for (int i = 0; i < 5; i++)
+            for (int i = 0; i < OUTPUTS; i++)
                 if ($isunknown(outputs[i])) begin
                     count++;
                     which = {which, " ", names[i]};
@@ -174,7 +176,7 @@ module seq_check_tb;
     // sequencer levels against the access table, in the middle of each half phase
     always @(posedge CLK or negedge CLK) begin : levels
         bit late;
-        logic [4:0] want;
+        logic [OUTPUTS-1:0] want;
         string access, half;
         late = !CLK;
         #(SAMPLE);
@@ -184,7 +186,7 @@ module seq_check_tb;
             if (running) access = op_name(op);
             half = "first";
             if (late) half = "second";
-            for (int i = 0; i < 5; i++)
+            for (int i = 0; i < OUTPUTS; i++)
                 if (outputs[i] !== want[i])
                     fail($sformatf("%s is %b in the %s half of phase %0d of %s, expected %b", names[i], outputs[i],
                                    half, phase, access, want[i]));
@@ -202,7 +204,7 @@ module seq_check_tb;
     always @(posedge CLK) clock_started = 1;
 
     initial begin : retention
-        logic [4:0] want;
+        logic [OUTPUTS-1:0] want;
         want = expected(IDLE, 0, 0);
         #(PHASE / 8);
         forever begin
@@ -210,7 +212,7 @@ module seq_check_tb;
                 reset_samples++;
                 if (!clock_started) early_samples++;
                 if (released) run_samples++;
-                for (int i = 0; i < 5; i++)
+                for (int i = 0; i < OUTPUTS; i++)
                     if (outputs[i] !== want[i]) begin
                         if (reset_misses < SHOWN)
                             $display("RESET at %0.3f ns: %s is %b in reset, expected %b", $realtime, names[i],

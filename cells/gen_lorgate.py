@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Types out cells/lorgate.spice, the macro: sequencer, rowdec, core, 16 colio, 16 sa and column buffers."""
+"""Types out cells/lorgate.spice, the macro: sequencer, rowdec, array header, core, 16 colio, 16 sa and
+column buffers."""
 
 BITS = 16
 ROWS = 16
@@ -7,6 +8,11 @@ ROWS = 16
 # Estimated wire per column pitch (2.6 um) on each column control line: Metal3, 0.20 um wide, the
 # same area and side-wall estimate as a wordline in cells/gen_core.py.
 WIRE_COLUMN = "0.52f"
+
+# Estimated wire from the sequencer to the array header's gate (20 um at 0.2 fF per um), and from the
+# array header to the core's VDDH rail (5 um of Metal2, 0.2 um wide, about 1 fF)
+WIRE_BIAS = "4f"
+WIRE_VDDH = "1f"
 
 # Column control buffers. SAE has its own, the largest, because the sense path budget gives it
 # 0.20 ns at slow into 16 latch tails and reset devices (about 90 fF with wire). PRE_N into 48
@@ -26,8 +32,13 @@ def blocks(supply=None):
     supply = supply or {}
     vdd = {block: supply.get(block, "VDD")
            for block in ("sequencer", "rowdec", "replica", "core", "buffers", "colio", "sa")}
-    lines = ["* sequencer, every output straight from a flop",
-             f"xseq CLK RST_N CE WE pre_n_seq wlen waen wen_seq rden {vdd['sequencer']} VSS sequencer", ""]
+    lines = ["* sequencer, every output but WAEN straight from a flop",
+             f"xseq CLK RST_N CE WE pre_n_seq wlen waen wen_seq rden bias {vdd['sequencer']} VSS sequencer", ""]
+
+    lines += ["* array header: the rail of the row supplies' headers, off at idle (retention bias)",
+              f"xah bias vddh {vdd['core']} arrayhead",
+              f"cbias bias VSS {WIRE_BIAS}",
+              f"cvddh vddh VSS {WIRE_VDDH}", ""]
 
     lines += ["* row decoder with its own enable buffers",
               f"xdec A0 A1 A2 A3 wlen rdone_n waen {names('wl', ROWS)} {names('wa', ROWS)} rwl {vdd['rowdec']} VSS rowdec", ""]
@@ -36,7 +47,7 @@ def blocks(supply=None):
               f"xrep rwl rden pre_n rdone_n fire {vdd['replica']} VSS replica", ""]
 
     lines += ["* array",
-              f"xcore {names('bl', BITS)} {names('blb', BITS)} {names('wl', ROWS)} {names('wa', ROWS)} {vdd['core']} VSS core", ""]
+              f"xcore {names('bl', BITS)} {names('blb', BITS)} {names('wl', ROWS)} {names('wa', ROWS)} vddh {vdd['core']} VSS core", ""]
 
     lines += ["* column control buffers"]
     lines += [f"xb{net} {net} {source} {vdd['buffers']} VSS {cell}" for net, source, cell in BUFFERS]

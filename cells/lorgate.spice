@@ -1,8 +1,13 @@
 * lorgate: typed out by cells/gen_lorgate.py, do not edit
 .subckt lorgate CLK RST_N CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
 
-* sequencer, every output straight from a flop
-xseq CLK RST_N CE WE pre_n_seq wlen waen wen_seq rden VDD VSS sequencer
+* sequencer, every output but WAEN straight from a flop
+xseq CLK RST_N CE WE pre_n_seq wlen waen wen_seq rden bias VDD VSS sequencer
+
+* array header: the rail of the row supplies' headers, off at idle (retention bias)
+xah bias vddh VDD arrayhead
+cbias bias VSS 4f
+cvddh vddh VSS 1f
 
 * row decoder with its own enable buffers
 xdec A0 A1 A2 A3 wlen rdone_n waen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wa0 wa1 wa2 wa3 wa4 wa5 wa6 wa7 wa8 wa9 wa10 wa11 wa12 wa13 wa14 wa15 rwl VDD VSS rowdec
@@ -11,7 +16,7 @@ xdec A0 A1 A2 A3 wlen rdone_n waen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 
 xrep rwl rden pre_n rdone_n fire VDD VSS replica
 
 * array
-xcore bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wa0 wa1 wa2 wa3 wa4 wa5 wa6 wa7 wa8 wa9 wa10 wa11 wa12 wa13 wa14 wa15 VDD VSS core
+xcore bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wa0 wa1 wa2 wa3 wa4 wa5 wa6 wa7 wa8 wa9 wa10 wa11 wa12 wa13 wa14 wa15 vddh VDD VSS core
 
 * column control buffers
 xbpre_n pre_n pre_n_seq VDD VSS sg13g2_buf_8

@@ -1,11 +1,13 @@
-* rowsupply: row supply VDDR, held at VDD by a PMOS header and lowered to a clamp level while WA is high,
-* with a weak PMOS diode from VDD that gives the lowered level a DC point
-.subckt rowsupply WA VDDR VDD VSS
-* Junction areas as drawn in layout/core.py. Header and switch share their VDD and VSS diffusions
+* rowsupply: row supply VDDR, held at the array rail VDDH by a PMOS header and lowered to a clamp level
+* while WA is high, with a weak PMOS diode from VDD that gives the lowered level a DC point. VDDH is VDD
+* through the array header (arrayhead) while an access runs, and floats while the macro is idle, so
+* that the legs alone hold every row at the retention bias.
+.subckt rowsupply WA VDDR VDDH VDD VSS
+* Junction areas as drawn in layout/core.py. Header and switch share their VDDH and VSS diffusions
 * with the next row's, header and leg share VDDR, and diode and switch share x.
 
-* header: brings 16 cells and the row wire back to 0.95 VDD within 2 ns at slow
-xhead VDDR WA VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.10725p pd=1.01u as=0.114p ps=0.98u
+* header: brings 16 cells and the row wire back to 0.95 VDD within 2 ns at slow, from VDDH
+xhead VDDR WA VDDH VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.10725p pd=1.01u as=0.114p ps=0.98u
 
 * clamp: the diode sits on top and the switch below. With the switch on top its source rides on
 * the diode's drain, so at slow, -40 C neither device leaves subthreshold and VDDR stays at VDD.
@@ -19,8 +21,9 @@ xswitch x WA VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.21p pd=1.81u as=0.285p ps=
 * leg: a PMOS diode from VDD (gate and drain on VDDR), the DC point of the lowered level. Without it
 * the clamp keeps discharging VDDR while WA stays high: 0.205 V after 100 ns at fast. Its strength
 * is set against the diode's, so L = 0.35 with the 0.9 um diode holds the least VDDR over 100 ns with
-* WA high at 0.37 V at fs_hot, the weakest PMOS against the strongest clamp, and 0.44 V at fast. At
-* idle VDDR sits at VDD, so the leg has no voltage across it and no current
+* WA high at 0.37 V at fs_hot, the weakest PMOS against the strongest clamp, and 0.44 V at fast. While
+* the macro is idle it is the retention bias: the legs of all rows carry the array's leakage, and
+* VDDR rests a diode drop below VDD
 xleg VDDR VDDR VDD VDD sg13_lv_pmos w=0.15u l=0.35u ad=0.10725p pd=1.01u as=0.1095p ps=1.46u
 
 .ends rowsupply

@@ -6,10 +6,10 @@ writes and reads one word every 10 ns from a 400 MHz phase clock, from 1.0 V to 
 -40 C to 85 C, and keeps its data with the clock stopped. The 6T cell is sized for read stability.
 Each row's pull-up sources sit on a row supply VDDR, which a driver lowers to a clamp level while
 that row is written (pull-up write gating), and a weak PMOS diode from VDD gives that level a DC
-point. The landed cell has long pull-ups (L = 0.30 um) for hold leakage and writes without the
-assist inside the whole operating range, so the assist adds under 1.5 % to I_W at slow, sf_cold
-and fs_hot and 7 % at fast (see `Write assist`_). The cell has not been resized so that the
-assist carries the write.
+point. The cell's pull-ups are at minimum length, so they raise the read SNM and fight the write
+at sf_cold, where the assist restores the write margin that they take (see `Write assist`_). While
+the macro is idle every row rests a diode drop below VDD (the retention bias), which buys back the
+leakage of the strong pull-ups.
 
 The figures below name their run and their source. "CI" is ``bash .ci/run`` of 2026-12-26 on a
 clean clone of commit d9d4259, which ran ``signoff run`` on ``signoff/lorgate.toml`` and
@@ -64,8 +64,9 @@ An access fills four phases of 2.5 ns, counted from the rising CLK edges. CE and
 the phase-0 edge. A write stores D0..D15 at address A0..A3. A read drives Q0..Q15 from the word at
 A0..A3 within the read, once a replica column has turned the wordline off and fired the sense
 latches, and Q holds its value until the next read. With CE low at the
-phase-0 edge nothing fires, the bitlines float and every row supply stays at VDD (retention). CLK
-may stop in retention.
+phase-0 edge nothing fires, the bitlines float, and the array header turns off, so every row
+supply rests at the retention bias (retention). The phase-0 edge of the next access turns it on,
+and the rows are back at VDD a phase later, when the wordline rises. CLK may stop in retention.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +115,7 @@ Access timing
      - Read
      - Write
    * - 0
-     - bitlines precharged, address decoded
+     - bitlines precharged, address decoded, every row back from the retention bias
      - the same, and VDDR of the row lowered
    * - 1
      - wordline on until the replica bitline trips, then SAE once the replica wordline is low;
@@ -567,9 +568,29 @@ Curves
 Write assist
 ------------
 
-The cell writes without the assist at every corner, and the assist adds little to I_W. From the
-nominal N-curve, ``signoff sim signoff/lorgate.toml ncurve --corner C --samples 0`` on the write
-path's tree, commit 06fec3c (schematic cell with the extracted row wire):
+The cell is sized for read stability, and its pull-ups are at minimum length:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 40
+
+   * - Device
+     - W/L, um
+     - Reason
+   * - pull-down
+     - 0.40/0.13
+     - read SNM: with the 0.20 um access device, mean over sigma of 18 at fast, 1.0 V
+   * - access
+     - 0.20/0.13
+     - the spread of I_W at slow comes from the access device, and 0.20 um takes mean over sigma there from 9.0 to 9.7
+   * - pull-up
+     - 0.15/0.13
+     - raises the read SNM and fights the write at sf_cold, where the assist restores I_W; its leakage is bought back by the retention bias
+
+The cell sizing page records every sizing tried. I_W from the nominal N-curve, ``signoff sim
+signoff/lorgate.toml ncurve --corner C --samples 0`` on the tree of this change's code commit
+(schematic cell with the extracted row wire). With assist, VDDR is held at the level that the row
+supply reaches 2.5 ns into a write of the same cell:
 
 .. list-table::
    :header-rows: 1
@@ -577,39 +598,45 @@ path's tree, commit 06fec3c (schematic cell with the extracted row wire):
 
    * - Corner
      - VDDR 2.5 ns into a write
-     - I_W with assist
      - I_W without assist
+     - I_W with assist
      - Assist adds
-   * - slow
-     - 0.539 V
-     - 31.89 uA
-     - 31.79 uA
-     - 0.3 %
    * - sf_cold
-     - 0.519 V
-     - 37.89 uA
-     - 37.38 uA
-     - 1.4 %
-   * - fast
-     - 0.473 V
-     - 108.09 uA
-     - 100.94 uA
-     - 7.1 %
+     - 0.517 V
+     - 30.84 uA
+     - 35.38 uA
+     - 14.7 %
+   * - slow
+     - 0.534 V
+     - 29.71 uA
+     - 29.94 uA
+     - 0.8 %
    * - slow at 0.9 V
-     - 0.540 V
-     - 20.03 uA
-     - 19.91 uA
-     - 0.6 %
+     - 0.534 V
+     - 17.91 uA
+     - 17.76 uA
+     - -0.8 %
+   * - fast
+     - 0.490 V
+     - 94.03 uA
+     - 113.90 uA
+     - 21.1 %
    * - typical
-     - 0.495 V
-     - 74.17 uA
-     - 71.88 uA
-     - 3.2 %
+     - 0.497 V
+     - 67.98 uA
+     - 76.26 uA
+     - 12.2 %
    * - fs_hot
-     - 0.402 V
-     - 49.78 uA
-     - 49.64 uA
-     - 0.3 %
+     - 0.400 V
+     - 47.19 uA
+     - 48.22 uA
+     - 2.2 %
+
+Where the pull-up conducts at the trip point (sf_cold, fast, typical), lowering its supply adds 12 %
+to 21 % to I_W. At slow and fs_hot the weak PMOS barely conducts there, and the assist adds 2 % or
+less; at slow, 0.9 V it takes 0.8 % away, because the lower supply also lowers the trip point,
+where the access device carries less current. The cell writes without the assist at every
+corner.
 
 A whole-row write through rowdec and colio on the extracted core is judged by the model's write
 run, from WL on to WA off. As the wordline opens, each written cell's old high node is pulled up

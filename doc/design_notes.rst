@@ -24,10 +24,10 @@ The lowered level had no DC point
    With WA held high the clamp kept discharging VDDR, to 0.206 V after 100 ns at fast on the
    extracted core, so a clock that stopped or stretched in a write would take the row below
    0.30 V (design review, D3). Fix: a leg, a PMOS diode from VDD to VDDR, which conducts only
-   once VDDR is lowered and sets the level where its current meets the clamp's. At idle VDDR
-   sits at VDD and the leg has no voltage across it. With the first clamp (0.3 um diode) a
+   once VDDR is lowered and sets the level where its current meets the clamp's. With the first clamp (0.3 um diode) a
    1.0 um long leg held 0.379 V at fs_hot, the weakest PMOS against the strongest clamp, and
-   0.453 V at fast (``signoff sim`` of rowhold, WA0 high for 100 ns, extracted core).
+   0.453 V at fast (``signoff sim`` of rowhold, WA0 high for 100 ns, extracted core). Since the
+   retention bias below, the legs also hold the rows while the macro is idle.
 
 VDDR was still falling when the wordline rose
    WAEN rose in the middle of phase 0, 1.25 ns before the wordline. In the model's whole-row
@@ -171,6 +171,21 @@ latch offset (design review, D8). The sense latches' kickback still drives the l
 VSS once the wordline is off (-0.08 V at slow, -0.11 V at fs_hot and typical, -0.07 V at fast and
 -0.05 V at sf_cold, in the same runs), and no cell of the read columns moves.
 
+A pull-up at minimum length took the hold figure over its limit
+   The cell sized for read stability (pull-down 0.40 um, access 0.20 um, pull-up 0.15/0.13 um)
+   leaks 1.978 nA a bit at fast on the core's schematic against the limit of 1.5 nA, because a
+   PMOS at L = 0.13 um leaks three times what it leaks at 0.30 um. Fix: a retention bias. The
+   headers of the 16 row supplies now take their source from one rail, VDDH, which an array
+   header (a PMOS in ``cells/arrayhead.spice``) connects to VDD while an access runs. The
+   sequencer's new output BIAS turns it off for every count that starts with CE low, and the
+   legs then hold every row a diode drop below VDD: 1.118 V at fast, 0.786 V at slow and
+   0.736 V at fs_hot (biashold). The same cell then leaks 1.342 nA a bit on the schematic, and
+   1.329 nA on the extracted core. BIAS falls with the phase-0 edge of an access, and the
+   wordline rises a phase later. With a 3 um array header the rows were then at only 0.957 VDD
+   at slow and 0.960 VDD at fs_hot, starting below their bias; a 6 um one takes them to 0.989
+   VDD and 0.990 VDD (rowhold, extracted core) for 0.002 nA a bit more hold at fast. The leg's
+   comment on its idle state changed with it: at idle it carries the row's leakage.
+
 Sequencer and macro
 -------------------
 
@@ -196,6 +211,12 @@ Whole-macro transients stopped
    reltol 1e-3 and KLU, 30 ns of macro take about 110 s at typical and 125 s at slow, and a whole
    typical macro run took 1,778 s on one core (``signoff sim signoff/lorgate.toml macro --corner
    typical --at vdd=1.2 -j 1``).
+
+A new flop brought kit cells that the block runs did not list
+   With the BIAS flop, synthesis mapped part of the sequencer to ``sg13g2_and3_1`` and
+   ``sg13g2_nand3b_1``, and the model's control run stopped on an unknown subcircuit, because
+   the model and seq_check benches list the kit cells that their decks may use. Fix: both cells
+   are listed.
 
 Hold leakage
 ------------
@@ -254,6 +275,43 @@ The model's write measures took most of its run
    ``wrdata`` and ``lorgate.model`` measures the table: 88 s for the whole run at fast, with
    the same write times to the picosecond.
 
+The assisted N-curve's transients read charging current
+   Each point of the assisted curve was its own transient, read 2.5 ns after WA rose. VDDR is
+   still falling then, and the current of the q source carried some of the charge that moved,
+   so at slow the curve gave 31.89 uA where a DC sweep with VDDR held by a source at the same
+   sample's level gives 31.38 uA (37.89 against 37.31 at sf_cold). The row supply's own VDDR at
+   the trip point was within 1.5 mV of that level, so the difference was the reading, not the
+   level. The 51 to 67 transients also took 17 s a sample at sf_cold. Fix: the write transient
+   of each sample still gives the level 2.5 ns after WA (``vddr_lowered_v``, which assist_level
+   judges), and the assisted curve is then a DC sweep with VDDR held at that level and the row
+   supply cut off. A sample takes 5.5 s, and 200 samples of the cell then landed at slow give
+   mean over sigma 9.04, against 9.07 from the transients in CI on commit 43b70fb. The
+   clamp-diode fault still leaves VDDR at VDD 2.5 ns into the write, so the held level,
+   assist_level and the assist's share at sf_cold all see it.
+
+An operating point put a row's cells in the wrong state
+   The first bias bench took the bias from an operating point of the row with VDDR floating and
+   each cell's state from a ``.nodeset``. Nominal runs were right, but under mismatch at fs_hot
+   one sample came back with all 16 cells inverted, and with the nodesets reversed every cell
+   sat at its unstable midpoint (q and qb near 0.19 V, VDDR at 0.54 V). Fix: a source holds VDDR
+   at VDD for the first point, where each cell is firmly set, and steps it down in a DC sweep,
+   each point from the last. The bias is where that source carries no current, and a cell keeps
+   its data when its nodes stay apart in the direction they started in, down to the bias.
+
+High nodes held by ``.ic`` fed the row at its bias
+   In the hold benches an ``.ic`` holds each cell's high node at VDD while the operating point is
+   found. With the array header off that node sits above the row's bias and feeds VDDR through
+   the pull-up, so the operating point left VDDR near VDD, and at 1 nA a row it would take
+   hundreds of nanoseconds to reach its bias. ``.nodeset`` lines in place of the ``.ic`` gave
+   the right state in the hold bench at fast, but the retention bench of the whole macro then
+   started with its cells at their midpoints (the core drew 54.7 uA at the operating point) and
+   stopped on a time step at 9 ns. Fix: the ``.ic`` lines stay, and the idle benches (hold,
+   core-hold, retention) start each high node at VDD less 0.2 V, the bias that biashold finds at
+   fast, where the hold rows bind. rowhold starts them at VDD less 0.3 V, below the bias at every
+   corner, so that its rows wake from no higher than their real bias. The hold check now asks
+   each cell for 0.8 of its own row supply between q and qb, and each row supply for at least half
+   of VDD, since a set cell's nodes are the bias apart at idle (0.74 VDD at fs_hot).
+
 The clamp-diode fault no longer applied
    The patch of the planted clamp-diode fault carried the row supply's estimated junction areas
    as its context, so once the drawn areas replaced them it no longer applied to the copy.
@@ -295,7 +353,9 @@ The bitcell came out 3.19 um wide, not 2.9 um
    them (Gat.b), so the NMOS diffusion starts 0.27 um from the edge instead of the 0.105 um that
    Act.b alone asks. With NW.d and NW.c (0.31 um each) between the NMOS and PMOS diffusions and
    0.21 um between the two pull-ups, the cell is 3.19 um along WL. The wordline poly of the two
-   neighbours is joined instead and shares one contact on the edge.
+   neighbours is joined instead and shares one contact on the edge. The same spacings took the
+   cell sized for read stability to 3.39 um: its 0.40 um pull-down moves everything from the
+   n-well inward by 0.1 um on each half.
 
 A narrowed diffusion costs 0.03 um on each side of the gate
    The 0.15 um access and pull-up devices have 0.30 um wide diffusion where it is contacted. The

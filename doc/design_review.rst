@@ -182,7 +182,10 @@ Review of the first landing and the layout plan
        (``signoff run signoff/lorgate.toml --only faults``).
        ``tests/test_ncurve.py`` reads the assisted table. At slow, ``signoff sim
        signoff/lorgate.toml ncurve --corner slow --samples 200`` gives write_trip 0.107 (sigma
-       over mean), mean 32.33 uA, on the schematic cell.
+       over mean), mean 32.33 uA, on the schematic cell. With the cell sized for read stability
+       the assisted curve became a DC sweep with VDDR held at the level that the sample's own
+       row supply reaches 2.5 ns into its write, which reads I_W 1.6 % lower than the transients
+       at slow (design notes, the assisted N-curve's transients read charging current).
    * - E4
      - The hold figure counts the core and the column circuits only. The macro in retention
        draws about four times more.
@@ -232,8 +235,10 @@ Review of the first landing and the layout plan
      - The cell does not fit 2.6 by 1.8 um under the logic rules.
      - medium
      - The drawn cell is 3.19 by 1.91 um (see the design notes on the layout). Junction areas in
-       the bitcell and row supply are the drawing's.
-     - ``signoff run signoff/core.toml``: DRC clean, LVS match, 1,780 um2 for the core.
+       the bitcell and row supply are the drawing's. The cell sized for read stability is drawn
+       3.39 by 1.91 um, 0.1 um wider each side for its 0.40 um pull-down.
+     - ``signoff run signoff/core.toml``: DRC clean, LVS match, 1,780 um2 for the core, and
+       1,898 um2 for the redrawn core.
    * - L4
      - Once drawn, the extracted core replaces the schematic core in every macro bench.
      - low
@@ -335,8 +340,9 @@ Review of the delivered macro
 The delivered macro, with both configurations at SIGNOFF PASS, was read as a design review reads
 it, with read runs at slow at 1.0 V, 0.95 V and 0.9 V, at fast and at sf_cold, two small
 row-supply decks, and copies of the model and the sequencer with slips planted. The review of the
-plan's new sections that followed added P1 to P5. P3 and P4 belong to retention with the periphery
-gated, which is not built yet, and each stands in ``signoff/pending`` until it is. The figures for
+plan's new sections that followed added P1 to P5. P3 was built with the cell sized for read
+stability. P4 belongs to retention with the periphery gated, which is not built yet, and stands
+in ``signoff/pending`` until it is. The figures for
 D2 to D4 are from ``signoff sim`` runs of the working tree that became commit 06fec3c, with the
 same cells and benches (extracted core for rowhold and the model's write run, schematic column for
 cellrw), and CI on a clean clone of commit 43b70fb repeated every one of them.
@@ -444,10 +450,17 @@ cellrw), and CI on a clean clone of commit 43b70fb repeated every one of them.
      - The retention bias has no state in which it acts, because WA drives both the header and
        the clamp switch.
      - serious
-     - Open: separate controls for the header and the switch come with the retention bias. The
-       leg of D3 is a diode, so with the header off it would hold VDDR one diode drop below VDD,
-       and could serve as the bias device.
-     - ``signoff/pending`` (retention_bias_states).
+     - The headers take their source from one rail, VDDH, and an array header connects it to
+       VDD while an access runs. The sequencer's output BIAS turns the array header off for each
+       count that starts with CE low, so the row supply's three states have their own controls:
+       idle (array header off, the legs of D3 hold every row a diode drop below VDD), a write of
+       its row (WA: header off, clamp on) and an access to another row (header and array header
+       on). BIAS falls with the phase-0 edge, a phase before the wordline rises (design notes, a
+       pull-up at minimum length took the hold figure over its limit).
+     - Rows bias_keeps_data and bias_hold_snm (bench biashold, 200 samples at every corner),
+       row_supply_wake (rowhold, extracted core, every corner), hold_leakage with the array header
+       off, and seq_check's phase table, which expects BIAS high exactly in the counts that start
+       with CE low and in reset.
    * - P4
      - PRE_N is not held high in gated retention.
      - medium

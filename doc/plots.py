@@ -33,7 +33,7 @@ def plot_butterfly(folder, axes):
 def plot_ncurve(folder, axes):
     plain_q, plain_qb, plain_current = ncurve.curve(waves.read(folder / "ncurve_plain.txt"))
     assist = waves.read(folder / "ncurve_assist.txt")
-    assist_q, assist_qb, assist_current = ncurve.curve(assist, ncurve.ASSIST)
+    assist_q, assist_qb, assist_current = ncurve.curve(assist)
     level = ncurve.level_at_trip(assist)
     axes.plot(plain_q, 1e6 * plain_current,
               label=f"VDDR at VDD, I_W {1e6 * ncurve.write_trip(plain_q, plain_qb, plain_current):.1f} uA")

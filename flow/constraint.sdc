@@ -32,6 +32,9 @@ set_false_path -rise_from [get_ports RST_N] -fall_to [get_clocks CLK]
 set_load 0.0093 [get_ports {PRE_N WEN}]
 set_load 0.0185 [get_ports {WLEN WAEN}]
 set_load 0.0141 [get_ports RDEN]
+# BIAS drives the array header's gate (6 um, about 10 fF) with no buffer, over an estimated 20 um of
+# wire to the row-supply column (4 fF).
+set_load 0.0140 [get_ports BIAS]
 
 # Every output must settle within half a phase of the CLK edge that launches it, rising or falling.
 set_output_delay -clock CLK 0 [all_outputs]

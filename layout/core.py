@@ -15,8 +15,9 @@ METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 VIA3, METAL4 = (49, 0), (50, 0)
 TEXT = 25
 
-# Bitcell pitch along WL (x) and BL (y), tap row height, row supply width
-W, H = 3.19, 1.91
+# Bitcell pitch along WL (x) and BL (y), tap row height, row supply width. Each half of W holds
+# the 0.40 um pull-down, NW.d and NW.c (0.31 um each) and the pull-up's contacted diffusion.
+W, H = 3.39, 1.91
 TAP = 1.05
 SUPPLY = 3.2
 
@@ -36,61 +37,59 @@ def bitcell():
     degrees about the cell centre, so both halves match in every contact and neighbour."""
     half = [
         # NMOS column: VSS contact (shared with the row below), pull-down, q, access, BL contact
-        (ACTIV, 0.27, -0.15, 0.57, 1.295),
-        (ACTIV, 0.27, 1.295, 0.42, 1.565),
+        (ACTIV, 0.27, -0.15, 0.67, 1.295),
+        (ACTIV, 0.27, 1.295, 0.47, 1.565),
         (ACTIV, 0.27, 1.565, 0.57, H + 0.15),
         # pull-up: VDDR source, channel 0.15 wide, drain on q
-        (ACTIV, 1.19, 0.105, 1.49, 0.405),
-        (ACTIV, 1.265, 0.405, 1.415, 0.845),
-        (ACTIV, 1.19, 0.845, 1.49, 1.145),
+        (ACTIV, 1.29, 0.19, 1.59, 0.49),
+        (ACTIV, 1.365, 0.49, 1.515, 0.76),
+        (ACTIV, 1.29, 0.76, 1.59, 1.06),
         # gate of the q-side inverter (driven by qb), ending in a pad beside the qb-side pull-up
-        (GATPOLY, 0.09, 0.56, 1.085, 0.69),
-        (GATPOLY, 1.085, 0.475, 1.595, 0.775),
-        (GATPOLY, 1.595, 0.56, 2.08, 0.69),
-        (GATPOLY, 2.08, 0.475, 2.38, 0.775),
+        (GATPOLY, 0.09, 0.56, W - 1.21, 0.69),
+        (GATPOLY, W - 1.21, 0.475, W - 0.91, 0.775),
         # access gate, contacted on the cell edge together with the neighbour's
         (GATPOLY, -0.15, 1.28, 0.15, 1.58),
-        (GATPOLY, 0.15, 1.365, 0.60, 1.495),
+        (GATPOLY, 0.15, 1.365, 0.65, 1.495),
         cut(CONT, 0.42, 0),
-        cut(CONT, 0.42, 0.995),
+        cut(CONT, 0.42, 0.91),
         cut(CONT, 0.42, H),
         cut(CONT, 0, 1.43),
-        cut(CONT, 1.34, 0.255),
-        cut(CONT, 1.34, 0.995),
-        cut(CONT, 2.23, 0.625),
+        cut(CONT, 1.44, 0.34),
+        cut(CONT, 1.44, 0.91),
+        cut(CONT, W - 1.06, 0.625),
         # Metal1: VSS bar, BL pad, WL pad, q, VDDR pad
         (METAL1, -0.55, -0.105, 0.55, 0.105),
         (METAL1, 0.205, H - 0.105, 0.635, H + 0.105),
         (METAL1, -0.215, 1.325, 0.215, 1.535),
-        (METAL1, 0.29, 0.915, 1.47, 1.075),
-        (METAL1, 0.88, 1.075, 1.04, 1.415),
-        (METAL1, 1.125, 0.15, 1.555, 0.36),
+        (METAL1, 0.29, 0.83, 1.57, 0.99),
+        (METAL1, 0.98, 0.99, 1.14, 1.415),
+        (METAL1, 1.225, 0.235, 1.655, 0.445),
         cut(VIA1, 0, 0),
         cut(VIA1, 0.42, H),
         cut(VIA1, 0, 1.43),
-        cut(VIA1, 1.34, 0.255),
+        cut(VIA1, 1.44, 0.34),
         # Metal2: BL, pads for VSS, WL and VDDR
         (METAL2, 0.32, -0.2, 0.52, H + 0.2),
         (METAL2, -0.11, -0.33, 0.11, 0.33),
         (METAL2, -0.11, 0.81, 0.11, 1.575),
-        (METAL2, 1.19, 0.11, 1.49, 0.60),
+        (METAL2, 1.29, 0.11, 1.59, 0.60),
         cut(VIA2, 0, 0),
         cut(VIA2, 0, H / 2),
-        cut(VIA2, 1.34, 0.455),
+        cut(VIA2, 1.44, 0.455),
         # Metal3 pads for VSS and VDDR on their way to Metal4
         (METAL3, -0.3, -0.12, 0.3, 0.12),
-        (METAL3, 1.15, 0.265, 1.53, 0.645),
+        (METAL3, 1.25, 0.265, 1.63, 0.645),
         cut(VIA3, 0, 0),
-        cut(VIA3, 1.34, 0.455),
+        cut(VIA3, 1.44, 0.455),
         (METAL4, -0.15, -0.1, W + 0.15, 0.1),
-        (METAL4, 1.24, 0.31, 1.44, H / 2 + 0.1),
+        (METAL4, 1.34, 0.31, 1.54, H / 2 + 0.1),
     ]
     whole = [
         # WL on Metal3 and VDDR on Metal4, each one wire along the row's centre line
         (METAL3, -0.15, H / 2 - 0.1, W + 0.15, H / 2 + 0.1),
         (METAL4, -0.15, H / 2 - 0.1, W + 0.15, H / 2 + 0.1),
-        (NWELL, 0.88, -0.31, W - 0.88, H + 0.31),
-        (PSD, 0.92, -0.075, W - 0.92, H + 0.075),
+        (NWELL, 0.98, -0.31, W - 0.98, H + 0.31),
+        (PSD, 1.02, -0.075, W - 1.02, H + 0.075),
     ]
     cell = gdstk.Cell("bitcell")
     for layer, x0, y0, x1, y1 in half:
@@ -109,7 +108,7 @@ def rowsupply():
         # switch (W 1.5) under the diode (W 0.9), one strip from VSS up to VDDR
         (ACTIV, -1.50, -0.15, 0, 0.555),
         (ACTIV, -1.17, 0.555, -0.27, 1.105),
-        # header (W 0.6), VDD contact shared with the row below. The leg (W 0.15, L 0.35) climbs
+        # header (W 0.6), VDDH contact shared with the row below. The leg (W 0.15, L 0.35) climbs
         # out of the header's drain to its own VDD contact.
         (ACTIV, -2.72, -0.15, -2.12, 0.66),
         (ACTIV, -2.495, 0.66, -2.345, 1.21),
@@ -131,7 +130,8 @@ def rowsupply():
         cut(CONT, -2.125, 0.905),
         cut(CONT, -2.42, 1.36),
         (METAL1, -1.39, -0.105, 0, 0.105),
-        (METAL1, -2.525, -0.215, -2.315, 0.215),
+        # header source over to the VDDH strap
+        (METAL1, -2.55, -0.105, -1.65, 0.105),
         (METAL1, -SUPPLY, 0.135, -2.81, 0.375),
         # VDDR: header drain, leg gate, diode gate and drain
         (METAL1, -2.55, 0.43, -1.31, 0.59),
@@ -140,11 +140,12 @@ def rowsupply():
         (METAL1, -1.47, 0.85, -0.325, 1.06),
         # leg source onto the VDD strap
         (METAL1, -2.525, 1.215, -2.315, 1.65),
-        cut(VIA1, -2.42, 0),
+        cut(VIA1, -1.80, 0),
         cut(VIA1, -2.42, 1.36),
         cut(VIA1, -0.47, 0.955),
-        # Metal2: VDD and VSS straps along the column, VDDR up past the WL wire
+        # Metal2: VDD, VDDH and VSS straps along the column, VDDR up past the WL wire
         (METAL2, -2.52, -0.2, -2.32, H + 0.2),
+        (METAL2, -1.90, -0.2, -1.70, H + 0.2),
         (METAL2, -1.28, -0.2, -1.08, H + 0.2),
         (METAL2, -0.57, 0.81, -0.37, 1.585),
         cut(VIA2, -1.18, 0),
@@ -188,11 +189,11 @@ def tap():
     for entry in [
         (METAL2, -0.11, -0.70, 0.11, 0),
         (METAL2, W - 0.11, -0.70, W + 0.11, -0.04),
-        (NWELL, 0.88, -0.94, W - 0.88, 0),
-        (ACTIV, 1.12, -0.70, W - 1.12, -0.40),
-        cut(CONT, 1.34, -0.55),
-        cut(CONT, W - 1.34, -0.55),
-        (METAL1, 1.21, -0.66, W - 1.21, -0.44),
+        (NWELL, 0.98, -0.94, W - 0.98, 0),
+        (ACTIV, 1.22, -0.70, W - 1.22, -0.40),
+        cut(CONT, 1.44, -0.55),
+        cut(CONT, W - 1.44, -0.55),
+        (METAL1, 1.31, -0.66, W - 1.31, -0.44),
         cut(VIA1, W / 2, -0.55),
         (METAL2, W / 2 - 0.19, -0.74, W / 2 + 0.19, -0.36),
         cut(VIA2, W / 2, -0.55),
@@ -206,7 +207,8 @@ def tap():
 
 
 def tap_supply():
-    """The tap row under the row supplies: the n-well tie, and the VDD strap onto the VDD wire."""
+    """The tap row under the row supplies: the n-well tie, the VDD strap onto the VDD wire, and the
+    VDDH strap on to the column-circuit edge."""
     cell = gdstk.Cell("tap_supply")
     for entry in [
         (NWELL, -3.03, -0.94, -1.81, 0),
@@ -217,6 +219,7 @@ def tap_supply():
         cut(VIA1, -2.42, -0.55),
         (METAL2, -2.52, -0.74, -2.32, 0),
         cut(VIA2, -2.42, -0.55),
+        (METAL2, -1.90, -TAP, -1.70, 0),
         (METAL3, -SUPPLY, -0.65, 0, -0.45),
     ]:
         shape(cell, *entry)
@@ -253,7 +256,7 @@ def core():
             odd_column = column % 2 == 1
             place(top, cells["tap"], (column + odd_column) * W, y, odd_column, flip)
 
-    # Ports: bitlines at the column-circuit edge, WL and WA at the row-decoder edge
+    # Ports: bitlines and VDDH at the column-circuit edge, WL and WA at the row-decoder edge
     for column in range(COLUMNS):
         left, right = column * W + 0.42, (column + 1) * W - 0.42
         bl, blb = (right, left) if column % 2 else (left, right)
@@ -265,6 +268,7 @@ def core():
         label(top, METAL3, f"WL{row}", -SUPPLY + 0.1, base + sign * H / 2)
         label(top, METAL1, f"WA{row}", -SUPPLY + 0.1, base + sign * 0.255)
     label(top, METAL3, "VDD", -SUPPLY + 0.1, -0.55)
+    label(top, METAL2, "VDDH", -1.80, -TAP + 0.1)
     label(top, METAL3, "VSS", -1.3, 0)
     return top, cells
 

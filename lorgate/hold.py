@@ -9,7 +9,11 @@ from lorgate import waves
 BITS = 256
 WINDOW = 200e-9
 SETTLED = 1e-3
+
+# At idle every row rests at the retention bias, so a set cell's nodes are its row supply apart, and a
+# row supply must still be at least half of VDD
 SPLIT = 0.8
+RAIL_FLOOR = 0.5
 
 
 def window(time):
@@ -46,16 +50,25 @@ def storage_nets(table, prefix="xcore."):
 
 def check_cells(table, start, supply, prefix="xcore."):
     """Every cell holds the bench's checkerboard (q high where row + column is even) with |q - qb| of
-    at least SPLIT * VDD as the window opens."""
+    at least SPLIT times its row supply as the window opens, and every row supply is at least
+    RAIL_FLOOR * VDD."""
     time = table["time"]
     cells = storage_nets(table, prefix)
     if not cells:
         raise waves.WaveError("no cell in the table")
+    rails = {}
     for cell, names in sorted(cells.items()):
         place = re.fullmatch(r"xr(\d+)c(\d+)", cell)
+        row = int(place.group(1))
+        if row not in rails:
+            (rail,) = waves.need(table, f"v({prefix}vddr{row})")
+            rails[row] = float(np.interp(start, time, rail))
+            if rails[row] < RAIL_FLOOR * supply:
+                raise waves.WaveError(f"the supply of row {row} is at {rails[row]:.3f} V")
         q, qb = (np.interp(start, time, values) for values in waves.need(table, *names))
-        if abs(q - qb) < SPLIT * supply:
-            raise waves.WaveError(f"{cell} holds only {abs(q - qb):.3f} V between q and qb")
+        if abs(q - qb) < SPLIT * rails[row]:
+            raise waves.WaveError(f"{cell} holds only {abs(q - qb):.3f} V between q and qb on a "
+                                  f"{rails[row]:.3f} V row supply")
         if (q > qb) != (sum(map(int, place.groups())) % 2 == 0):
             raise waves.WaveError(f"{cell} holds {int(q > qb)}, not the checkerboard's {int(q <= qb)}")
     return len(cells)

@@ -1,8 +1,9 @@
 """Write-trip current I_W from the N-curves of one bitcell, plain and with the row supply lowered.
 
-The plain curve is a DC sweep (columns v(xcut_q), v(xcut_qb), i(vq), v(vddr)). The assisted curve is
-one transient a point, taken 2.5 ns into a write with VDDR from the row supply (columns q, qb, iq,
-vddr)."""
+Both curves are DC sweeps (columns v(xcut_q), v(xcut_qb), i(vq), v(vddr)): the plain one with the row
+supply holding VDDR at VDD, the assisted one with VDDR held at the level that the row supply reached
+2.5 ns after WA rose in a write transient of the same sample (columns time, v(wa), v(vddr)). The
+assisted table's VDDR must be that level, so a sweep held at another level fails."""
 
 import numpy as np
 
@@ -34,12 +35,12 @@ def curve(table, names=(Q, QB, CURRENT)):
     return q, qb, -current
 
 
-ASSIST = ("q", "qb", "iq")
+LEVEL_TOLERANCE = 1e-3
 
 
 def level_at_trip(table):
     """VDDR of the assisted curve where q crosses qb: the level that the sweep itself met."""
-    q, qb, vddr = waves.need(table, *ASSIST[:2], "vddr")
+    q, qb, vddr = waves.need(table, Q, QB, VDDR)
     trips = waves.crossings(q, q - qb, 0.0, rising=True)
     if trips.size == 0:
         raise waves.WaveError("q never crosses qb in the assisted curve")
@@ -62,15 +63,26 @@ def measure(folder):
     plain = waves.read(folder / "ncurve_plain.txt")
     assist = waves.read(folder / "ncurve_assist.txt")
     supply = float(plain[Q.lower()][-1])
-    reach = float(waves.need(assist, "q")[0][-1])
+    reach = float(waves.need(assist, Q)[0][-1])
     if abs(reach - supply) > 1e-3:
         raise waves.WaveError(f"the assisted curve ends at q = {reach:.3f} V, not at the supply {supply:.3f} V")
-    return {
-        "iw_assist_ua": 1e6 * write_trip(*curve(assist, ASSIST)),
-        "iw_plain_ua": 1e6 * write_trip(*curve(plain)),
-        "vddr_lowered_v": lowered_level(waves.read(folder / "ncurve_tran.txt"), supply),
-        "vddr_at_trip_v": level_at_trip(assist),
+    lowered = lowered_level(waves.read(folder / "ncurve_tran.txt"), supply)
+    held = level_at_trip(assist)
+    if abs(held - lowered) > LEVEL_TOLERANCE:
+        raise waves.WaveError(f"the assisted curve holds VDDR at {held:.4f} V, not at the write's level {lowered:.4f} V")
+    assisted = write_trip(*curve(assist))
+    plain_trip = write_trip(*curve(plain))
+    figures = {
+        "iw_assist_ua": 1e6 * assisted,
+        "iw_plain_ua": 1e6 * plain_trip,
+        "vddr_lowered_v": lowered,
+        "vddr_at_trip_v": held,
     }
+    # What the assist adds, as a share of the plain I_W. Where the plain curve does not write the share
+    # has no base, so the figure is left out and a row that reads it fails as unmeasured.
+    if plain_trip > 0:
+        figures["assist_gain_pct"] = 100.0 * (assisted / plain_trip - 1.0)
+    return figures
 
 
 if __name__ == "__main__":

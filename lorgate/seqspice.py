@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 STDCELL = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
-SEQUENCER_PORTS = "CLK RST_N CE WE PRE_N WLEN WAEN WEN RDEN".split()
+SEQUENCER_PORTS = "CLK RST_N CE WE PRE_N WLEN WAEN WEN RDEN BIAS".split()
 SUPPLIES = ("VDD", "VSS")
 
 

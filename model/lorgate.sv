@@ -26,11 +26,13 @@ module lorgate
     localparam int WORDS = 16;
     localparam int BITS = 16;
 
-    logic pre_n, wlen, waen, wen, rden;
+    logic pre_n, wlen, waen, wen, rden, bias;
 
+    // BIAS only moves the row supplies between VDD and the retention bias, and the rows are back at
+    // VDD within phase 0 (rowhold bench), so the model keeps no state for it
     sequencer seq (
         .CLK(CLK), .RST_N(RST_N), .CE(CE), .WE(WE),
-        .PRE_N(pre_n), .WLEN(wlen), .WAEN(waen), .WEN(wen), .RDEN(rden)
+        .PRE_N(pre_n), .WLEN(wlen), .WAEN(waen), .WEN(wen), .RDEN(rden), .BIAS(bias)
     );
 
     wire [3:0] address = {A3, A2, A1, A0};

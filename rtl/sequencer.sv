@@ -7,9 +7,12 @@
 // row supply has fallen by the time the wordline rises, and falls in the middle of phase 2, after the
 // wordline is off. It is the OR of a rising-edge flop (phase 0) and a falling-edge flop (middle of
 // phase 0 to middle of phase 2), which overlap, so it cannot glitch. With CE low nothing fires and
-// PRE_N stays high, so the bitlines float (retention).
+// PRE_N stays high, so the bitlines float (retention). BIAS is high for every count whose phase-0
+// edge found CE low, which turns the array header off so that the row supplies rest at the
+// retention bias. It falls with the phase-0 edge of an access, a phase before the wordline rises.
 //
-// Reset: RST_N is asynchronous and active low, and leaves every output in the retention state.
+// Reset: RST_N is asynchronous and active low, and leaves every output in the retention state
+// (BIAS high).
 // The counter resets to phase 3, so the first rising CLK edge after RST_N goes high is a phase-0
 // edge and samples CE and WE. RST_N must rise at least 0.5 ns before that edge (the flop's
 // recovery time, about 0.2 ns at 1.08 V, plus margin).
@@ -23,7 +26,8 @@ module sequencer (
     output logic WLEN,
     output logic WAEN,
     output logic WEN,
-    output logic RDEN
+    output logic RDEN,
+    output logic BIAS
 );
 
     logic [1:0] phase;
@@ -78,5 +82,11 @@ module sequencer (
     end
 
     assign WAEN = assist_early || assist_late;
+
+    // retention bias: set for the count that a phase-0 edge starts with CE low
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N)              BIAS <= 1'b1;
+        else if (phase == 2'd3)  BIAS <= !CE;
+    end
 
 endmodule

@@ -51,7 +51,7 @@ def test_sixteen_crossings():
 
 def test_all_passing(tmp_path):
     text, failures = crossings.table(write_values(tmp_path / "values.csv"), "the command")
-    assert failures == 0 and "All 240 figures pass." in text and "   the command" in text
+    assert failures == 0 and "All 272 figures pass." in text and "   the command" in text
 
 
 @pytest.mark.parametrize("vdd, corner, verdict", [(1.0, "ss_1v00_85", "fail"), (1.32, "ss_1v32_85", "pass")])
@@ -63,12 +63,12 @@ def test_bar_that_follows_vdd(tmp_path, vdd, corner, verdict):
     assert failures == (verdict == "fail")
 
 
-@pytest.mark.parametrize("name, value", [("macro_wl_before_sae", -5), ("macro_read_access", 4.01),
+@pytest.mark.parametrize("name, value", [("macro_wl_before_sae", -5), ("rowsupply_bias_kept", 15), ("macro_read_access", 4.01),
                                          ("sa_offset", -5.2), ("sa_offset", 5.2)])
 def test_a_figure_past_its_bar_fails(tmp_path, name, value):
     values = write_values(tmp_path / "values.csv", {(name, "fs_1v00_m40"): value})
     text, failures = crossings.table(values, "the command")
-    assert failures == 1 and "1 of 240 figures fail." in text
+    assert failures == 1 and "1 of 272 figures fail." in text
     assert result(text, name, "fs, 1.00 V, -40 C")[1] == "fail"
 
 

@@ -46,7 +46,40 @@ def test_measure_figures(tmp_path):
     assert figures["iw_assist_ua"] == pytest.approx(5.0, rel=0.02)
     assert figures["iw_plain_ua"] == pytest.approx(12.0, rel=0.02)
     assert figures["vddr_lowered_v"] == pytest.approx(0.6 + 0.4 * 0.0821, abs=2e-3)
-    assert figures["vddr_at_trip_v"] == pytest.approx(0.62, abs=1e-3)
+    assert figures["vddr_at_trip_v"] == pytest.approx(0.6328, abs=1e-4)
+    assert figures["assist_gain_pct"] == pytest.approx(100.0 * (5.0 / 12.0 - 1.0), abs=1.0)
+
+
+def rewrite_assist(tmp_path, row):
+    """The assisted case with each (q, qb, current, vddr) row passed through row."""
+    path = folder(tmp_path) / "ncurve_assist.txt"
+    table = waves.read(path)
+    names = ("v(xcut_q)", "v(xcut_qb)", "i(vq)", "v(vddr)")
+    lines = [" v-sweep " + " ".join(names)]
+    for values in zip(*(table[name] for name in names)):
+        q, qb, current, vddr = row(*values)
+        lines.append(f" {q} {q} {qb} {current} {vddr}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_assisted_curve_held_at_another_level_fails(tmp_path):
+    rewrite_assist(tmp_path, lambda q, qb, i, v: (q, qb, i, v - 0.0128))
+    with pytest.raises(waves.WaveError, match="not at the write's level"):
+        ncurve.measure(tmp_path)
+
+
+def test_plain_curve_that_does_not_write_has_no_gain(tmp_path):
+    path = folder(tmp_path) / "ncurve_plain.txt"
+    table = waves.read(path)
+    names = ("v(xcut_q)", "v(xcut_qb)", "i(vq)", "v(vddr)")
+    lines = [" v-sweep " + " ".join(names)]
+    for q, qb, current, vddr in zip(*(table[name] for name in names)):
+        lines.append(f" {q} {q} {qb} {abs(current)} {vddr}")
+    path.write_text("\n".join(lines) + "\n")
+    figures = ncurve.measure(tmp_path)
+    assert figures["iw_plain_ua"] < 0
+    assert figures["iw_assist_ua"] == pytest.approx(5.0, rel=0.02)
+    assert "assist_gain_pct" not in figures
 
 
 def test_assisted_curve_cut_short_fails(tmp_path):
@@ -58,10 +91,7 @@ def test_assisted_curve_cut_short_fails(tmp_path):
 
 
 def test_assisted_curve_without_trip_fails(tmp_path):
-    path = folder(tmp_path) / "ncurve_assist.txt"
-    table = waves.read(path)
-    lines = [" q qb iq vddr"] + [f" {q} {q + 0.1} {i} {v}" for q, i, v in zip(table["q"], table["iq"], table["vddr"])]
-    path.write_text("\n".join(lines) + "\n")
+    rewrite_assist(tmp_path, lambda q, qb, i, v: (q, q + 0.1, i, v))
     with pytest.raises(waves.WaveError, match="never crosses"):
         ncurve.measure(tmp_path)
 

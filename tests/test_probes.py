@@ -31,11 +31,12 @@ def probes(deck, prefix):
     return set(re.findall(r"v\(" + re.escape(prefix) + r"([\w.]+)\)", text))
 
 
-@pytest.mark.parametrize("deck, prefix", [("hold.sp", "xcore."), ("energy.sp", "xmem.xcore."),
-                                          ("corehold.sp", "xcore."), ("retention.sp", "xcore.")])
-def test_core_probes_exist_in_schematic_and_flat_core(deck, prefix):
+# 512 storage nets, and the idle benches also read the 16 row supplies
+@pytest.mark.parametrize("deck, prefix, count", [("hold.sp", "xcore.", 528), ("energy.sp", "xmem.xcore.", 512),
+                                                 ("corehold.sp", "xcore.", 528), ("retention.sp", "xcore.", 528)])
+def test_core_probes_exist_in_schematic_and_flat_core(deck, prefix, count):
     found = probes(deck, prefix)
-    assert len(found) == 512
+    assert len(found) == count
     assert found <= SCHEMATIC
     assert found <= FLAT
 

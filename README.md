@@ -15,12 +15,15 @@ mismatch.
   | sequencer |  WAEN   | rowdec |----------->| core                    |
   | kit cells |-------->|        |  WA0..15   | 16 x 16 bitcells        |
   +-----------+         +--------+----------->| 16 rowsupply, VDDR0..15 |
-     |  |  RDEN           ^    | RWL          +-------------------------+
-     |  |         RDONE_N |    v                   | BL0..15, BLB0..15
-     |  +-------------->+---------+                |
-     |                  | replica |--- SAE ---+    |
-     |                  +---------+           |    |
-     | PRE_N, WEN   D0..D15 --->+-------------|----v-------------+
+     |  |  |  RDEN        ^    | RWL     +--->|                         |
+     |  |  |      RDONE_N |    v         |    +-------------------------+
+     |  |  +------------>+---------+     |         | BL0..15, BLB0..15
+     |  |                | replica |--- SAE ---+   |
+     |  |                +---------+     |     |   |
+     |  |  BIAS   +-----------+  VDDH    |     |   |
+     |  +-------->| arrayhead |----------+     |   |
+     |            +-----------+                |   |
+     | PRE_N, WEN   D0..D15 --->+--------------|---v-------------+
      +------------------------->| 16 colio: precharge, equalize, |
      |                          | write drivers                  |
      |                          +--------------|-----------------+
@@ -40,8 +43,10 @@ after the phase-1 edge. A write's wordline falls at the phase-2 edge, and VDDR r
 the middle of phase 2. Phase 3 precharges. The first rising CLK edge after RST_N rises starts
 phase 0, and RST_N must rise at least 0.5 ns before it. A, D, CE and WE must be stable from 0.5 ns
 before the phase-0 edge to 1.0 ns after the phase-3 edge. With CE low the macro sits in retention:
-bitlines float, every WL and WA is low and every VDDR is at VDD. CLK is high for 40 % to 60 % of
-its period.
+bitlines float, every WL and WA is low, and the sequencer's BIAS turns the array header off, so
+every row rests at the retention bias, a leg's drop below VDD. The phase-0 edge of the next access
+turns the array header on, and every row is back at VDD a phase later, when the wordline rises.
+CLK is high for 40 % to 60 % of its period.
 
 The row supply differs from the first plan. The clamp diode sits on top, with its gate and drain
 on VDDR, and the switch (gate WA) below it with its source on VSS. With the switch on top, VDDR
@@ -49,7 +54,14 @@ did not drop at slow, 1.0 V, -40 C (see the design review). A weak PMOS diode fr
 gives the lowered level a DC point, so VDDR stays above 0.30 V however long WA is held high. The
 clamp (a 0.9 um diode over a 1.5 um switch) and WA from the phase-0 edge take VDDR below 0.7 VDD
 before the wordline rises, where a write's floating bitlines feed VDDR through the written cells.
-What the assist adds to the write margin of this cell is small (see the table of I_W below).
+The headers of the row supplies take their source from one rail, VDDH, which the array header
+connects to VDD while an access runs.
+
+The cell is sized for read stability: pull-down 0.40/0.13 um, access 0.20/0.13 um and pull-up
+0.15/0.13 um (W/L), drawn 3.39 um by 1.91 um. The strong pull-up raises the read SNM and fights the
+write at sf_cold, where the NMOS is weak against the PMOS, and there the assist restores what it
+takes from I_W. It also leaks three times what a pull-up at L = 0.30 um leaks, and the retention
+bias buys that back. `doc/cell_sizing.rst` records every sizing tried, with its figures.
 
 ## Ports
 
@@ -155,28 +167,27 @@ row decoder 417 nA, replica column 48 nA, column buffers 155 nA and the sequence
 and OR gate 21 nA to the sequencer. The periphery is built of the kit's standard devices and cells
 with no power gating.
 
-The write assist adds almost nothing here, and the cell writes without it inside the
-specification's whole range. The cell's pull-ups are long (L = 0.30 um), chosen for hold leakage,
-and are weak enough that the access device overpowers them unaided. Resizing the cell so that the
-assist carries the write waited until the whole specification was built, and has not been done.
-I_W from the nominal N-curve, on the schematic cell with the row's extracted VDDR wire, from
-`sim ncurve --corner C --samples 0` on commit 06fec3c's tree (slow at 0.9 V with `--at vdd=0.9`):
+The assist carries the write where the cell's strong pull-up fights it. I_W from the nominal
+N-curve, on the schematic cell with the row's extracted VDDR wire, from `sim ncurve --corner C
+--samples 0` on the tree of this change's code commit (slow at 0.9 V with `--at vdd=0.9`). With
+assist the curve is taken with VDDR held at the level that the row supply reaches 2.5 ns into a
+write of the same cell:
 
-| Corner | VDDR 2.5 ns into a write | VDDR at the trip point | I_W with assist | I_W without assist | Assist adds |
-|---|---|---|---|---|---|
-| slow (ss, 1.0 V, -40 C) | 0.539 V | 0.538 V | 31.89 uA | 31.79 uA | 0.3 % |
-| sf_cold (sf, 1.0 V, -40 C) | 0.519 V | 0.518 V | 37.89 uA | 37.38 uA | 1.4 % |
-| fast (ff, 1.32 V, 85 C) | 0.473 V | 0.448 V | 108.09 uA | 100.94 uA | 7.1 % |
-| slow at 0.9 V | 0.540 V | 0.539 V | 20.03 uA | 19.91 uA | 0.6 % |
-| typical (tt, 1.2 V, 27 C) | 0.495 V | 0.486 V | 74.17 uA | 71.88 uA | 3.2 % |
-| fs_hot (fs, 1.0 V, 85 C) | 0.402 V | 0.395 V | 49.78 uA | 49.64 uA | 0.3 % |
+| Corner | VDDR 2.5 ns into a write | I_W without assist | I_W with assist | Assist adds |
+|---|---|---|---|---|
+| sf_cold (sf, 1.0 V, -40 C) | 0.517 V | 30.84 uA | 35.38 uA | 14.7 % |
+| slow (ss, 1.0 V, -40 C) | 0.534 V | 29.71 uA | 29.94 uA | 0.8 % |
+| slow at 0.9 V | 0.534 V | 17.91 uA | 17.76 uA | -0.8 % |
+| fast (ff, 1.32 V, 85 C) | 0.490 V | 94.03 uA | 113.90 uA | 21.1 % |
+| typical (tt, 1.2 V, 27 C) | 0.497 V | 67.98 uA | 76.26 uA | 12.2 % |
+| fs_hot (fs, 1.0 V, 85 C) | 0.400 V | 47.19 uA | 48.22 uA | 2.2 % |
 
-At slow, sf_cold, fs_hot and slow at 0.9 V the assist adds under 1.5 % to I_W, nothing that
-matters: the trip point sits where the lowered VDDR changes the pull-up's current little. Only at
-fast and typical does it add 3 % to 7 %. The stronger clamp of the write path lowered VDDR by 40 mV
-to 100 mV and left every I_W as it was to the second decimal (37.92 to 37.89 uA at sf_cold), so
-below about 0.55 V this cell's pull-up no longer takes part at the trip point. The assist's level
-is checked by the project's row assist_level.
+At sf_cold, fast and typical the pull-up conducts at the trip point, and lowering its supply adds
+12 % to 21 % to I_W. At slow and fs_hot the weak PMOS barely conducts there, and the assist adds
+2 % or less; at slow, 0.9 V it takes 0.8 % away, because the lower supply also lowers the trip
+point (0.414 V against 0.427 V), where the access device carries less current. The cell still
+writes without the assist at every corner: the plain I_W is 30.84 uA at sf_cold against 37.38 uA
+for the cell landed before.
 
 A whole-row write through rowdec and colio on the extracted core is judged by the model's write
 run, from WL on to WA off. With WA from the middle of phase 0 and the first clamp, VDDR was still
@@ -312,7 +323,7 @@ signoff sim signoff/lorgate.toml model --corner slow
 
 | Path | Contents |
 |---|---|
-| cells/ | one block a file: bitcell, rowsupply, core (typed out by `gen_core.py`), rowdec, colio, sa, and the macro (typed out by `gen_lorgate.py`) |
+| cells/ | one block a file: bitcell, rowsupply, arrayhead, core (typed out by `gen_core.py`), rowdec, replica, colio, sa, and the macro (typed out by `gen_lorgate.py`) |
 | rtl/ | the sequencer in SystemVerilog and its Yosys script |
 | model/ | the real-number model of the macro in SystemVerilog |
 | flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow |
@@ -320,6 +331,6 @@ signoff sim signoff/lorgate.toml model --corner slow
 | layout/ | the core's layout, drawn by `core.py` with gdstk (`make layout` writes build/gds/core.gds), `plot.py` for the pictures in doc/, and `rules.py`, our own check of LU.b and the wide-metal spacing |
 | lorgate/ | measurements, stimulus generator, the sequencer netlist converter, and the model, seq_check and seq_flow benches |
 | sizing/ | sizing sweeps; `make leakage` and `make gmid` write the tables in doc/ |
-| doc/ | datasheet and its plots, design review, design notes, range crossings, leakage and gm/ID tables, layout pictures |
+| doc/ | datasheet and its plots, cell sizing, design review, design notes, range crossings, leakage and gm/ID tables, layout pictures |
 | signoff/ | sign-off configuration, the locked limits, and the open items |
 | tests/ | unit tests of the measurements and generators, with their inputs in tests/cases/ |
