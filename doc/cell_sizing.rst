@@ -109,6 +109,10 @@ I_W at sf_cold, and hold within the specification's 1.5 nA a bit. We chose B:
   schematic, and 1.329 nA on the extracted core with the landed bench, where the redrawn cell is
   3.39 um along WL (0.2 um wider, for the pull-down) by 1.91 um.
 
+CI on a clean clone of commit 1d4e62c, which landed B, gave the same figures for it: read SNM mean
+over sigma 18.4, I_W mean over sigma 9.70 at slow and 10.48 at sf_cold, the assist adding 14.7 % at
+sf_cold, and hold 1.329 nA a bit on the extracted core.
+
 The retention bias of cell B over 200 samples (biashold bench, a row at idle with the array
 header off): at fs_hot the rows rest at 0.699 to 0.761 V, every cell of every sample keeps its
 data, and the hold SNM there is 229 to 285 mV (mean over sigma 26).

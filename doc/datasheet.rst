@@ -11,13 +11,11 @@ at sf_cold, where the assist restores the write margin that they take (see `Writ
 the macro is idle every row rests a diode drop below VDD (the retention bias), which buys back the
 leakage of the strong pull-ups.
 
-The figures below name their run and their source. "CI" is ``bash .ci/run`` of 2026-12-26 on a
-clean clone of commit d9d4259, which ran ``signoff run`` on ``signoff/lorgate.toml`` and
-``signoff/core.toml`` and ended with SIGNOFF PASS on both. "Sim, write path" is ``signoff sim``
-of the bench at the corners it names, outside CI, on the working tree that became commit 06fec3c
-with the same cells and benches (WAEN from the phase-0 edge, the row supply's leg and stronger
-clamp), which changed those figures, and CI on a clean clone of commit 43b70fb repeated them.
-Every other figure is from CI on d9d4259, before that change.
+The figures below name their run and their source. "CI" is ``bash .ci/run`` of 2026-12-27 on a
+clean clone of commit 1d4e62c, which ran ``signoff run`` on ``signoff/lorgate.toml`` and
+``signoff/core.toml`` and ended with SIGNOFF PASS on both. "Sim" is ``signoff sim`` of the bench
+at the corners it names, outside CI, with the cells and benches of that commit unless it says
+otherwise.
 "Extracted core" means the drawn core, extracted by Magic with its wire
 capacitance (no wire resistance), inside a macro whose periphery is still its schematic.
 "Schematic" is a bench of schematic cells, and "model" the real-number model
@@ -36,13 +34,13 @@ Summary
    * - Process and devices
      - IHP SG13G2, sg13_lv MOS only
    * - Area
-     - 1,793 um2 for the drawn core (16 x 16 cells and 16 row supplies); the periphery is not drawn
+     - 1,898 um2 for the drawn core (16 x 16 cells and 16 row supplies); the periphery is not drawn
    * - Access
      - one read or write in four phases of a 400 MHz clock (10 ns)
    * - Supply and temperature
      - 1.0 V to 1.32 V, -40 C to 85 C
    * - Read access
-     - 3.38 ns at slow from the phase-1 CLK edge (specification: 4.0 ns)
+     - 3.40 ns at slow from the phase-1 CLK edge (specification: 4.0 ns)
 
 ::
 
@@ -217,76 +215,100 @@ The limits are the specification's.
      - Run
    * - write_trip, I_W with assist, 200 samples
      - sigma/mean at most 0.2
-     - 0.107 (mean over sigma 9.38), mean 32.33 uA
+     - 0.103 (mean over sigma 9.70), mean 29.98 uA
      - slow
      - schematic cell
      - CI
    * - I_W without assist, 200 samples (reported)
      - none
-     - mean 32.16 uA, sigma 3.44 uA
+     - mean 29.59 uA, sigma 3.39 uA (8.72)
      - slow
+     - schematic cell
+     - CI
+   * - cell_write_slow, I_W with assist (project)
+     - mean over sigma at least 9
+     - 9.70
+     - slow
+     - schematic cell
+     - CI
+   * - cell_write_sf_cold, I_W with assist (project)
+     - mean over sigma at least 9
+     - 10.48 (sigma over mean 0.0954)
+     - sf_cold
+     - schematic cell
+     - CI
+   * - assist_gain_sf_cold, what the assist adds to I_W (project)
+     - at least 10 %
+     - 14.7 %
+     - sf_cold
      - schematic cell
      - CI
    * - read_snm, 200 samples
      - sigma/mean at most 0.2
-     - 0.106 (mean over sigma 9.44), mean 118.5 mV
+     - 0.0543 (mean over sigma 18.4), mean 178.4 mV
+     - fast, 1.0 V
+     - schematic cell
+     - CI
+   * - cell_read_snm (project)
+     - mean over sigma at least 12
+     - 18.4
      - fast, 1.0 V
      - schematic cell
      - CI
    * - read_snm_sigma_typical (stretch)
      - at most 20 mV
-     - 12.4 mV
+     - 9.73 mV
      - typical
      - schematic cell
      - CI
    * - split_over_offset
      - at least 6
-     - 118.9 (903.8 mV over 7.60 mV)
+     - 119.8 (913.2 mV over 7.62 mV)
      - slow
      - split: extracted core; offset: schematic latch, 100 samples
      - CI
    * - read_access
      - at most 4.0 ns
-     - 3.38 ns
+     - 3.40 ns
      - slow
      - extracted core
      - CI
    * - model_read_access, model against transistors
      - at most 15 %
-     - 1.91 % to 3.05 %
+     - 1.69 % to 3.16 %
      - every corner
      - model and extracted core
-     - sim, write path
+     - CI
    * - model_circuit_access, WL rising to the last Q
      - at most 10 %
-     - 2.84 % to 3.53 %
+     - 2.24 % to 3.71 %
      - every corner
      - model and extracted core
-     - sim, write path
+     - CI
    * - model_bitline_split, slowest column at 30 % of VDD
      - at most 15 %
-     - 0.98 % to 4.57 %
+     - 0.30 % to 5.08 %
      - every corner
      - model and extracted core
-     - sim, write path
-   * - hold_leakage
+     - CI
+   * - hold_leakage, idle with the retention bias
      - at most 1.5 nA a bit
-     - 1.359 nA
+     - 1.329 nA
      - fast
      - extracted core
-     - sim, write path
+     - CI
    * - core_hold_leakage, core alone
      - at most 1.5 nA a bit
-     - 1.131 nA
+     - 1.099 nA
      - fast
      - extracted core
-     - sim, write path
+     - CI
    * - energy, one write and one read
      - at most 8 pJ
-     - 7.61 pJ
+     - 7.93 pJ
      - typical
      - extracted core
-     - sim, write path
+     - CI
    * - function_typical
      - 512 bits
      - 512
@@ -296,7 +318,7 @@ The limits are the specification's.
    * - function_corners
      - 512 bits
      - 512 at all ten points
-     - every corner, 1.0 V and 1.32 V
+     - every corner at 1.0 V and 1.32 V
      - extracted core
      - CI
    * - cell_vmin (stretch), 200 samples
@@ -307,61 +329,79 @@ The limits are the specification's.
      - CI
    * - assist_level, VDDR 2.5 ns into a write
      - 0.30 V to 0.70 V
-     - 0.402 V to 0.539 V
+     - 0.400 V to 0.534 V
      - every corner
      - schematic cell
-     - sim, write path
+     - CI
    * - write_vddr_min, least VDDR from WL on to WA off in a whole-row write
      - at least 0.30 V
-     - 0.336 V to 0.437 V
+     - 0.330 V to 0.434 V
      - every corner
      - model's write run, extracted core
-     - sim, write path
+     - CI
    * - write_vddr_max, greatest VDDR from WL on to WA off, share of VDD
      - at most 0.70
-     - 0.480 to 0.663
+     - 0.511 to 0.656
      - every corner
      - model's write run, extracted core
-     - sim, write path
+     - CI
    * - row_supply_dc_point, least VDDR with WA held high for 100 ns
      - at least 0.30 V
      - 0.368 V to 0.483 V
      - every corner
      - extracted core
-     - sim, write path
+     - CI
+   * - row_supply_wake, least VDDR of the unwritten rows a phase after BIAS falls, share of VDD (project)
+     - at least 0.95
+     - 0.989 (slow) to 1.000
+     - every corner
+     - extracted core
+     - CI
+   * - bias_keeps_data, cells of a row that keep their data at the retention bias, 200 samples (project)
+     - 16 in every sample
+     - 16 in all 200
+     - typical in CI; every corner in sim (below)
+     - schematic row
+     - CI
+   * - bias_hold_snm, hold SNM at the retention bias, 200 samples (project)
+     - mean over sigma at least 6
+     - 56.2 (sigma over mean 0.0178)
+     - typical in CI; every corner in sim (below)
+     - schematic row
+     - CI
    * - write_mismatch_sf_cold, 200 samples
      - every sample
      - 200 of 200
      - sf_cold
      - schematic column
-     - sim, write path
+     - CI
    * - read_wl_before_sae
      - at least 0 ps
-     - 158 ps to 525 ps
+     - 158 ps to 524 ps
      - every corner
      - extracted core
      - CI
    * - read_wl_before_sae_0v9
      - at least 0 ps
-     - 805 ps
+     - 804 ps
      - slow, 0.9 V
      - extracted core
      - CI
    * - read_wl_before_sae_duty, CLK high 40 % and 60 %
      - at least 0 ps
-     - 521 ps and 519 ps
+     - 533 ps and 528 ps
      - slow
      - extracted core
      - CI
    * - read_column_holds, least q - qb of the read columns after a read
      - at least 80 % of VDD
-     - 99.996 % to 100 %
+     - 99.99 % to 100.3 %
      - every corner
      - extracted core
      - CI
    * - read_precharge_before_wl
      - at least 0 ps
-     - 55.8 ps to 231 ps
+     - 58.5 ps to 229 ps
      - every corner
      - extracted core
      - CI
@@ -373,37 +413,37 @@ The limits are the specification's.
      - CI
    * - retention_leakage (stretch), whole macro
      - at most 1.5 nA a bit
-     - 6.01 nA, missed
+     - 6.40 nA, missed
      - fast
      - extracted core
      - CI
    * - logic_bench, failed checks
      - 0
      - 0
-     - logic
-     - model (the sequencer's RTL in it)
+     - typical
+     - model with the sequencer's RTL
      - CI
    * - logic_reset, unknown outputs
      - 0
      - 0
-     - logic
-     - model (the sequencer's RTL in it)
+     - typical
+     - model with the sequencer's RTL
      - CI
    * - flow_route, DRC violations
      - 0
      - 0
      - flow
-     - extracted layout of the routed sequencer
+     - routed sequencer
      - CI
    * - flow_slack_slow
      - at least 0 ns
-     - 0.077 ns
+     - 0.050 ns
      - kit slow Liberty
      - extracted layout of the routed sequencer
      - CI
    * - flow_slack_fast
      - at least 0 ns
-     - 0.184 ns
+     - 0.181 ns
      - kit fast Liberty
      - extracted layout of the routed sequencer
      - CI
@@ -414,14 +454,20 @@ The limits are the specification's.
      - extracted layout of the routed sequencer
      - CI
 
-The drawn core is clean in the kit's DRC and matches its schematic in LVS (1,600 devices, 66
-ports), and takes 1,793 um2 (``signoff run signoff/core.toml`` on commit 06fec3c's tree).
+The drawn core is clean in the kit's DRC and matches its schematic in LVS (1,600 devices, 67
+ports), and takes 1,898 um2 (``signoff run signoff/core.toml`` in CI). Project rows are the
+project's own, in ``signoff/lorgate.toml``. The two bias rows name no corner, so the sign-off ran
+their 200 samples at typical alone. ``signoff sim signoff/lorgate.toml biashold --corner
+typical,slow,fast,sf_cold,fs_hot --samples 200`` on commit 1d4e62c ran them at every corner: every
+cell of all 1,000 samples keeps its data, the rows rest at 0.699 V (fs_hot) to 1.139 V (fast),
+and the hold SNM there is 229 mV or more, mean over sigma 26.2 at fs_hot, 34.5 at slow and 52 to
+56 elsewhere.
 
 Read access by corner
 ---------------------
 
 The model bench runs the model through the read bench's accesses and compares it with one
-transistor read of the macro with the extracted core at the same corner, in CI on commit d9d4259.
+transistor read of the macro with the extracted core at the same corner, in CI on commit 1d4e62c.
 The access is timed from the phase-1 CLK edge to the last Q bit, the circuit part from the
 wordline's rise through 50 % to the last Q, and the split where the slowest column's split
 reaches 30 % of VDD.
@@ -437,35 +483,35 @@ reaches 30 % of VDD.
      - Circuit part
      - Split
    * - typical
-     - 1.59
-     - 1.56
-     - 1.83 %
-     - 2.58 %
-     - 3.72 %
-   * - slow
-     - 3.38
-     - 3.26
-     - 3.51 %
-     - 4.26 %
-     - 2.74 %
-   * - fast
-     - 1.13
-     - 1.10
-     - 2.53 %
-     - 3.52 %
-     - 4.86 %
-   * - sf_cold
-     - 2.52
-     - 2.45
+     - 1.60
+     - 1.58
+     - 1.69 %
+     - 2.24 %
      - 3.10 %
-     - 3.85 %
-     - 2.42 %
-   * - fs_hot
-     - 2.45
-     - 2.39
+   * - slow
+     - 3.40
+     - 3.30
+     - 3.16 %
+     - 3.71 %
+     - 0.95 %
+   * - fast
+     - 1.14
+     - 1.11
      - 2.46 %
-     - 3.14 %
-     - 3.06 %
+     - 3.43 %
+     - 5.08 %
+   * - sf_cold
+     - 2.55
+     - 2.47
+     - 2.88 %
+     - 3.36 %
+     - 0.30 %
+   * - fs_hot
+     - 2.49
+     - 2.42
+     - 2.78 %
+     - 3.49 %
+     - 0.78 %
 
 The read no longer waits for a clock edge before SAE, so the whole access is the circuit's, and
 the circuit part leaves out only the CLK pin to the wordline, which the model takes from its
@@ -539,27 +585,29 @@ Curves
 
    Butterfly of the nominal cell at fast, 1.0 V, 85 C, with WL and both bitlines at VDD.
    ``signoff sim signoff/lorgate.toml butterfly --corner fast --samples 0 --at vdd=1.0`` with the
-   cells and benches of commit 7b51e62 (schematic cell). ``make plots`` runs this and the next
+   cells and benches of commit 1d4e62c (schematic cell). ``make plots`` runs this and the next
    three benches and draws their plots with ``doc/plots.py``.
 
-.. figure:: ncurve_slow.png
+.. figure:: ncurve_sf_cold.png
 
-   N-curve of the nominal cell at slow, with VDDR at VDD and lowered by the row supply.
-   ``signoff sim signoff/lorgate.toml ncurve --corner slow --samples 0`` with the cells and benches
-   of commit 7b51e62 (schematic cell with the extracted row wire).
+   N-curve of the nominal cell at sf_cold, with VDDR at VDD and held at the level that the row
+   supply reaches 2.5 ns into a write. Without the assist the strong pull-up pulls the curve down
+   to its minimum past the trip point. ``signoff sim signoff/lorgate.toml ncurve --corner sf_cold
+   --samples 0`` with the cells and benches of commit 1d4e62c (schematic cell with the extracted
+   row wire).
 
 .. figure:: read_slow.png
 
    The timed read at slow: CLK, the wordline, RDONE_N from the replica column, one bitline pair,
    SAE and Q0, from the phase-1 edge. ``signoff sim signoff/lorgate.toml read --corner slow --at
-   vdd=1.0 --at clk_high=0.5`` with the cells and benches that commit d9d4259 holds (extracted
-   core).
+   vdd=1.0 --at clk_high=0.5`` on the working tree that became commit 1d4e62c, with the array
+   header still at 3 um (extracted core).
 
 .. figure:: retention_fast.png
 
-   Retention current of each block at fast, 1.32 V, 85 C, with CE low and CLK stopped.
-   The retention bench at fast in CI on commit d9d4259 (extracted core), the replica column
-   included.
+   Retention current of each block at fast, 1.32 V, 85 C, with CE low and CLK stopped, every row
+   at its retention bias. ``signoff sim signoff/lorgate.toml retention --corner fast`` with the
+   cells and benches of commit 1d4e62c (extracted core), the replica column included.
 
 .. figure:: core_layout.png
 
@@ -588,7 +636,7 @@ The cell is sized for read stability, and its pull-ups are at minimum length:
      - raises the read SNM and fights the write at sf_cold, where the assist restores I_W; its leakage is bought back by the retention bias
 
 The cell sizing page records every sizing tried. I_W from the nominal N-curve, ``signoff sim
-signoff/lorgate.toml ncurve --corner C --samples 0`` on the tree of this change's code commit
+signoff/lorgate.toml ncurve --corner C --samples 0`` with the cells and benches of commit 1d4e62c
 (schematic cell with the extracted row wire). With assist, VDDR is held at the level that the row
 supply reaches 2.5 ns into a write of the same cell:
 
@@ -642,8 +690,8 @@ A whole-row write through rowdec and colio on the extracted core is judged by th
 run, from WL on to WA off. As the wordline opens, each written cell's old high node is pulled up
 from its precharged bitline before the write driver has pulled that bitline down, and its pull-up
 feeds VDDR. With WA from the phase-0 edge and the clamp of a 0.9 um diode over a 1.5 um switch,
-VDDR stays between 0.336 V (fs_hot) and 0.663 VDD (slow) over that window (rows write_vddr_min
-and write_vddr_max, sim on commit 06fec3c's tree). With WA from the middle of phase 0 and the
+VDDR stays between 0.330 V (fs_hot) and 0.656 VDD (slow) over that window (rows write_vddr_min
+and write_vddr_max, CI). With WA from the middle of phase 0 and the
 first clamp it reached 0.815 VDD at slow.
 
 Planted faults
@@ -674,8 +722,8 @@ Each is a patch that sign-off applies to a copy of the project, and each is caug
      - one cell's pull-up source on VDD in the layout
      - LVS
 
-In CI on commit d9d4259 the clamp-diode fault left VDDR at 1.30 V 2.5 ns into a write at fast, the
-SAE-buffer fault read in 4.37 ns at slow, the RDEN-phase fault gave 502 failed checks and the
+In CI the clamp-diode fault left VDDR at 1.28 V 2.5 ns into a write at fast, the SAE-buffer fault
+read in 4.43 ns at slow, the RDEN-phase fault gave 502 failed checks and the
 WAEN-reset fault 19 outputs off the retention state in reset. The layout fault is planted by
 ``signoff/core.toml`` and fails its LVS.
 
@@ -693,10 +741,13 @@ Estimates and what was not run
   Its DRC count adds the detailed router's violations and the kit's KLayout deck on the final GDS
   without its density rules, which bind a whole chip after fill; the bare block fails all 15 of
   them. The flow's own LVS (``make lvs``) fails as installed and was not run.
-- The stretch row retention_leakage is missed: the whole macro draws 6.01 nA a bit at fast, most
-  of it in the periphery, which has no power gating.
+- The stretch row retention_leakage is missed: the whole macro draws 6.40 nA a bit at fast, most
+  of it in the periphery, which has no power gating. The core draws 281 nA of the 1,638 nA, with
+  every row at the retention bias.
 - The model holds at its corner's supply only. It does not model leakage, retention or
   mismatch.
-- The range crossings (``doc/crossings.rst``) predate the replica read and were not run again.
+- The range crossings (``doc/crossings.rst``) ran on the schematic blocks of commit 1d4e62c, with
+  a 3 um array header (the read does not wait on it): all 272 figures pass.
+- The two bias rows ran at typical alone in CI, and at every corner in the sim run given above.
 - The replica column is not drawn. Its wordline and bitline wires are the drawn core's
   extracted row and column wire, entered as capacitors.

@@ -694,6 +694,14 @@ cores. The read bench took 152 s to 195 s a point at its eight points, the model
 358 s, seq_flow 93 s, energy 162 s, retention 169 s and hold 30 s, each from its run folder's file
 times, and the four faults 336 s. Each bench's ``minutes`` sits above its longest run.
 
+In CI on a clean clone of commit 1d4e62c (2026-12-27), with the cell sized for read stability,
+the retention bias and the assisted N-curve as one DC sweep, CI took 6,165 s (103 minutes) and the
+spec check of ``signoff/lorgate.toml`` 5,862 s, against 6,664 s and 6,355 s on commit 43b70fb. The
+eleven macro transients took 2,650 s to 3,090 s each in two waves. The ncurve bench took 31
+CPU-minutes for 405 runs against 63 for 205, cellrw 101, the model bench 42, read 34 and the new
+biashold bench 7 for its 200 samples at typical; 765 CPU-minutes in all but the faults, which took
+230 s after the spec check.
+
 Step ceilings and tolerances
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

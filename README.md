@@ -79,80 +79,108 @@ bias buys that back. `doc/cell_sizing.rst` records every sizing tried, with its 
 ## Results
 
 Every figure below names its run. "CI" is `bash .ci/run` of 2026-12-27 on a clean clone of commit
-43b70fb, which ran `signoff run signoff/lorgate.toml` and `signoff run signoff/core.toml`; `sim`
+1d4e62c, which ran `signoff run signoff/lorgate.toml` and `signoff run signoff/core.toml`; `sim`
 stands for `signoff sim signoff/lorgate.toml` with the bench and corner that follow. The limits are
-the specification's, in `signoff/lorgate.limits.toml` and `signoff/core.limits.toml`. Corners:
-typical (tt, 1.2 V, 27 C), slow (ss, 1.0 V, -40 C), fast (ff, 1.32 V, 85 C), sf_cold (sf, 1.0 V,
--40 C) and fs_hot (fs, 1.0 V, 85 C). The datasheet, `doc/datasheet.rst`, carries the figures of the
-CI run on commit d9d4259, with those of the rows that the write path changed or added taken from
-`signoff sim` runs on the tree of commit 06fec3c, which CI on 43b70fb repeated.
+the specification's, in `signoff/lorgate.limits.toml` and `signoff/core.limits.toml`; rows marked
+"project" are the project's own, in `signoff/lorgate.toml`. Corners: typical (tt, 1.2 V, 27 C),
+slow (ss, 1.0 V, -40 C), fast (ff, 1.32 V, 85 C), sf_cold (sf, 1.0 V, -40 C) and fs_hot (fs, 1.0 V,
+85 C). The datasheet, `doc/datasheet.rst`, carries the figures of the same CI run.
 
-The write path (commit 06fec3c) moved some figures against CI on ade3eaa. The design moved hold
-(1.239 to 1.359 nA), core_hold (1.011 to 1.131 nA), energy (7.38 to 7.61 pJ), retention_leakage
-(6.01 to 6.21 nA), assist_level and the model's errors. The statistics of write_trip (mean over
-sigma 9.38 to 9.07) and read_snm (9.44 to 9.83) most likely moved with the random draws: both
-benches hold the row supply, whose new leg changes the order of every sample's mismatch draws, and
-the nominal I_W stayed at 31.79 uA without assist and 31.89 uA with it. The read rows moved by 20 ps
-at most (read_wl_before_sae_0v9, 805 to 785 ps).
+The cell sized for read stability and the retention bias moved these figures against CI on
+43b70fb. Read SNM went from 9.83 to 18.4 mean over sigma, write_trip from 9.07 to 9.70, and the
+assist now adds 14.7 % to I_W at sf_cold (was 1.4 %). Hold at fast went from 1.359 to 1.329 nA a
+bit with the bias (1.978 nA for this cell without it, on the schematic core), core_hold from 1.131
+to 1.099 nA, and energy from 7.61 to 7.93 pJ, 0.07 pJ under its limit: the wider access devices
+and the longer wordline load the read and write more. read_access rose from 3.37 to 3.40 ns at
+slow, and retention_leakage from 6.21 to 6.40 nA a bit (the core fell by 8 nA, the sequencer's
+BIAS flop added 38 nA and the replica column's larger cells 17 nA). flow_slack_slow fell from
+0.071 to 0.050 ns.
 
 The column "Source" says what was simulated. "Extracted core" is the drawn core
-(`layout/core.py`), extracted by Magic with its wire capacitance (825 fF, no wire resistance),
-inside a macro whose row decoder, column circuits, sense latches and sequencer are still their
-schematics; signoff's own table calls these rows "met on the schematic" for that reason.
-"Schematic cell" is a bench of one schematic cell (ncurve, butterfly) and "schematic column" one
-column of schematic cells with its column circuits and sense latch (cellrw); ncurve and cellrw add
+(`layout/core.py`), extracted by Magic with its wire capacitance (840 fF, no wire resistance),
+inside a macro whose row decoder, array header, column circuits, sense latches and sequencer are
+still their schematics; signoff's own table calls these rows "met on the schematic" for that
+reason. "Schematic cell" is a bench of one schematic cell (ncurve, butterfly), "schematic row"
+one row of schematic cells with its row supply (biashold), and "schematic column" one column of
+schematic cells with its column circuits and sense latch (cellrw); ncurve, biashold and cellrw add
 the extracted wire of the bitlines, wordline and row supply as capacitors. "Model" is the
-real-number model, `model/lorgate.sv`, with its parameters from block runs at the same corner. The
-logic rows run the sequencer's RTL inside the model in Icarus, and the flow rows read the routed
-sequencer with its extracted parasitics.
+real-number model, `model/lorgate.sv`, with its parameters from block runs at the same corner,
+which now take the new cell's read current and capacitances (21.7 uA and 19.6 fF of bitline at
+slow). The logic rows run the sequencer's RTL inside the model in Icarus, and the flow rows read
+the routed sequencer with its extracted parasitics.
 
 | Row | Corner | Limit | Figure | Source | Run |
 |---|---|---|---|---|---|
-| write_trip, I_W with assist, 200 samples | slow | sigma/mean 0.2 at most | 0.110 (mean over sigma 9.07), mean 31.99 uA | schematic cell | CI |
-| I_W without assist, 200 samples (reported) | slow | none | mean 31.84 uA, sigma 3.52 uA (9.04) | schematic cell | CI |
-| read_snm, 200 samples | fast, 1.0 V | sigma/mean 0.2 at most | 0.102 (mean over sigma 9.83), mean 118.6 mV | schematic cell | CI |
-| read_snm_sigma_typical (stretch) | typical | 20 mV at most | 12.0 mV | schematic cell | CI |
-| split_over_offset: bitline_split over latch_offset_sigma | slow | 6 at least | 897.5 mV over 7.62 mV (100 samples), 117.8 | split: extracted core; offset: schematic latch | CI |
-| read_access | slow | 4.0 ns at most | 3.37 ns | extracted core | CI |
-| hold_leakage | fast | 1.5 nA a bit at most | 1.359 nA | extracted core | CI |
-| core_hold_leakage (`signoff/core.toml`) | typical, slow, fast | 1.5 nA a bit at most | 1.131 nA at fast (0.018 typical, 0.0005 slow) | extracted core | CI |
-| energy, one write and one read | typical | 8 pJ at most | 7.61 pJ | extracted core | CI |
+| write_trip, I_W with assist, 200 samples | slow | sigma/mean 0.2 at most | 0.103 (mean over sigma 9.70), mean 29.98 uA | schematic cell | CI |
+| I_W without assist, 200 samples (reported) | slow | none | mean 29.59 uA, sigma 3.39 uA (8.72) | schematic cell | CI |
+| cell_write_slow (project), I_W with assist | slow | mean over sigma 9 at least | 9.70 | schematic cell | CI |
+| cell_write_sf_cold (project), I_W with assist | sf_cold | mean over sigma 9 at least | 10.48 | schematic cell | CI |
+| assist_gain_sf_cold (project), what the assist adds to the nominal I_W | sf_cold | 10 % at least | 14.7 % | schematic cell | CI |
+| read_snm, 200 samples | fast, 1.0 V | sigma/mean 0.2 at most | 0.0543 (mean over sigma 18.4), mean 178.4 mV | schematic cell | CI |
+| cell_read_snm (project) | fast, 1.0 V | mean over sigma 12 at least | 18.4 | schematic cell | CI |
+| read_snm_sigma_typical (stretch) | typical | 20 mV at most | 9.73 mV | schematic cell | CI |
+| split_over_offset: bitline_split over latch_offset_sigma | slow | 6 at least | 913.2 mV over 7.62 mV (100 samples), 119.8 | split: extracted core; offset: schematic latch | CI |
+| read_access | slow | 4.0 ns at most | 3.40 ns | extracted core | CI |
+| hold_leakage, idle with the retention bias | fast | 1.5 nA a bit at most | 1.329 nA | extracted core | CI |
+| core_hold_leakage (`signoff/core.toml`) | typical, slow, fast | 1.5 nA a bit at most | 1.099 nA at fast | extracted core | CI |
+| energy, one write and one read | typical | 8 pJ at most | 7.93 pJ | extracted core | CI |
 | function_typical | typical | 512 bits | 512 | extracted core | CI |
 | function_corners | every corner at 1.0 V and 1.32 V | 512 bits | 512 at all ten points | extracted core | CI |
 | cell_vmin (stretch), 200 samples | slow, 0.9 V | every sample | 200 of 200 | schematic column | CI |
-| assist_level, VDDR 2.5 ns into a write | every corner | 0.30 V to 0.70 V | 0.402 V (fs_hot) to 0.539 V (slow) | schematic cell | CI |
-| write_vddr_min, least VDDR from WL on to WA off in a whole-row write | every corner | 0.30 V at least | 0.336 V (fs_hot) to 0.437 V (fast) | model's write run, extracted core | CI |
-| write_vddr_max, greatest VDDR from WL on to WA off, share of VDD | every corner | 0.70 at most | 0.480 (fast) to 0.663 (slow) | model's write run, extracted core | CI |
+| assist_level, VDDR 2.5 ns into a write | every corner | 0.30 V to 0.70 V | 0.400 V (fs_hot) to 0.534 V (slow) | schematic cell | CI |
+| write_vddr_min, least VDDR from WL on to WA off in a whole-row write | every corner | 0.30 V at least | 0.330 V (fs_hot) to 0.434 V (typical) | model's write run, extracted core | CI |
+| write_vddr_max, greatest VDDR from WL on to WA off, share of VDD | every corner | 0.70 at most | 0.511 (fast) to 0.656 (slow) | model's write run, extracted core | CI |
 | row_supply_dc_point, least VDDR with WA held high for 100 ns | every corner | 0.30 V at least | 0.368 V (fs_hot) to 0.483 V (sf_cold) | extracted core | CI |
+| row_supply_wake (project), least VDDR of the unwritten rows a phase after BIAS falls, share of VDD | every corner | 0.95 at least | 0.989 (slow) to 1.000 (fast) | extracted core | CI |
+| bias_keeps_data (project), cells of a row that keep their data at the retention bias, 200 samples | typical (see below) | 16 in every sample | 16 in all 200 | schematic row | CI |
+| bias_hold_snm (project), hold SNM at the retention bias, 200 samples | typical (see below) | mean over sigma 6 at least | 56.2 | schematic row | CI |
 | write_mismatch_sf_cold, 200 samples | sf_cold | every sample | 200 of 200 | schematic column | CI |
-| read_wl_before_sae, WL off to SAE | every corner | 0 ps at least | 156 ps (fast) to 526 ps (slow) | extracted core | CI |
-| read_wl_before_sae_0v9 | slow, 0.9 V | 0 ps at least | 785 ps | extracted core | CI |
-| read_wl_before_sae_duty, CLK high 40 % and 60 % | slow | 0 ps at least | 527 ps and 525 ps | extracted core | CI |
-| read_column_holds, least q - qb of the read columns' 256 cells after a read | every corner | 80 % of VDD at least | 99.996 % (fast) to 100 % | extracted core | CI |
-| read_precharge_before_wl, precharge off to WL | every corner | 0 ps at least | 57.8 ps (fast) to 225 ps (slow) | extracted core | CI |
+| read_wl_before_sae, WL off to SAE | every corner | 0 ps at least | 158 ps (fast) to 524 ps (slow) | extracted core | CI |
+| read_wl_before_sae_0v9 | slow, 0.9 V | 0 ps at least | 804 ps | extracted core | CI |
+| read_wl_before_sae_duty, CLK high 40 % and 60 % | slow | 0 ps at least | 533 ps and 528 ps | extracted core | CI |
+| read_column_holds, least q - qb of the read columns' 256 cells after a read | every corner | 80 % of VDD at least | 99.99 % (fast) to 100.3 % | extracted core | CI |
+| read_precharge_before_wl, precharge off to WL | every corner | 0 ps at least | 58.5 ps (fast) to 229 ps (slow) | extracted core | CI |
 | cell_read_fs_hot, 200 samples | fs_hot | every sample | 200 of 200 | schematic column | CI |
-| retention_leakage (stretch), whole macro | fast | 1.5 nA a bit at most | 6.21 nA, **missed** | extracted core | CI |
-| model_read_access, model against transistors | every corner | 15 % at most | 1.91 % (typical) to 3.05 % (slow) | model and extracted core | CI |
-| model_circuit_access, WL rising to the last Q | every corner | 10 % at most | 2.84 % (typical) to 3.53 % (fs_hot) | model and extracted core | CI |
-| model_bitline_split, slowest column at 30 % of VDD | every corner | 15 % at most | 0.98 % (slow) to 4.57 % (typical) | model and extracted core | CI |
+| retention_leakage (stretch), whole macro | fast | 1.5 nA a bit at most | 6.40 nA, **missed** | extracted core | CI |
+| model_read_access, model against transistors | every corner | 15 % at most | 1.69 % (typical) to 3.16 % (slow) | model and extracted core | CI |
+| model_circuit_access, WL rising to the last Q | every corner | 10 % at most | 2.24 % (typical) to 3.71 % (slow) | model and extracted core | CI |
+| model_bitline_split, slowest column at 30 % of VDD | every corner | 15 % at most | 0.30 % (sf_cold) to 5.08 % (fast) | model and extracted core | CI |
 | logic_bench, failed checks | typical | 0 | 0 | model with the sequencer's RTL | CI |
 | logic_reset, unknown outputs after reset | typical | 0 | 0 | model with the sequencer's RTL | CI |
 | flow_route, DRC violations | flow | 0 | 0 | routed sequencer | CI |
-| flow_slack_slow, worst setup or hold slack | kit slow Liberty (1.08 V, 125 C) | 0 ns at least | 0.071 ns | routed sequencer, extracted | CI |
-| flow_slack_fast | kit fast Liberty (1.32 V, -40 C) | 0 ns at least | 0.184 ns | routed sequencer, extracted | CI |
+| flow_slack_slow, worst setup or hold slack | kit slow Liberty (1.08 V, 125 C) | 0 ns at least | 0.050 ns | routed sequencer, extracted | CI |
+| flow_slack_fast | kit fast Liberty (1.32 V, -40 C) | 0 ns at least | 0.181 ns | routed sequencer, extracted | CI |
 | flow_derate | flow | 5 % at least | 5 % | routed sequencer | CI |
 
+The two bias rows name no corner, and the sign-off runs a sampled row without corners at typical
+alone, so CI judged them there only. `sim biashold --corner typical,slow,fast,sf_cold,fs_hot
+--samples 200` on commit 1d4e62c ran them at every corner: every cell of all 1,000 samples keeps its
+data, the rows rest at 0.699 V (fs_hot) to 1.139 V (fast), and the hold SNM there is 229 mV or
+more, with mean over sigma 26.2 at fs_hot, 34.5 at slow and 52 to 56 elsewhere. The rows' corners
+are listed in `signoff/pending` until the configuration names them.
+
 The core itself (`signoff run signoff/core.toml` in CI) is clean in the kit's DRC, matches its
-schematic in LVS (1,600 devices, 66 ports), takes 1,793 um2, and its planted layout fault (one pull-
-up on VDD) fails LVS. The row supply's leg and its wider clamp added 16 devices and 13 um2, and 0.12
-nA a bit of hold leakage at fast. The leg has no voltage across it at idle, so that leakage comes
-from the larger clamp. In CI the clamp-diode fault of the row supply fails assist_level, a buf_1 in
-place of the SAE column buffer fails read_access (4.37 ns at slow), RDEN decoded from phase 0 alone
+schematic in LVS (1,600 devices, 67 ports with VDDH), takes 1,898 um2, and its planted layout fault
+(one pull-up on VDD) fails LVS. The cell sized for read stability is drawn 3.39 um along WL, 0.2 um
+wider than before for its 0.40 um pull-down, and the row supplies' headers meet on a VDDH strap
+along the column. Extraction of the redrawn core (`signoff run signoff/core.toml --only
+drc,lvs,pex` on commit 1d4e62c's layout) against the core before it:
+
+| Net | Redrawn core | Before |
+|---|---|---|
+| BL0 | 8.25 fF | 8.38 fF |
+| WL0 | 18.80 fF | 18.50 fF |
+| VDDR of row 0 | 21.59 fF | 21.28 fF |
+| VDDH | 10.31 fF | none |
+| all wiring | 839.5 fF | 825.5 fF |
+
+In CI the clamp-diode fault of the row supply fails assist_level (1.28 V at fast), a buf_1 in
+place of the SAE column buffer fails read_access (4.43 ns at slow), RDEN decoded from phase 0 alone
 fails logic_bench (502 failed checks), and the falling-edge WAEN flop without its reset fails
 logic_reset (19 outputs off the retention state in reset).
 
-The model's read access is within 3.1 % of the transistors' at every corner, the circuit's own
-part from the wordline's rise to the last Q within 3.6 %, and its bitline split within 4.6 %. A
+The model's read access is within 3.2 % of the transistors' at every corner, the circuit's own
+part from the wordline's rise to the last Q within 3.8 %, and its bitline split within 5.1 %. A
 model of typical constants missed all three at fast (design review, D5). The sequencer's flow
 slack comes from the kit's slow and fast Liberty, since the kit has none at 1.0 V, -40 C. Its DRC
 count adds the detailed router's violations and the kit's KLayout deck on the final GDS without
@@ -161,15 +189,14 @@ flow's own `make lvs` fails as installed and is not run.
 
 retention_leakage is the project's own stretch row, and it is missed. The specification's
 hold_leakage counts the core and its column circuits only, and is met. With CE low the whole macro
-draws 1,590 nA at fast, 85 C, 1.32 V: the core 289 nA, column circuits 58 nA, sense latches 308 nA,
-row decoder 417 nA, replica column 48 nA, column buffers 155 nA and the sequencer 315 nA (bench
-`retention` in CI). The write path's larger clamp added 31 nA to the core, and WAEN's second flop
-and OR gate 21 nA to the sequencer. The periphery is built of the kit's standard devices and cells
-with no power gating.
+draws 1,638 nA at fast, 85 C, 1.32 V: the core 281 nA with every row at the retention bias, column
+circuits 58 nA, sense latches 308 nA, row decoder 417 nA, replica column 65 nA, column buffers
+155 nA and the sequencer 353 nA (bench `retention` in CI). The periphery is built of the kit's
+standard devices and cells with no power gating.
 
 The assist carries the write where the cell's strong pull-up fights it. I_W from the nominal
 N-curve, on the schematic cell with the row's extracted VDDR wire, from `sim ncurve --corner C
---samples 0` on the tree of this change's code commit (slow at 0.9 V with `--at vdd=0.9`). With
+--samples 0` with the cells and benches of commit 1d4e62c (slow at 0.9 V with `--at vdd=0.9`). With
 assist the curve is taken with VDDR held at the level that the row supply reaches 2.5 ns into a
 write of the same cell:
 
@@ -194,57 +221,54 @@ run, from WL on to WA off. With WA from the middle of phase 0 and the first clam
 0.72 V at slow as the wordline rose, and then climbed to 0.815 V, because each written cell's old
 high node is pulled up from its precharged bitline before the write driver has pulled that bitline
 down, and its pull-up feeds VDDR. WA now rises with the phase-0 edge and the clamp is three times
-as strong, and the greatest VDDR is 0.663 VDD at slow and 0.651 VDD at sf_cold (rows
-write_vddr_min and write_vddr_max). The row supply's leg holds VDDR at 0.368 V or more (fs_hot)
+as strong, and the greatest VDDR is 0.656 VDD, at slow (rows write_vddr_min and write_vddr_max). The row supply's leg holds VDDR at 0.368 V or more (fs_hot)
 with WA held high for 100 ns, where it reached 0.206 V without the leg at fast (row
 row_supply_dc_point).
 
 Each block's shortest bench also ran once outside CI at the 16 crossings of the specification's
 ranges (ss, ff, sf and fs; 1.0 V and 1.32 V; -40 C and 85 C), on the schematic blocks of commit
-f6a85a6 with `make crossings CROSSING_JOBS=8`: all 240 figures pass (`doc/crossings.rst`). The
-tightest are a read access of 3.82 ns at ss, 1.0 V, -40 C (budget 4.0 ns) and a gap of 38.5 ps from
-precharge off to wordline on at ff, 1.32 V, -40 C. That run predates the replica read, and the
-crossings have not been run again since, so their read figures are those of the landed read.
+1d4e62c, with a 3 um array header that the read does not wait on, and `make crossings
+CROSSING_JOBS=6`: all 272 figures pass (`doc/crossings.rst`). The
+tightest are a read access of 3.41 ns at ss, 1.0 V, -40 C (budget 4.0 ns) and a gap of 51.5 ps from
+precharge off to wordline on at ff, 1.32 V, 85 C. At the retention bias every cell of the row keeps
+its data at every crossing, with a hold SNM of 269 mV or more.
 
-`signoff/pending`, which CI prints, holds what is not built yet: the separate header and switch
-controls that a retention bias needs and PRE_N held high in gated retention (design review P3 and
-P4), and the cell sized for read stability with the assist carrying its write, with its rows. None
-of them is a row that fails today. Every binding row is met. CI on 43b70fb ended with SIGNOFF PASS
-for both `signoff/lorgate.toml` and `signoff/core.toml`. The stretch row retention_leakage is
-missed, as above.
+`signoff/pending`, which CI prints, holds what is not built yet: PRE_N held high in gated
+retention (design review P4), and the five corners of the two bias rows (above). Neither is a row
+that fails today. Every binding row is met, and the
+project's rows for the cell sized for read stability are met (above). The stretch row
+retention_leakage is missed, as above.
 
-CI on 43b70fb took 6,664 s (111 minutes) on eight cores, which misses the aim of 70 minutes and sits
-inside the limit of 120. The spec check of `signoff/lorgate.toml` took 6,355 s and its four faults
-239 s after it, and `signoff/core.toml` ran beside it for about 4 minutes. The eleven macro
-transients took 2,640 s to 3,120 s each and ran in two waves, eight and then three, which alone hold
-CI near 110 minutes on this machine. The write path added the rowhold bench and cellrw's 200 samples
-at sf_cold (38 CPU-minutes), and measuring the model's write run in Python took 15 minutes out of
-the five model runs and 3 out of seq_check, which the two logic faults rerun, so the fault tail fell
-from 423 s to 239 s. The specification's aim of 30 minutes is out of reach while the eleven locked
-function transients run on the kit's PSP models, whose device evaluation is nine tenths of a
-transient (design review, P5). Each bench's minutes, summed over its runs from the run folders' file
-times:
+CI on 1d4e62c took 6,165 s (103 minutes) on eight cores, which misses the aim of 70 minutes and sits
+inside the limit of 120. The spec check of `signoff/lorgate.toml` took 5,862 s and its four faults
+230 s after it, and `signoff/core.toml` ran beside it for about 3 minutes. The eleven macro
+transients took 2,650 s to 3,090 s each and ran in two waves, eight and then three, which alone hold
+CI near 100 minutes on this machine. The assisted N-curve as one DC sweep at the held level, in
+place of a transient a point, halved the ncurve bench although it now also runs 200 samples at
+sf_cold, and that paid for the biashold bench. The specification's aim of 30 minutes is out of
+reach while the eleven locked function transients run on the kit's PSP models, whose device
+evaluation is nine tenths of a transient (design review, P5). Each bench's minutes, summed over its
+runs from the run folders' file times:
 
-| Bench | Runs | Minutes | In CI on ade3eaa |
+| Bench | Runs | Minutes | In CI on 43b70fb |
 |---|---|---|---|
-| macro | 11 | 535 | 530 |
-| cellrw | 600 | 109 | 71 (400 runs) |
-| ncurve | 205 | 63 | 55 |
-| model | 5 | 43 | 58 |
-| read | 8 | 35 | 33 |
-| the four faults | 12 | 25 | 19 |
-| butterfly | 400 | 6 | 5 |
+| macro | 11 | 518 | 535 |
+| cellrw | 600 | 101 | 109 |
+| model | 5 | 42 | 43 |
+| read | 8 | 34 | 35 |
+| ncurve | 405 | 31 | 63 (205 runs) |
+| biashold | 200 | 7 | not built |
+| butterfly | 400 | 6 | 6 |
 | offset | 100 | 6 | 6 |
-| rowhold | 5 | 5 | not built |
-| energy | 1 | 5 | 4 |
-| seq_check | 1 | 4 | 7 |
-| corehold (`signoff/core.toml`) | 3 | 3 | 2 |
-| seq_flow, retention, hold | 1 each | 5 together | 4 together |
-| all | | 841 | 793 |
+| rowhold | 5 | 5 | 5 |
+| energy | 1 | 5 | 5 |
+| seq_check | 1 | 4 | 4 |
+| corehold (`signoff/core.toml`) | 3 | 2 | 3 |
+| seq_flow, retention, hold | 1 each | 4 together | 5 together |
+| all but the faults | | 765 | 816 |
 
-The design review's section on run time records the settings behind these times with their
-measurements, and the budget for the benches that the cell sizing and retention will add. CI now
-has about 9 minutes left under its limit on this machine, so those benches must come with savings.
+The bias rows at every corner will add about 24 CPU-minutes of biashold samples (four more
+corners at about 6 CPU-minutes each, from the sim run above).
 
 ## Set-up and use
 
@@ -266,7 +290,7 @@ into `build/gds/core.gds`. It stops at once with a message when `PDK_ROOT` does 
 `ihp-sg13g2`.
 
 A new user starts with the unit tests of the measurements, the generators and the model's
-parsers. They take about 40 seconds and run no transistor simulation:
+parsers. They take about a minute and run no transistor simulation:
 
 ```
 make test
@@ -292,7 +316,8 @@ One bench runs alone with `signoff sim signoff/lorgate.toml BENCH --corner C -j 
 time. A bench runs at every `at` point of the rows that read it, so `--at vdd=1.0 --at clk_high=0.5`
 keeps the read bench at one point. On one core, each on a quiet machine or beside a few other
 simulations: read about 4 minutes a point, energy about 3 minutes, retention about 1 minute,
-hold under a minute, cellrw about 10 seconds a sample, ncurve about 12 seconds a sample, the model
+hold under a minute, cellrw about 10 seconds a sample, ncurve about 6 seconds a sample, biashold
+about 2 seconds a sample, the model
 bench about 10 minutes a corner (block runs, the model in Icarus and one transistor read),
 seq_check about 7 minutes and seq_flow about 2 minutes.
 
