@@ -154,10 +154,10 @@ def retention():
 
 
 def rowhold():
-    """The rows from the retention bias into a write of row 0 whose WA0 is then held high for 100 ns,
-    every wordline low and the bitlines precharged as in phase 0. BIAS falls with WA0 rising, as at
-    the phase-0 edge of a write after an idle stretch. A clock that stops or stretches in a write
-    leaves WA high like this."""
+    """The rows from idle, below their retention bias, into a write of row 0 whose WA0 is then held
+    high for 100 ns, every wordline low and the bitlines precharged as in phase 0. BIAS falls with WA0
+    rising, as at the phase-0 edge of a write after an idle stretch. A clock that stops or stretches in
+    a write leaves WA high like this."""
     rails = " ".join(f"v(xcore.vddr{row})" for row in range(ROWS))
     lines = ["* rowhold: the rows woken from the retention bias, and row 0's supply held lowered for 100 ns",
              "* with WA0 high and every wordline low",

@@ -12,15 +12,14 @@ class WaveError(Exception):
     """A table is missing, garbled or lacks a signal that a measurement needs."""
 
 
-def read(path, least=2):
-    """{name: array} of one wrdata table, with at least least rows. The first column is the scale (time
-    or the swept source); an operating point is one row."""
+def read(path):
+    """{name: array} of one wrdata table. The first column is the scale (time or the swept source)."""
     path = Path(path)
     if not path.is_file():
         raise WaveError(f"{path}: no such table")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < least + 1:
-        raise WaveError(f"{path}: fewer than {least} rows of data")
+    if len(lines) < 3:
+        raise WaveError(f"{path}: fewer than two rows of data")
     names = lines[0]
     for number, line in enumerate(lines[1:], start=2):
         if len(line) != len(names):

@@ -79,13 +79,3 @@ def test_main_fails_without_a_folder(tmp_path, monkeypatch):
             waves.main(lambda folder: {"x": 1.0}, argv)
         assert stop.value.code == 1
 
-
-def test_one_row_is_read_only_where_asked(tmp_path):
-    path = tmp_path / "point.txt"
-    path.write_text(" vdd v(vddr)\n 1.32 1.12\n")
-    with pytest.raises(waves.WaveError, match="fewer than 2 rows"):
-        waves.read(path)
-    assert waves.read(path, least=1)["v(vddr)"][0] == pytest.approx(1.12)
-    path.write_text(" vdd v(vddr)\n")
-    with pytest.raises(waves.WaveError, match="fewer than 1 rows"):
-        waves.read(path, least=1)
