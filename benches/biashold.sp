@@ -3,8 +3,8 @@
 * off, and every bitline floating. The array header's own leakage into VDDH, which would raise the
 * bias, is left out. A source on VDDR steps it down from VDD with every cell holding its data, and
 * the bias is where that source carries no current, the leg feeding exactly what the row leaks. An
-* operating point with VDDR floating can land on a cell's unstable midpoint, so none is used. The
-* butterfly of the cell under test is then taken with WL low and VDDR held at the bias.
+* operating point with VDDR floating can land on a cell's unstable midpoint, so the one operating
+* point is taken with VDDR held at VDD. The butterfly of the cell under test is then taken with WL low and VDDR held at the bias.
 
 vdd vdd 0 {vdd}
 xsupply 0 vddrs vddh vdd 0 rowsupply

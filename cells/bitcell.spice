@@ -11,7 +11,7 @@
 * bought back by the retention bias (cell sizing table in the design documents).
 
 * pull-down: W = 0.40 at minimum length. Against the 0.20 access device it gives read SNM mean over
-* sigma of 18 at fast, 1.0 V, 85 C; 0.30 gave 12 with a 0.15 access device
+* sigma of 18 at fast, 1.0 V, 85 C; 0.30 gave 12.7 with a 0.15 access device
 xpd1 q qb VSS VSS sg13_lv_nmos w=0.40u l=0.13u ad=0.128p pd=1.075u as=0.224p ps=1.52u
 xpd2 qb q VSS VSS sg13_lv_nmos w=0.40u l=0.13u ad=0.128p pd=1.075u as=0.224p ps=1.52u
 
