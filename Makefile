@@ -12,7 +12,7 @@ all: build
 KIT = $(PDK_ROOT)/ihp-sg13g2
 
 # Generated netlists and stimulus
-build: kit cells/core.spice cells/lorgate.spice benches/hold.sp benches/corehold.sp benches/rowhold.sp benches/energy.sp benches/retention.sp build/seq/sequencer.spice stimulus layout
+build: kit cells/core.spice cells/lorgate.spice benches/hold.sp benches/corehold.sp benches/rowhold.sp benches/energy.sp benches/retention.sp build/seq/sequencer.spice kitcells stimulus layout
 
 cells/core.spice: cells/gen_core.py
 	$(PYTHON) cells/gen_core.py > $@
@@ -41,6 +41,11 @@ build/seq/sequencer.spice: rtl/sequencer.sv rtl/synth.ys lorgate/seqspice.py
 kit:
 	@if [ -z "$(PDK_ROOT)" ] || [ ! -d "$(KIT)/libs.ref/sg13g2_stdcell/lib" ]; then \
 	  echo "Error: PDK_ROOT must name the folder that holds ihp-sg13g2 (now '$(PDK_ROOT)')" >&2; exit 1; fi
+
+# Every kit cell of the macro must be simulated from the kit's extracted layout
+.PHONY: kitcells
+kitcells: cells/lorgate.spice build/seq/sequencer.spice
+	$(PYTHON) -m lorgate.kitcells signoff/lorgate.toml $^
 
 .PHONY: stimulus
 stimulus:
