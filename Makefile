@@ -42,10 +42,11 @@ kit:
 	@if [ -z "$(PDK_ROOT)" ] || [ ! -d "$(KIT)/libs.ref/sg13g2_stdcell/lib" ]; then \
 	  echo "Error: PDK_ROOT must name the folder that holds ihp-sg13g2 (now '$(PDK_ROOT)')" >&2; exit 1; fi
 
-# Every kit cell of the macro must be simulated from the kit's extracted layout
+# Every kit cell of the macro must be simulated from the kit's extracted layout, and given to the
+# command benches that hold the macro
 .PHONY: kitcells
 kitcells: cells/lorgate.spice build/seq/sequencer.spice
-	$(PYTHON) -m lorgate.kitcells signoff/lorgate.toml $^
+	$(PYTHON) -m lorgate.kitcells signoff/lorgate.toml $^ --bench model --bench seq_check
 
 .PHONY: stimulus
 stimulus:

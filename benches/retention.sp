@@ -61,7 +61,7 @@ xload13 qload13 Q13 vdddrv 0 sg13g2_inv_1
 xload14 qload14 Q14 vdddrv 0 sg13g2_inv_1
 xload15 qload15 Q15 vdddrv 0 sg13g2_inv_1
 
-* sequencer, every output but WAEN straight from a flop
+* sequencer: PRE_N, WLEN and BIAS straight from flops, WEN, RDEN and WAEN from gates
 xseq CLK RST_N CE WE pre_n_seq wlen waen wen_seq rden bias vddseq VSS sequencer
 
 * array header: the rail of the row supplies' headers, off at idle (retention bias)

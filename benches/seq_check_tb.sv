@@ -190,8 +190,9 @@ module seq_check_tb;
                 if (outputs[i] !== want[i])
                     fail($sformatf("%s is %b in the %s half of phase %0d of %s, expected %b", names[i], outputs[i],
                                    half, phase, access, want[i]));
-            if (running && dut.seq.phase !== 2'(phase))
-                fail($sformatf("the sequencer counts phase %0d where the access is in phase %0d", dut.seq.phase, phase));
+            // the sequencer counts in Gray code
+            if (running && dut.seq.phase !== 2'(phase ^ (phase >> 1)))
+                fail($sformatf("the sequencer counts %b where the access is in phase %0d", dut.seq.phase, phase));
         end
     end
 

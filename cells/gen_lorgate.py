@@ -32,7 +32,7 @@ def blocks(supply=None):
     supply = supply or {}
     vdd = {block: supply.get(block, "VDD")
            for block in ("sequencer", "rowdec", "replica", "core", "buffers", "colio", "sa")}
-    lines = ["* sequencer, every output but WAEN straight from a flop",
+    lines = ["* sequencer: PRE_N, WLEN and BIAS straight from flops, WEN, RDEN and WAEN from gates",
              f"xseq CLK RST_N CE WE pre_n_seq wlen waen wen_seq rden bias {vdd['sequencer']} VSS sequencer", ""]
 
     lines += ["* array header: the rail of the row supplies' headers, off at idle (retention bias)",

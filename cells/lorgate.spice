@@ -1,7 +1,7 @@
 * lorgate: typed out by cells/gen_lorgate.py, do not edit
 .subckt lorgate CLK RST_N CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
 
-* sequencer, every output but WAEN straight from a flop
+* sequencer: PRE_N, WLEN and BIAS straight from flops, WEN, RDEN and WAEN from gates
 xseq CLK RST_N CE WE pre_n_seq wlen waen wen_seq rden bias VDD VSS sequencer
 
 * array header: the rail of the row supplies' headers, off at idle (retention bias)

@@ -218,6 +218,40 @@ A new flop brought kit cells that the block runs did not list
    the model and seq_check benches list the kit cells that their decks may use. Fix: both cells
    are listed.
 
+The sequencer's flops took the energy row over its limit
+   The kit's plain SPICE of a standard cell has its junction areas but none of its wiring, and the
+   synthesized sequencer carries no wire load. With the macro's kit cells simulated from the kit's
+   own layout, extracted (``parasitics = "c"`` on each in the configuration), a write and a read
+   took 8.276 pJ at typical against 8 pJ (``signoff sim signoff/lorgate.toml energy --corner
+   typical`` on commit d997ed8), where CI had measured 7.93 pJ with the plain SPICE. Most of the
+   sequencer's share went to its eleven flops, one for every phase output, each clocked on every
+   400 MHz edge at about 0.03 pJ a cycle whether its data moved or not. Fix: a Gray-code phase
+   counter, whose every edge moves one bit, so that outputs decoded from it and from the access
+   flops can't glitch, and flops of their own only for PRE_N and WLEN, which order the precharge,
+   the wordline and the read. Eight flops are left. ``make build`` now stops when a kit cell of
+   the macro is not simulated from its layout, or is not given to the model and seq_check benches.
+
+   Three forms ran with the same benches on the working tree (energy at typical, the read bench
+   at its eight points, kit cells extracted), and the form before them with the energy bench and
+   the read bench at slow:
+
+   ===============================  =====  =========  ==================  ====================
+   Form                             Flops  Energy     Read access, slow   PRE_N off to WL, least
+   ===============================  =====  =========  ==================  ====================
+   before, commit d997ed8           11     8.276 pJ   3.38 ns             not run
+   every phase output decoded       6      6.448 pJ   3.74 ns             73 ps (fast)
+   WLEN from its own flop           7      6.772 pJ   3.39 ns             -71 to -29 ps
+   PRE_N and WLEN from flops        8      7.505 pJ   3.39 ns             42 ps (fast)
+   ===============================  =====  =========  ==================  ====================
+
+   Decoding WLEN put two gates into the read's path and added 0.36 ns to the access at slow.
+   Decoding PRE_N as well released the precharge after the wordline had risen, at every point of
+   the read bench. The built form draws 0.30 pJ more in the sense latches than the seven-flop one
+   (a copy of the energy deck with each block on its own supply): at the read's phase-3 edge its
+   PRE_N restarts the precharge about 380 ps before SAE falls at typical, against 140 ps with
+   PRE_N decoded. The eleven-flop form drew about as much in that phase (1.73 pJ against
+   1.79 pJ), so that overlap is the next lever for energy.
+
 Hold leakage
 ------------
 

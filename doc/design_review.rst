@@ -82,8 +82,8 @@ First review
    * - R8
      - Control distribution is 0.1 to 0.2 ns over budget at slow.
      - minor
-     - Every sequencer output comes from a flop, SAE has its own buffer, and WLEN and WAEN are
-       buffered inside the row decoder.
+     - PRE_N and WLEN come from flops of their own, SAE has its own buffer, and WLEN and WAEN
+       are buffered inside the row decoder.
      - The read bench prints wl_ns, sae_ns and q_ns at slow. They are recorded against the
        budget below.
    * - R9
@@ -634,6 +634,25 @@ simulation. None of it is built yet, so no case has a test.
      - One arc simulation is timed first, Liberty is delivered only at corners whose check fits
        CI, and each corner left out is a pending row.
      - not built yet
+
+Review of the resized cell, the write path and the retention bias
+------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 10 30 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W4
+     - Energy sat 0.9 % under its limit on the kit's plain SPICE, and took 8.28 pJ against 8 pJ
+       with the kit cells' layout capacitance.
+     - serious
+     - A Gray-code counter and decoded outputs leave eight of eleven flops.
+     - Row energy, kit cells extracted.
 
 Run time (R9)
 -------------

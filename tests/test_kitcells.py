@@ -18,7 +18,23 @@ def test_all_listed(capsys):
 def test_cell_without_layout_fails(capsys):
     assert kitcells.main([str(CASES / "kitcells_plain.toml"), MACRO]) == 1
     error = capsys.readouterr().err
+    assert "not simulated from their layout" in error
     assert "sg13g2_inv_1" in error and "sg13g2_buf_8" not in error
+
+
+def test_bench_given_every_cell(capsys):
+    assert kitcells.main([str(CASES / "kitcells_listed.toml"), MACRO, "--bench", "model"]) == 0
+
+
+def test_bench_short_of_a_cell_fails(capsys):
+    assert kitcells.main([str(CASES / "kitcells_listed.toml"), MACRO, "--bench", "model", "--bench", "short"]) == 1
+    error = capsys.readouterr().err
+    assert "not given to the bench short: sg13g2_inv_1" in error and "bench model" not in error
+
+
+def test_unknown_bench_fails(capsys):
+    assert kitcells.main([str(CASES / "kitcells_listed.toml"), MACRO, "--bench", "nobench"]) == 1
+    assert "no bench nobench" in capsys.readouterr().err
 
 
 def test_missing_netlist_fails(tmp_path, capsys):
