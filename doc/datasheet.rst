@@ -98,6 +98,8 @@ and the rows are back at VDD a phase later, when the wordline rises. CLK may sto
      - supply
      - core supply, 1.0 V to 1.32 V
 
+Every figure in this datasheet assumes each Q loaded by one sg13g2_inv_1, as in every bench.
+
 The first rising CLK edge after RST_N rises is a phase-0 edge. Reset leaves the sequencer in
 retention; it does not define Q, which keeps the state of its output latches until the first
 read.
@@ -139,8 +141,7 @@ Access timing
     WEN, write   ___________________________/~~~~~~~~~~~\________________________________
     VDDR, write  ~~~~~~~~~~~~~~~~~~~~~~~\_______________________/~~~~~~~~~~~~~~~~~~~~~~~~
 
-The inputs change 1.5 ns before the phase-0 edge in the benches and are held until 1.0 ns after the
-phase-3 edge. PRE_N is drawn for an idle access next. The read's WL, SAE and Q are drawn at slow
+PRE_N is drawn for an idle access next. The read's WL, SAE and Q are drawn at slow
 (ss, 1.0 V, -40 C) and move with the corner, because the replica column times them from the
 phase-1 edge alone. The diagram is not to scale.
 
@@ -155,7 +156,7 @@ phase-1 edge alone. The diagram is not to scale.
      - 2.5 ns
      - one access in four phases, 100 MHz
    * - A, D, CE, WE setup to the phase-0 edge
-     - 0.5 ns
+     - 1.5 ns
      - minimum
    * - A, D, CE, WE hold after the phase-3 edge
      - 1.0 ns
@@ -166,6 +167,12 @@ phase-1 edge alone. The diagram is not to scale.
    * - Read access, phase-1 edge to Q
      - 4.0 ns
      - maximum, at slow
+
+Setup and hold leave the inputs one time in each access to change, 1.0 ns after the phase-3 edge,
+which is 1.5 ns before the next phase-0 edge. Every bench changes them there, and the function and
+read rows hold with that timing. A setup of 0.5 ns is not enough at slow (ss, 1.0 V, -40 C), where
+a write whose WE rises that late is taken as a read. The sequencer's flow times its inputs with
+0.5 ns of setup at the kit's slow Liberty (1.08 V, 125 C), which is not the macro's input timing.
 
 Operating range
 ---------------
@@ -303,7 +310,7 @@ The limits are the specification's.
      - fast
      - extracted core
      - CI
-   * - energy, one write and one read
+   * - energy, one write and one read, each Q loaded by one sg13g2_inv_1, as in every bench
      - at most 8 pJ
      - 7.93 pJ
      - typical

@@ -75,8 +75,8 @@ First review
    * - R7
      - Address hold to the end of phase 3 and set-up 0.5 ns before phase 0 are the same instant.
      - minor
-     - A, D, CE and WE are stable from 0.5 ns before the phase-0 edge to 1.0 ns after the
-       phase-3 edge. The stimulus changes them 1.5 ns before each access.
+     - A, D, CE and WE are stable from 1.5 ns before the phase-0 edge to 1.0 ns after the
+       phase-3 edge, and the stimulus changes them between the two. 0.5 ns fails at slow.
      - ``tests/test_stimulus.py`` checks the window for every access. The same tests on a copy
        with every change moved one phase late failed.
    * - R8

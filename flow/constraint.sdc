@@ -8,8 +8,10 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # inputs
-# CE and WE must be stable from 0.5 ns before the phase-0 edge to 1.0 ns after the phase-3 edge, so
-# they move only between 1.0 ns and 2.0 ns after a rising CLK edge. We hold RST_N to the same window.
+# The flow times CE, WE and RST_N as moving between 1.0 ns and 2.0 ns after a rising CLK edge, at the
+# kit's Liberty. That window is the flops' at 1.08 V, 125 C, not the macro's input timing: on
+# transistors a setup of 0.5 ns fails at slow (ss, 1.0 V, -40 C), and the datasheet gives the 1.5 ns
+# that every bench holds at every corner.
 set inputs [get_ports {CE WE RST_N}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
 set_input_delay -clock CLK -max 2.0 $inputs

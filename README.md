@@ -41,8 +41,11 @@ latches once the replica wordline is low. So SAE can't rise while a read wordlin
 the supply, the temperature or the CLK duty cycle, and Q updates 1.1 ns (fast) to 3.4 ns (slow)
 after the phase-1 edge. A write's wordline falls at the phase-2 edge, and VDDR returns to VDD in
 the middle of phase 2. Phase 3 precharges. The first rising CLK edge after RST_N rises starts
-phase 0, and RST_N must rise at least 0.5 ns before it. A, D, CE and WE must be stable from 0.5 ns
-before the phase-0 edge to 1.0 ns after the phase-3 edge. With CE low the macro sits in retention:
+phase 0, and RST_N must rise at least 0.5 ns before it. A, D, CE and WE must be stable from 1.5 ns
+before the phase-0 edge to 1.0 ns after the phase-3 edge, so at 400 MHz they change once an
+access, 1.0 ns after its phase-3 edge, as every bench changes them. A setup of 0.5 ns is not
+enough at slow (ss, 1.0 V, -40 C), where a write whose WE rises that late is taken as a read.
+With CE low the macro sits in retention:
 bitlines float, every WL and WA is low, and the sequencer's BIAS turns the array header off, so
 every row rests at the retention bias, a leg's drop below VDD. The phase-0 edge of the next access
 turns the array header on, and every row is back at VDD a phase later, when the wordline rises.
@@ -75,6 +78,8 @@ bias buys that back. `doc/cell_sizing.rst` records every sizing tried, with its 
 | D0..D15 | in | write data |
 | Q0..Q15 | out | read data, held between reads |
 | VDD, VSS | supply | 1.0 V to 1.32 V |
+
+Every figure below assumes each Q loaded by one sg13g2_inv_1, as in every bench.
 
 ## Results
 
@@ -123,7 +128,7 @@ the routed sequencer with its extracted parasitics.
 | read_access | slow | 4.0 ns at most | 3.40 ns | extracted core | CI |
 | hold_leakage, idle with the retention bias | fast | 1.5 nA a bit at most | 1.329 nA | extracted core | CI |
 | core_hold_leakage (`signoff/core.toml`) | typical, slow, fast | 1.5 nA a bit at most | 1.099 nA at fast | extracted core | CI |
-| energy, one write and one read | typical | 8 pJ at most | 7.93 pJ | extracted core | CI |
+| energy, one write and one read, each Q loaded by one sg13g2_inv_1, as in every bench | typical | 8 pJ at most | 7.93 pJ | extracted core | CI |
 | function_typical | typical | 512 bits | 512 | extracted core | CI |
 | function_corners | every corner at 1.0 V and 1.32 V | 512 bits | 512 at all ten points | extracted core | CI |
 | cell_vmin (stretch), 200 samples | slow, 0.9 V | every sample | 200 of 200 | schematic column | CI |
