@@ -224,68 +224,68 @@ sa         fs, 1.00 V, -40 C  SAE to Q falling at 50 % (ns)                     
 sa         fs, 1.00 V, 85 C   SAE to Q falling at 50 % (ns)                                      at most 0.5                     0.209     pass
 sa         fs, 1.32 V, -40 C  SAE to Q falling at 50 % (ns)                                      at most 0.5                     0.1083    pass
 sa         fs, 1.32 V, 85 C   SAE to Q falling at 50 % (ns)                                      at most 0.5                     0.1189    pass
-sequencer  ss, 1.00 V, -40 C  first accesses of the macro: read access (ns)                      at most 4                       3.409     pass
-sequencer  ss, 1.00 V, 85 C   first accesses of the macro: read access (ns)                      at most 4                       3.208     pass
-sequencer  ss, 1.32 V, -40 C  first accesses of the macro: read access (ns)                      at most 4                       1.529     pass
-sequencer  ss, 1.32 V, 85 C   first accesses of the macro: read access (ns)                      at most 4                       1.669     pass
-sequencer  ff, 1.00 V, -40 C  first accesses of the macro: read access (ns)                      at most 4                       1.972     pass
-sequencer  ff, 1.00 V, 85 C   first accesses of the macro: read access (ns)                      at most 4                       1.874     pass
-sequencer  ff, 1.32 V, -40 C  first accesses of the macro: read access (ns)                      at most 4                       1.058     pass
-sequencer  ff, 1.32 V, 85 C   first accesses of the macro: read access (ns)                      at most 4                       1.142     pass
-sequencer  sf, 1.00 V, -40 C  first accesses of the macro: read access (ns)                      at most 4                       2.557     pass
-sequencer  sf, 1.00 V, 85 C   first accesses of the macro: read access (ns)                      at most 4                       2.393     pass
-sequencer  sf, 1.32 V, -40 C  first accesses of the macro: read access (ns)                      at most 4                       1.265     pass
-sequencer  sf, 1.32 V, 85 C   first accesses of the macro: read access (ns)                      at most 4                       1.36      pass
-sequencer  fs, 1.00 V, -40 C  first accesses of the macro: read access (ns)                      at most 4                       2.633     pass
-sequencer  fs, 1.00 V, 85 C   first accesses of the macro: read access (ns)                      at most 4                       2.496     pass
-sequencer  fs, 1.32 V, -40 C  first accesses of the macro: read access (ns)                      at most 4                       1.309     pass
-sequencer  fs, 1.32 V, 85 C   first accesses of the macro: read access (ns)                      at most 4                       1.403     pass
-sequencer  ss, 1.00 V, -40 C  WL off (10 %) to SAE on (10 %) (ps)                                at least 0                      589.9     pass
-sequencer  ss, 1.00 V, 85 C   WL off (10 %) to SAE on (10 %) (ps)                                at least 0                      554.8     pass
-sequencer  ss, 1.32 V, -40 C  WL off (10 %) to SAE on (10 %) (ps)                                at least 0                      269.2     pass
-sequencer  ss, 1.32 V, 85 C   WL off (10 %) to SAE on (10 %) (ps)                                at least 0                      295.5     pass
-sequencer  ff, 1.00 V, -40 C  WL off (10 %) to SAE on (10 %) (ps)                                at least 0                      361.7     pass
-sequencer  ff, 1.00 V, 85 C   WL off (10 %) to SAE on (10 %) (ps)                                at least 0                      335.9     pass
-sequencer  ff, 1.32 V, -40 C  WL off (10 %) to SAE on (10 %) (ps)                                at least 0                      188       pass
-sequencer  ff, 1.32 V, 85 C   WL off (10 %) to SAE on (10 %) (ps)                                at least 0                      194.3     pass
-sequencer  sf, 1.00 V, -40 C  WL off (10 %) to SAE on (10 %) (ps)                                at least 0                      461       pass
-sequencer  sf, 1.00 V, 85 C   WL off (10 %) to SAE on (10 %) (ps)                                at least 0                      421.9     pass
-sequencer  sf, 1.32 V, -40 C  WL off (10 %) to SAE on (10 %) (ps)                                at least 0                      225.1     pass
-sequencer  sf, 1.32 V, 85 C   WL off (10 %) to SAE on (10 %) (ps)                                at least 0                      232.4     pass
-sequencer  fs, 1.00 V, -40 C  WL off (10 %) to SAE on (10 %) (ps)                                at least 0                      477.1     pass
-sequencer  fs, 1.00 V, 85 C   WL off (10 %) to SAE on (10 %) (ps)                                at least 0                      445.3     pass
-sequencer  fs, 1.32 V, -40 C  WL off (10 %) to SAE on (10 %) (ps)                                at least 0                      232.9     pass
-sequencer  fs, 1.32 V, 85 C   WL off (10 %) to SAE on (10 %) (ps)                                at least 0                      248.4     pass
-sequencer  ss, 1.00 V, -40 C  PRE_N off (0.85 VDD) to WL on (0.15 VDD) (ps)                      at least 0                      216.1     pass
-sequencer  ss, 1.00 V, 85 C   PRE_N off (0.85 VDD) to WL on (0.15 VDD) (ps)                      at least 0                      184       pass
-sequencer  ss, 1.32 V, -40 C  PRE_N off (0.85 VDD) to WL on (0.15 VDD) (ps)                      at least 0                      92.69     pass
-sequencer  ss, 1.32 V, 85 C   PRE_N off (0.85 VDD) to WL on (0.15 VDD) (ps)                      at least 0                      92.39     pass
-sequencer  ff, 1.00 V, -40 C  PRE_N off (0.85 VDD) to WL on (0.15 VDD) (ps)                      at least 0                      112.8     pass
-sequencer  ff, 1.00 V, 85 C   PRE_N off (0.85 VDD) to WL on (0.15 VDD) (ps)                      at least 0                      90.79     pass
-sequencer  ff, 1.32 V, -40 C  PRE_N off (0.85 VDD) to WL on (0.15 VDD) (ps)                      at least 0                      51.58     pass
-sequencer  ff, 1.32 V, 85 C   PRE_N off (0.85 VDD) to WL on (0.15 VDD) (ps)                      at least 0                      51.51     pass
-sequencer  sf, 1.00 V, -40 C  PRE_N off (0.85 VDD) to WL on (0.15 VDD) (ps)                      at least 0                      138.3     pass
-sequencer  sf, 1.00 V, 85 C   PRE_N off (0.85 VDD) to WL on (0.15 VDD) (ps)                      at least 0                      116.6     pass
-sequencer  sf, 1.32 V, -40 C  PRE_N off (0.85 VDD) to WL on (0.15 VDD) (ps)                      at least 0                      66.07     pass
-sequencer  sf, 1.32 V, 85 C   PRE_N off (0.85 VDD) to WL on (0.15 VDD) (ps)                      at least 0                      68.21     pass
-sequencer  fs, 1.00 V, -40 C  PRE_N off (0.85 VDD) to WL on (0.15 VDD) (ps)                      at least 0                      170.1     pass
-sequencer  fs, 1.00 V, 85 C   PRE_N off (0.85 VDD) to WL on (0.15 VDD) (ps)                      at least 0                      142.1     pass
-sequencer  fs, 1.32 V, -40 C  PRE_N off (0.85 VDD) to WL on (0.15 VDD) (ps)                      at least 0                      74.04     pass
-sequencer  fs, 1.32 V, 85 C   PRE_N off (0.85 VDD) to WL on (0.15 VDD) (ps)                      at least 0                      70.97     pass
-sequencer  ss, 1.00 V, -40 C  bitline split at SAE (mV)                                          at least 56                     1064      pass
-sequencer  ss, 1.00 V, 85 C   bitline split at SAE (mV)                                          at least 56                     1052      pass
-sequencer  ss, 1.32 V, -40 C  bitline split at SAE (mV)                                          at least 56                     1413      pass
-sequencer  ss, 1.32 V, 85 C   bitline split at SAE (mV)                                          at least 56                     1380      pass
-sequencer  ff, 1.00 V, -40 C  bitline split at SAE (mV)                                          at least 56                     1067      pass
-sequencer  ff, 1.00 V, 85 C   bitline split at SAE (mV)                                          at least 56                     1043      pass
-sequencer  ff, 1.32 V, -40 C  bitline split at SAE (mV)                                          at least 56                     1384      pass
-sequencer  ff, 1.32 V, 85 C   bitline split at SAE (mV)                                          at least 56                     1350      pass
-sequencer  sf, 1.00 V, -40 C  bitline split at SAE (mV)                                          at least 56                     1066      pass
-sequencer  sf, 1.00 V, 85 C   bitline split at SAE (mV)                                          at least 56                     1047      pass
-sequencer  sf, 1.32 V, -40 C  bitline split at SAE (mV)                                          at least 56                     1412      pass
-sequencer  sf, 1.32 V, 85 C   bitline split at SAE (mV)                                          at least 56                     1392      pass
+sequencer  ss, 1.00 V, -40 C  first accesses of the macro: read access (ns)                      at most 4                       3.428     pass
+sequencer  ss, 1.00 V, 85 C   first accesses of the macro: read access (ns)                      at most 4                       3.207     pass
+sequencer  ss, 1.32 V, -40 C  first accesses of the macro: read access (ns)                      at most 4                       1.526     pass
+sequencer  ss, 1.32 V, 85 C   first accesses of the macro: read access (ns)                      at most 4                       1.66      pass
+sequencer  ff, 1.00 V, -40 C  first accesses of the macro: read access (ns)                      at most 4                       1.965     pass
+sequencer  ff, 1.00 V, 85 C   first accesses of the macro: read access (ns)                      at most 4                       1.88      pass
+sequencer  ff, 1.32 V, -40 C  first accesses of the macro: read access (ns)                      at most 4                       1.062     pass
+sequencer  ff, 1.32 V, 85 C   first accesses of the macro: read access (ns)                      at most 4                       1.143     pass
+sequencer  sf, 1.00 V, -40 C  first accesses of the macro: read access (ns)                      at most 4                       2.57      pass
+sequencer  sf, 1.00 V, 85 C   first accesses of the macro: read access (ns)                      at most 4                       2.407     pass
+sequencer  sf, 1.32 V, -40 C  first accesses of the macro: read access (ns)                      at most 4                       1.268     pass
+sequencer  sf, 1.32 V, 85 C   first accesses of the macro: read access (ns)                      at most 4                       1.354     pass
+sequencer  fs, 1.00 V, -40 C  first accesses of the macro: read access (ns)                      at most 4                       2.638     pass
+sequencer  fs, 1.00 V, 85 C   first accesses of the macro: read access (ns)                      at most 4                       2.498     pass
+sequencer  fs, 1.32 V, -40 C  first accesses of the macro: read access (ns)                      at most 4                       1.31      pass
+sequencer  fs, 1.32 V, 85 C   first accesses of the macro: read access (ns)                      at most 4                       1.407     pass
+sequencer  ss, 1.00 V, -40 C  WL off (10 %) to SAE on (10 %) (ps)                                at least 0                      602.2     pass
+sequencer  ss, 1.00 V, 85 C   WL off (10 %) to SAE on (10 %) (ps)                                at least 0                      553.7     pass
+sequencer  ss, 1.32 V, -40 C  WL off (10 %) to SAE on (10 %) (ps)                                at least 0                      267.9     pass
+sequencer  ss, 1.32 V, 85 C   WL off (10 %) to SAE on (10 %) (ps)                                at least 0                      289       pass
+sequencer  ff, 1.00 V, -40 C  WL off (10 %) to SAE on (10 %) (ps)                                at least 0                      359.7     pass
+sequencer  ff, 1.00 V, 85 C   WL off (10 %) to SAE on (10 %) (ps)                                at least 0                      337       pass
+sequencer  ff, 1.32 V, -40 C  WL off (10 %) to SAE on (10 %) (ps)                                at least 0                      189.4     pass
+sequencer  ff, 1.32 V, 85 C   WL off (10 %) to SAE on (10 %) (ps)                                at least 0                      197.7     pass
+sequencer  sf, 1.00 V, -40 C  WL off (10 %) to SAE on (10 %) (ps)                                at least 0                      460.7     pass
+sequencer  sf, 1.00 V, 85 C   WL off (10 %) to SAE on (10 %) (ps)                                at least 0                      420.8     pass
+sequencer  sf, 1.32 V, -40 C  WL off (10 %) to SAE on (10 %) (ps)                                at least 0                      224.8     pass
+sequencer  sf, 1.32 V, 85 C   WL off (10 %) to SAE on (10 %) (ps)                                at least 0                      234.2     pass
+sequencer  fs, 1.00 V, -40 C  WL off (10 %) to SAE on (10 %) (ps)                                at least 0                      475.4     pass
+sequencer  fs, 1.00 V, 85 C   WL off (10 %) to SAE on (10 %) (ps)                                at least 0                      437.8     pass
+sequencer  fs, 1.32 V, -40 C  WL off (10 %) to SAE on (10 %) (ps)                                at least 0                      234.1     pass
+sequencer  fs, 1.32 V, 85 C   WL off (10 %) to SAE on (10 %) (ps)                                at least 0                      247       pass
+sequencer  ss, 1.00 V, -40 C  PRE_N off (0.85 VDD) to WL on (0.15 VDD) (ps)                      at least 0                      227.9     pass
+sequencer  ss, 1.00 V, 85 C   PRE_N off (0.85 VDD) to WL on (0.15 VDD) (ps)                      at least 0                      202.1     pass
+sequencer  ss, 1.32 V, -40 C  PRE_N off (0.85 VDD) to WL on (0.15 VDD) (ps)                      at least 0                      101       pass
+sequencer  ss, 1.32 V, 85 C   PRE_N off (0.85 VDD) to WL on (0.15 VDD) (ps)                      at least 0                      100.8     pass
+sequencer  ff, 1.00 V, -40 C  PRE_N off (0.85 VDD) to WL on (0.15 VDD) (ps)                      at least 0                      116.7     pass
+sequencer  ff, 1.00 V, 85 C   PRE_N off (0.85 VDD) to WL on (0.15 VDD) (ps)                      at least 0                      102       pass
+sequencer  ff, 1.32 V, -40 C  PRE_N off (0.85 VDD) to WL on (0.15 VDD) (ps)                      at least 0                      60.08     pass
+sequencer  ff, 1.32 V, 85 C   PRE_N off (0.85 VDD) to WL on (0.15 VDD) (ps)                      at least 0                      54.3      pass
+sequencer  sf, 1.00 V, -40 C  PRE_N off (0.85 VDD) to WL on (0.15 VDD) (ps)                      at least 0                      149.6     pass
+sequencer  sf, 1.00 V, 85 C   PRE_N off (0.85 VDD) to WL on (0.15 VDD) (ps)                      at least 0                      142.4     pass
+sequencer  sf, 1.32 V, -40 C  PRE_N off (0.85 VDD) to WL on (0.15 VDD) (ps)                      at least 0                      74        pass
+sequencer  sf, 1.32 V, 85 C   PRE_N off (0.85 VDD) to WL on (0.15 VDD) (ps)                      at least 0                      71.83     pass
+sequencer  fs, 1.00 V, -40 C  PRE_N off (0.85 VDD) to WL on (0.15 VDD) (ps)                      at least 0                      178.5     pass
+sequencer  fs, 1.00 V, 85 C   PRE_N off (0.85 VDD) to WL on (0.15 VDD) (ps)                      at least 0                      155.8     pass
+sequencer  fs, 1.32 V, -40 C  PRE_N off (0.85 VDD) to WL on (0.15 VDD) (ps)                      at least 0                      83.17     pass
+sequencer  fs, 1.32 V, 85 C   PRE_N off (0.85 VDD) to WL on (0.15 VDD) (ps)                      at least 0                      77.11     pass
+sequencer  ss, 1.00 V, -40 C  bitline split at SAE (mV)                                          at least 56                     1065      pass
+sequencer  ss, 1.00 V, 85 C   bitline split at SAE (mV)                                          at least 56                     1050      pass
+sequencer  ss, 1.32 V, -40 C  bitline split at SAE (mV)                                          at least 56                     1415      pass
+sequencer  ss, 1.32 V, 85 C   bitline split at SAE (mV)                                          at least 56                     1384      pass
+sequencer  ff, 1.00 V, -40 C  bitline split at SAE (mV)                                          at least 56                     1069      pass
+sequencer  ff, 1.00 V, 85 C   bitline split at SAE (mV)                                          at least 56                     1040      pass
+sequencer  ff, 1.32 V, -40 C  bitline split at SAE (mV)                                          at least 56                     1387      pass
+sequencer  ff, 1.32 V, 85 C   bitline split at SAE (mV)                                          at least 56                     1338      pass
+sequencer  sf, 1.00 V, -40 C  bitline split at SAE (mV)                                          at least 56                     1067      pass
+sequencer  sf, 1.00 V, 85 C   bitline split at SAE (mV)                                          at least 56                     1052      pass
+sequencer  sf, 1.32 V, -40 C  bitline split at SAE (mV)                                          at least 56                     1410      pass
+sequencer  sf, 1.32 V, 85 C   bitline split at SAE (mV)                                          at least 56                     1394      pass
 sequencer  fs, 1.00 V, -40 C  bitline split at SAE (mV)                                          at least 56                     1067      pass
-sequencer  fs, 1.00 V, 85 C   bitline split at SAE (mV)                                          at least 56                     1046      pass
-sequencer  fs, 1.32 V, -40 C  bitline split at SAE (mV)                                          at least 56                     1407      pass
-sequencer  fs, 1.32 V, 85 C   bitline split at SAE (mV)                                          at least 56                     1355      pass
+sequencer  fs, 1.00 V, 85 C   bitline split at SAE (mV)                                          at least 56                     1037      pass
+sequencer  fs, 1.32 V, -40 C  bitline split at SAE (mV)                                          at least 56                     1391      pass
+sequencer  fs, 1.32 V, 85 C   bitline split at SAE (mV)                                          at least 56                     1376      pass
 =========  =================  =================================================================  ==============================  ========  ======

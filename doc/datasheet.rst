@@ -11,13 +11,14 @@ at sf_cold, where the assist restores the write margin that they take (see `Writ
 the macro is idle every row rests a diode drop below VDD (the retention bias), which buys back the
 leakage of the strong pull-ups.
 
-The figures below name their run and their source. "CI" is ``bash .ci/run`` of 2026-12-27 on a
-clean clone of commit 1d4e62c, which ran ``signoff run`` on ``signoff/lorgate.toml`` and
+The figures below name their run and their source. "CI" is ``bash .ci/run`` of 2026-12-28 on a
+clean clone of commit d045b8a, which ran ``signoff run`` on ``signoff/lorgate.toml`` and
 ``signoff/core.toml`` and ended with SIGNOFF PASS on both. "Sim" is ``signoff sim`` of the bench
 at the corners it names, outside CI, with the cells and benches of that commit unless it says
 otherwise.
 "Extracted core" means the drawn core, extracted by Magic with its wire
-capacitance (no wire resistance), inside a macro whose periphery is still its schematic.
+capacitance (no wire resistance), inside a macro whose periphery is still its schematic, but for
+its kit cells (the sequencer and the column buffers), which are the kit's layouts, extracted.
 "Schematic" is a bench of schematic cells, and "model" the real-number model
 (``model/lorgate.sv``) with its parameters from block runs at the same corner.
 
@@ -40,7 +41,7 @@ Summary
    * - Supply and temperature
      - 1.0 V to 1.32 V, -40 C to 85 C
    * - Read access
-     - 3.40 ns at slow from the phase-1 CLK edge (specification: 4.0 ns)
+     - 3.39 ns at slow from the phase-1 CLK edge (specification: 4.0 ns)
 
 ::
 
@@ -270,31 +271,31 @@ The limits are the specification's.
      - CI
    * - split_over_offset
      - at least 6
-     - 119.8 (913.2 mV over 7.62 mV)
+     - 120.0 (914.7 mV over 7.62 mV)
      - slow
      - split: extracted core; offset: schematic latch, 100 samples
      - CI
    * - read_access
      - at most 4.0 ns
-     - 3.40 ns
+     - 3.39 ns
      - slow
      - extracted core
      - CI
    * - model_read_access, model against transistors
      - at most 15 %
-     - 1.69 % to 3.16 %
+     - 2.19 % to 4.07 %
      - every corner
      - model and extracted core
      - CI
    * - model_circuit_access, WL rising to the last Q
      - at most 10 %
-     - 2.24 % to 3.71 %
+     - 2.77 % to 4.55 %
      - every corner
      - model and extracted core
      - CI
    * - model_bitline_split, slowest column at 30 % of VDD
      - at most 15 %
-     - 0.30 % to 5.08 %
+     - 2.61 % to 6.76 %
      - every corner
      - model and extracted core
      - CI
@@ -306,13 +307,13 @@ The limits are the specification's.
      - CI
    * - core_hold_leakage, core alone
      - at most 1.5 nA a bit
-     - 1.099 nA
+     - 1.101 nA
      - fast
      - extracted core
      - CI
    * - energy, one write and one read, each Q loaded by one sg13g2_inv_1, as in every bench
      - at most 8 pJ
-     - 7.93 pJ
+     - 7.51 pJ
      - typical
      - extracted core
      - CI
@@ -342,7 +343,7 @@ The limits are the specification's.
      - CI
    * - write_vddr_min, least VDDR from WL on to WA off in a whole-row write
      - at least 0.30 V
-     - 0.330 V to 0.434 V
+     - 0.329 V to 0.433 V
      - every corner
      - model's write run, extracted core
      - CI
@@ -384,31 +385,31 @@ The limits are the specification's.
      - CI
    * - read_wl_before_sae
      - at least 0 ps
-     - 158 ps to 524 ps
+     - 143 ps to 516 ps
      - every corner
      - extracted core
      - CI
    * - read_wl_before_sae_0v9
      - at least 0 ps
-     - 804 ps
+     - 801 ps
      - slow, 0.9 V
      - extracted core
      - CI
    * - read_wl_before_sae_duty, CLK high 40 % and 60 %
      - at least 0 ps
-     - 533 ps and 528 ps
+     - 518 ps and 520 ps
      - slow
      - extracted core
      - CI
    * - read_column_holds, least q - qb of the read columns after a read
      - at least 80 % of VDD
-     - 99.99 % to 100.3 %
+     - 99.99 % to 100.2 %
      - every corner
      - extracted core
      - CI
    * - read_precharge_before_wl
      - at least 0 ps
-     - 58.5 ps to 229 ps
+     - 41.6 ps to 171 ps
      - every corner
      - extracted core
      - CI
@@ -420,7 +421,7 @@ The limits are the specification's.
      - CI
    * - retention_leakage (stretch), whole macro
      - at most 1.5 nA a bit
-     - 6.40 nA, missed
+     - 6.04 nA, missed
      - fast
      - extracted core
      - CI
@@ -444,13 +445,13 @@ The limits are the specification's.
      - CI
    * - flow_slack_slow
      - at least 0 ns
-     - 0.050 ns
+     - 0.052 ns
      - kit slow Liberty
      - extracted layout of the routed sequencer
      - CI
    * - flow_slack_fast
      - at least 0 ns
-     - 0.181 ns
+     - 0.163 ns
      - kit fast Liberty
      - extracted layout of the routed sequencer
      - CI
@@ -474,7 +475,7 @@ Read access by corner
 ---------------------
 
 The model bench runs the model through the read bench's accesses and compares it with one
-transistor read of the macro with the extracted core at the same corner, in CI on commit 1d4e62c.
+transistor read of the macro with the extracted core at the same corner, in CI on commit d045b8a.
 The access is timed from the phase-1 CLK edge to the last Q bit, the circuit part from the
 wordline's rise through 50 % to the last Q, and the split where the slowest column's split
 reaches 30 % of VDD.
@@ -490,35 +491,35 @@ reaches 30 % of VDD.
      - Circuit part
      - Split
    * - typical
-     - 1.60
      - 1.58
-     - 1.69 %
-     - 2.24 %
-     - 3.10 %
+     - 1.54
+     - 2.21 %
+     - 2.96 %
+     - 3.12 %
    * - slow
-     - 3.40
-     - 3.30
-     - 3.16 %
-     - 3.71 %
-     - 0.95 %
+     - 3.39
+     - 3.25
+     - 4.07 %
+     - 4.16 %
+     - 6.76 %
    * - fast
-     - 1.14
      - 1.11
-     - 2.46 %
-     - 3.43 %
-     - 5.08 %
+     - 1.09
+     - 2.19 %
+     - 2.77 %
+     - 3.15 %
    * - sf_cold
-     - 2.55
-     - 2.47
-     - 2.88 %
-     - 3.36 %
-     - 0.30 %
+     - 2.53
+     - 2.43
+     - 3.97 %
+     - 4.55 %
+     - 2.61 %
    * - fs_hot
-     - 2.49
-     - 2.42
-     - 2.78 %
-     - 3.49 %
-     - 0.78 %
+     - 2.46
+     - 2.38
+     - 3.34 %
+     - 3.60 %
+     - 5.91 %
 
 The read no longer waits for a clock edge before SAE, so the whole access is the circuit's, and
 the circuit part leaves out only the CLK pin to the wordline, which the model takes from its
@@ -607,14 +608,15 @@ Curves
 
    The timed read at slow: CLK, the wordline, RDONE_N from the replica column, one bitline pair,
    SAE and Q0, from the phase-1 edge. ``signoff sim signoff/lorgate.toml read --corner slow --at
-   vdd=1.0 --at clk_high=0.5`` on the working tree that became commit 1d4e62c, with the array
-   header still at 3 um (extracted core).
+   vdd=1.0 --at clk_high=0.5`` with the cells and benches of commit d045b8a (extracted core, kit
+   cells extracted).
 
 .. figure:: retention_fast.png
 
    Retention current of each block at fast, 1.32 V, 85 C, with CE low and CLK stopped, every row
    at its retention bias. ``signoff sim signoff/lorgate.toml retention --corner fast`` with the
-   cells and benches of commit 1d4e62c (extracted core), the replica column included.
+   cells and benches of commit d045b8a (extracted core, kit cells extracted), the replica column
+   included.
 
 .. figure:: core_layout.png
 
@@ -720,7 +722,7 @@ Each is a patch that sign-off applies to a copy of the project, and each is caug
      - the SAE column buffer a buf_1 in place of a buf_16
      - read_access
    * - ``rden_phase.patch``
-     - RDEN decoded from phase 0 alone, so the read window closes at the phase-2 edge
+     - RDEN decoded from phase 1 alone, so the read window closes at the phase-2 edge
      - logic_bench
    * - ``waen_reset.patch``
      - the falling-edge WAEN flop without its asynchronous reset
@@ -730,7 +732,7 @@ Each is a patch that sign-off applies to a copy of the project, and each is caug
      - LVS
 
 In CI the clamp-diode fault left VDDR at 1.28 V 2.5 ns into a write at fast, the SAE-buffer fault
-read in 4.43 ns at slow, the RDEN-phase fault gave 502 failed checks and the
+read in 4.40 ns at slow, the RDEN-phase fault gave 502 failed checks and the
 WAEN-reset fault 19 outputs off the retention state in reset. The layout fault is planted by
 ``signoff/core.toml`` and fails its LVS.
 
@@ -739,22 +741,24 @@ Estimates and what was not run
 
 - No noise figure is quoted. The latch offset is from mismatch samples alone, and no ``.noise``
   run was made.
-- The extraction has wire capacitance only. The row decoder, column circuits, sense latches and
-  sequencer are simulated as their schematics, with estimated control wires, since they have no
-  layout.
+- The extraction has wire capacitance only. The row decoder, column circuits and sense latches
+  are simulated as their schematics, with estimated control wires, since they have no layout. The
+  sequencer's cells and the column buffers are the kit's own layouts, extracted with their wire
+  capacitance, but the wire between the sequencer's cells is left out, since the synthesized
+  netlist carries none.
 - No Liberty view is characterised. The macro is judged by the rows above on transistors.
 - The sequencer's slack comes from the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
   Liberty, as the kit has none at 1.0 V, -40 C, with one set of extracted parasitics for both.
   Its DRC count adds the detailed router's violations and the kit's KLayout deck on the final GDS
   without its density rules, which bind a whole chip after fill; the bare block fails all 15 of
   them. The flow's own LVS (``make lvs``) fails as installed and was not run.
-- The stretch row retention_leakage is missed: the whole macro draws 6.40 nA a bit at fast, most
-  of it in the periphery, which has no power gating. The core draws 281 nA of the 1,638 nA, with
+- The stretch row retention_leakage is missed: the whole macro draws 6.04 nA a bit at fast, most
+  of it in the periphery, which has no power gating. The core draws 281 nA of the 1,547 nA, with
   every row at the retention bias.
 - The model holds at its corner's supply only. It does not model leakage, retention or
   mismatch.
-- The range crossings (``doc/crossings.rst``) ran on the schematic blocks of commit 1d4e62c, with
-  a 3 um array header (the read does not wait on it): all 272 figures pass.
+- The range crossings (``doc/crossings.rst``) ran on the schematic blocks of commit d045b8a, with
+  the schematic core and the kit's plain SPICE for its cells: all 272 figures pass.
 - The two bias rows ran at typical alone in CI, and at every corner in the sim run given above.
 - The replica column is not drawn. Its wordline and bitline wires are the drawn core's
   extracted row and column wire, entered as capacitors.

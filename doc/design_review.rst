@@ -648,11 +648,11 @@ Review of the resized cell, the write path and the retention bias
      - Fix
      - Test or run
    * - W4
-     - Energy sat 0.9 % under its limit on the kit's plain SPICE, and took 8.28 pJ against 8 pJ
-       with the kit cells' layout capacitance.
+     - Energy 0.9 % under its limit, and 8.28 pJ against 8 pJ with the kit cells' layout
+       capacitance.
      - serious
-     - A Gray-code counter and decoded outputs leave eight of eleven flops.
-     - Row energy, kit cells extracted.
+     - Gray-code counter, decoded outputs, eight flops of eleven.
+     - Row energy, kit cells extracted: 7.51 pJ in CI.
 
 Run time (R9)
 -------------

@@ -83,36 +83,40 @@ Every figure below assumes each Q loaded by one sg13g2_inv_1, as in every bench.
 
 ## Results
 
-Every figure below names its run. "CI" is `bash .ci/run` of 2026-12-27 on a clean clone of commit
-1d4e62c, which ran `signoff run signoff/lorgate.toml` and `signoff run signoff/core.toml`; `sim`
+Every figure below names its run. "CI" is `bash .ci/run` of 2026-12-28 on a clean clone of commit
+d045b8a, which ran `signoff run signoff/lorgate.toml` and `signoff run signoff/core.toml`; `sim`
 stands for `signoff sim signoff/lorgate.toml` with the bench and corner that follow. The limits are
 the specification's, in `signoff/lorgate.limits.toml` and `signoff/core.limits.toml`; rows marked
 "project" are the project's own, in `signoff/lorgate.toml`. Corners: typical (tt, 1.2 V, 27 C),
 slow (ss, 1.0 V, -40 C), fast (ff, 1.32 V, 85 C), sf_cold (sf, 1.0 V, -40 C) and fs_hot (fs, 1.0 V,
 85 C). The datasheet, `doc/datasheet.rst`, carries the figures of the same CI run.
 
-The cell sized for read stability and the retention bias moved these figures against CI on
-43b70fb. Read SNM went from 9.83 to 18.4 mean over sigma, write_trip from 9.07 to 9.70, and the
-assist now adds 14.7 % to I_W at sf_cold (was 1.4 %). Hold at fast went from 1.359 to 1.329 nA a
-bit with the bias (1.978 nA for this cell without it, on the schematic core), core_hold from 1.131
-to 1.099 nA, and energy from 7.61 to 7.93 pJ, 0.07 pJ under its limit: the wider access devices
-and the longer wordline load the read and write more. read_access rose from 3.37 to 3.40 ns at
-slow, and retention_leakage from 6.21 to 6.40 nA a bit (the core fell by 8 nA, the sequencer's
-BIAS flop added 38 nA and the replica column's larger cells 17 nA). flow_slack_slow fell from
-0.071 to 0.050 ns.
+The macro's kit cells are now simulated from the kit's own layouts, extracted, and the sequencer has
+eight flops where it had eleven. Against CI on 1d4e62c, which simulated the kit's plain SPICE, these
+figures moved. Energy went from 7.93 to 7.51 pJ: with the extracted kit cells and eleven flops it
+had been 8.28 pJ, over its limit (design notes). read_access went from 3.40 to 3.39 ns at slow, WL
+off to SAE at fast from 158 to 143 ps, and precharge off to WL at fast from 58.5 to 41.6 ps.
+retention_leakage fell from 6.40 to 6.04 nA a bit, the sequencer's share from 353 to 263 nA. The
+model's errors rose a little, read access to 2.19 % to 4.07 % and the split to 6.76 % at most.
+flow_slack_slow went from 0.050 to 0.052 ns and flow_slack_fast from 0.181 to 0.163 ns.
+core_hold_leakage read 1.101 nA against 1.099 nA, though neither the core nor its bench changed. The
+cell, row and column benches do not hold the sequencer, and their figures did not move.
 
-The column "Source" says what was simulated. "Extracted core" is the drawn core
-(`layout/core.py`), extracted by Magic with its wire capacitance (840 fF, no wire resistance),
-inside a macro whose row decoder, array header, column circuits, sense latches and sequencer are
-still their schematics; signoff's own table calls these rows "met on the schematic" for that
-reason. "Schematic cell" is a bench of one schematic cell (ncurve, butterfly), "schematic row"
-one row of schematic cells with its row supply (biashold), and "schematic column" one column of
-schematic cells with its column circuits and sense latch (cellrw); ncurve, biashold and cellrw add
-the extracted wire of the bitlines, wordline and row supply as capacitors. "Model" is the
-real-number model, `model/lorgate.sv`, with its parameters from block runs at the same corner,
-which now take the new cell's read current and capacitances (21.7 uA and 19.6 fF of bitline at
-slow). The logic rows run the sequencer's RTL inside the model in Icarus, and the flow rows read
-the routed sequencer with its extracted parasitics.
+The column "Source" says what was simulated. "Extracted core" is the drawn core (`layout/core.py`),
+extracted by Magic with its wire capacitance (840 fF, no wire resistance), inside a macro whose row
+decoder, array header, column circuits and sense latches are still their schematics; signoff's own
+table calls these rows "met on the schematic" for that reason. The macro's kit cells, the
+sequencer's synthesized cells and the three column buffers, are the kit's own layouts, extracted
+with their wire capacitance (`parasitics = "c"` in `signoff/lorgate.toml`), in every bench; the wire
+between the sequencer's cells is not included, since the synthesized netlist has none. "Schematic
+cell" is a bench of one schematic cell (ncurve, butterfly), "schematic row" one row of schematic
+cells with its row supply (biashold), and "schematic column" one column of schematic cells with its
+column circuits and sense latch (cellrw); ncurve, biashold and cellrw add the extracted wire of the
+bitlines, wordline and row supply as capacitors. "Model" is the real-number model,
+`model/lorgate.sv`, with its parameters from block runs at the same corner, which now take the new
+cell's read current and capacitances (21.7 uA and 19.6 fF of bitline at slow). The logic rows run
+the sequencer's RTL inside the model in Icarus, and the flow rows read the routed sequencer with its
+extracted parasitics.
 
 | Row | Corner | Limit | Figure | Source | Run |
 |---|---|---|---|---|---|
@@ -124,37 +128,37 @@ the routed sequencer with its extracted parasitics.
 | read_snm, 200 samples | fast, 1.0 V | sigma/mean 0.2 at most | 0.0543 (mean over sigma 18.4), mean 178.4 mV | schematic cell | CI |
 | cell_read_snm (project) | fast, 1.0 V | mean over sigma 12 at least | 18.4 | schematic cell | CI |
 | read_snm_sigma_typical (stretch) | typical | 20 mV at most | 9.73 mV | schematic cell | CI |
-| split_over_offset: bitline_split over latch_offset_sigma | slow | 6 at least | 913.2 mV over 7.62 mV (100 samples), 119.8 | split: extracted core; offset: schematic latch | CI |
-| read_access | slow | 4.0 ns at most | 3.40 ns | extracted core | CI |
+| split_over_offset: bitline_split over latch_offset_sigma | slow | 6 at least | 914.7 mV over 7.62 mV (100 samples), 120.0 | split: extracted core; offset: schematic latch | CI |
+| read_access | slow | 4.0 ns at most | 3.39 ns | extracted core | CI |
 | hold_leakage, idle with the retention bias | fast | 1.5 nA a bit at most | 1.329 nA | extracted core | CI |
-| core_hold_leakage (`signoff/core.toml`) | typical, slow, fast | 1.5 nA a bit at most | 1.099 nA at fast | extracted core | CI |
-| energy, one write and one read, each Q loaded by one sg13g2_inv_1, as in every bench | typical | 8 pJ at most | 7.93 pJ | extracted core | CI |
+| core_hold_leakage (`signoff/core.toml`) | typical, slow, fast | 1.5 nA a bit at most | 1.101 nA at fast | extracted core | CI |
+| energy, one write and one read, each Q loaded by one sg13g2_inv_1, as in every bench | typical | 8 pJ at most | 7.51 pJ | extracted core | CI |
 | function_typical | typical | 512 bits | 512 | extracted core | CI |
 | function_corners | every corner at 1.0 V and 1.32 V | 512 bits | 512 at all ten points | extracted core | CI |
 | cell_vmin (stretch), 200 samples | slow, 0.9 V | every sample | 200 of 200 | schematic column | CI |
 | assist_level, VDDR 2.5 ns into a write | every corner | 0.30 V to 0.70 V | 0.400 V (fs_hot) to 0.534 V (slow) | schematic cell | CI |
-| write_vddr_min, least VDDR from WL on to WA off in a whole-row write | every corner | 0.30 V at least | 0.330 V (fs_hot) to 0.434 V (typical) | model's write run, extracted core | CI |
+| write_vddr_min, least VDDR from WL on to WA off in a whole-row write | every corner | 0.30 V at least | 0.329 V (fs_hot) to 0.433 V (typical) | model's write run, extracted core | CI |
 | write_vddr_max, greatest VDDR from WL on to WA off, share of VDD | every corner | 0.70 at most | 0.511 (fast) to 0.656 (slow) | model's write run, extracted core | CI |
 | row_supply_dc_point, least VDDR with WA held high for 100 ns | every corner | 0.30 V at least | 0.368 V (fs_hot) to 0.483 V (sf_cold) | extracted core | CI |
 | row_supply_wake (project), least VDDR of the unwritten rows a phase after BIAS falls, share of VDD | every corner | 0.95 at least | 0.989 (slow) to 1.000 (fast) | extracted core | CI |
 | bias_keeps_data (project), cells of a row that keep their data at the retention bias, 200 samples | typical (see below) | 16 in every sample | 16 in all 200 | schematic row | CI |
 | bias_hold_snm (project), hold SNM at the retention bias, 200 samples | typical (see below) | mean over sigma 6 at least | 56.2 | schematic row | CI |
 | write_mismatch_sf_cold, 200 samples | sf_cold | every sample | 200 of 200 | schematic column | CI |
-| read_wl_before_sae, WL off to SAE | every corner | 0 ps at least | 158 ps (fast) to 524 ps (slow) | extracted core | CI |
-| read_wl_before_sae_0v9 | slow, 0.9 V | 0 ps at least | 804 ps | extracted core | CI |
-| read_wl_before_sae_duty, CLK high 40 % and 60 % | slow | 0 ps at least | 533 ps and 528 ps | extracted core | CI |
-| read_column_holds, least q - qb of the read columns' 256 cells after a read | every corner | 80 % of VDD at least | 99.99 % (fast) to 100.3 % | extracted core | CI |
-| read_precharge_before_wl, precharge off to WL | every corner | 0 ps at least | 58.5 ps (fast) to 229 ps (slow) | extracted core | CI |
+| read_wl_before_sae, WL off to SAE | every corner | 0 ps at least | 143 ps (fast) to 516 ps (slow) | extracted core | CI |
+| read_wl_before_sae_0v9 | slow, 0.9 V | 0 ps at least | 801 ps | extracted core | CI |
+| read_wl_before_sae_duty, CLK high 40 % and 60 % | slow | 0 ps at least | 518 ps and 520 ps | extracted core | CI |
+| read_column_holds, least q - qb of the read columns' 256 cells after a read | every corner | 80 % of VDD at least | 99.99 % (fast) to 100.2 % | extracted core | CI |
+| read_precharge_before_wl, precharge off to WL | every corner | 0 ps at least | 41.6 ps (fast) to 171 ps (slow) | extracted core | CI |
 | cell_read_fs_hot, 200 samples | fs_hot | every sample | 200 of 200 | schematic column | CI |
-| retention_leakage (stretch), whole macro | fast | 1.5 nA a bit at most | 6.40 nA, **missed** | extracted core | CI |
-| model_read_access, model against transistors | every corner | 15 % at most | 1.69 % (typical) to 3.16 % (slow) | model and extracted core | CI |
-| model_circuit_access, WL rising to the last Q | every corner | 10 % at most | 2.24 % (typical) to 3.71 % (slow) | model and extracted core | CI |
-| model_bitline_split, slowest column at 30 % of VDD | every corner | 15 % at most | 0.30 % (sf_cold) to 5.08 % (fast) | model and extracted core | CI |
+| retention_leakage (stretch), whole macro | fast | 1.5 nA a bit at most | 6.04 nA, **missed** | extracted core | CI |
+| model_read_access, model against transistors | every corner | 15 % at most | 2.19 % (fast) to 4.07 % (slow) | model and extracted core | CI |
+| model_circuit_access, WL rising to the last Q | every corner | 10 % at most | 2.77 % (fast) to 4.55 % (sf_cold) | model and extracted core | CI |
+| model_bitline_split, slowest column at 30 % of VDD | every corner | 15 % at most | 2.61 % (sf_cold) to 6.76 % (slow) | model and extracted core | CI |
 | logic_bench, failed checks | typical | 0 | 0 | model with the sequencer's RTL | CI |
 | logic_reset, unknown outputs after reset | typical | 0 | 0 | model with the sequencer's RTL | CI |
 | flow_route, DRC violations | flow | 0 | 0 | routed sequencer | CI |
-| flow_slack_slow, worst setup or hold slack | kit slow Liberty (1.08 V, 125 C) | 0 ns at least | 0.050 ns | routed sequencer, extracted | CI |
-| flow_slack_fast | kit fast Liberty (1.32 V, -40 C) | 0 ns at least | 0.181 ns | routed sequencer, extracted | CI |
+| flow_slack_slow, worst setup or hold slack | kit slow Liberty (1.08 V, 125 C) | 0 ns at least | 0.052 ns | routed sequencer, extracted | CI |
+| flow_slack_fast | kit fast Liberty (1.32 V, -40 C) | 0 ns at least | 0.163 ns | routed sequencer, extracted | CI |
 | flow_derate | flow | 5 % at least | 5 % | routed sequencer | CI |
 
 The two bias rows name no corner, and the sign-off runs a sampled row without corners at typical
@@ -180,12 +184,12 @@ drc,lvs,pex` on commit 1d4e62c's layout) against the core before it:
 | all wiring | 839.5 fF | 825.5 fF |
 
 In CI the clamp-diode fault of the row supply fails assist_level (1.28 V at fast), a buf_1 in
-place of the SAE column buffer fails read_access (4.43 ns at slow), RDEN decoded from phase 0 alone
+place of the SAE column buffer fails read_access (4.40 ns at slow), RDEN decoded from phase 1 alone
 fails logic_bench (502 failed checks), and the falling-edge WAEN flop without its reset fails
 logic_reset (19 outputs off the retention state in reset).
 
-The model's read access is within 3.2 % of the transistors' at every corner, the circuit's own
-part from the wordline's rise to the last Q within 3.8 %, and its bitline split within 5.1 %. A
+The model's read access is within 4.1 % of the transistors' at every corner, the circuit's own
+part from the wordline's rise to the last Q within 4.6 %, and its bitline split within 6.8 %. A
 model of typical constants missed all three at fast (design review, D5). The sequencer's flow
 slack comes from the kit's slow and fast Liberty, since the kit has none at 1.0 V, -40 C. Its DRC
 count adds the detailed router's violations and the kit's KLayout deck on the final GDS without
@@ -194,9 +198,9 @@ flow's own `make lvs` fails as installed and is not run.
 
 retention_leakage is the project's own stretch row, and it is missed. The specification's
 hold_leakage counts the core and its column circuits only, and is met. With CE low the whole macro
-draws 1,638 nA at fast, 85 C, 1.32 V: the core 281 nA with every row at the retention bias, column
+draws 1,547 nA at fast, 85 C, 1.32 V: the core 281 nA with every row at the retention bias, column
 circuits 58 nA, sense latches 308 nA, row decoder 417 nA, replica column 65 nA, column buffers
-155 nA and the sequencer 353 nA (bench `retention` in CI). The periphery is built of the kit's
+155 nA and the sequencer 263 nA (bench `retention` in CI). The periphery is built of the kit's
 standard devices and cells with no power gating.
 
 The assist carries the write where the cell's strong pull-up fights it. I_W from the nominal
@@ -232,10 +236,10 @@ row_supply_dc_point).
 
 Each block's shortest bench also ran once outside CI at the 16 crossings of the specification's
 ranges (ss, ff, sf and fs; 1.0 V and 1.32 V; -40 C and 85 C), on the schematic blocks of commit
-1d4e62c, with a 3 um array header that the read does not wait on, and `make crossings
-CROSSING_JOBS=6`: all 272 figures pass (`doc/crossings.rst`). The
-tightest are a read access of 3.41 ns at ss, 1.0 V, -40 C (budget 4.0 ns) and a gap of 51.5 ps from
-precharge off to wordline on at ff, 1.32 V, 85 C. At the retention bias every cell of the row keeps
+d045b8a, with the schematic core and the kit's plain SPICE for its cells, by `make crossings
+CROSSING_JOBS=8`: all 272 figures pass (`doc/crossings.rst`). The tightest are a read access of
+3.43 ns at ss, 1.0 V, -40 C (budget 4.0 ns) and a gap of 54.3 ps from precharge off to wordline on
+at ff, 1.32 V, 85 C. At the retention bias every cell of the row keeps
 its data at every crossing, with a hold SNM of 269 mV or more.
 
 `signoff/pending`, which CI prints, holds what is not built yet: PRE_N held high in gated
@@ -244,33 +248,34 @@ that fails today. Every binding row is met, and the
 project's rows for the cell sized for read stability are met (above). The stretch row
 retention_leakage is missed, as above.
 
-CI on 1d4e62c took 6,165 s (103 minutes) on eight cores, which misses the aim of 70 minutes and sits
-inside the limit of 120. The spec check of `signoff/lorgate.toml` took 5,862 s and its four faults
-230 s after it, and `signoff/core.toml` ran beside it for about 3 minutes. The eleven macro
-transients took 2,650 s to 3,090 s each and ran in two waves, eight and then three, which alone hold
-CI near 100 minutes on this machine. The assisted N-curve as one DC sweep at the held level, in
-place of a transient a point, halved the ncurve bench although it now also runs 200 samples at
-sf_cold, and that paid for the biashold bench. The specification's aim of 30 minutes is out of
-reach while the eleven locked function transients run on the kit's PSP models, whose device
-evaluation is nine tenths of a transient (design review, P5). Each bench's minutes, summed over its
-runs from the run folders' file times:
+CI on d045b8a took 6,436 s (107 minutes) on eight cores, against 6,165 s on 1d4e62c, which misses
+the aim of 70 minutes and sits inside the limit of 120. The spec check of `signoff/lorgate.toml`
+took 6,059 s and its four faults 269 s after it, and `signoff/core.toml` ran beside it for about 3
+minutes. The eleven macro transients took 2,573 s to 3,148 s each and ran in two waves, eight and
+then three, which alone hold CI near 100 minutes on this machine. The extracted kit cells add no
+bench. The assisted N-curve as one DC sweep at the held level, in place of a transient a point,
+halved the ncurve bench although it now also runs 200 samples at sf_cold, and that paid for the
+biashold bench. The specification's aim of 30 minutes is out of reach while the eleven locked
+function transients run on the kit's PSP models, whose device evaluation is nine tenths of a
+transient (design review, P5). Each bench's minutes, summed over its runs from the run folders' file
+times:
 
-| Bench | Runs | Minutes | In CI on 43b70fb |
+| Bench | Runs | Minutes | In CI on 1d4e62c |
 |---|---|---|---|
-| macro | 11 | 518 | 535 |
-| cellrw | 600 | 101 | 109 |
-| model | 5 | 42 | 43 |
-| read | 8 | 34 | 35 |
-| ncurve | 405 | 31 | 63 (205 runs) |
-| biashold | 200 | 7 | not built |
-| butterfly | 400 | 6 | 6 |
+| macro | 11 | 521 | 518 |
+| cellrw | 600 | 123 | 101 |
+| model | 5 | 49 | 42 |
+| read | 8 | 37 | 34 |
+| ncurve | 405 | 32 | 31 |
+| biashold | 200 | 9 | 7 |
+| butterfly | 400 | 7 | 6 |
 | offset | 100 | 6 | 6 |
 | rowhold | 5 | 5 | 5 |
 | energy | 1 | 5 | 5 |
-| seq_check | 1 | 4 | 4 |
-| corehold (`signoff/core.toml`) | 3 | 2 | 3 |
-| seq_flow, retention, hold | 1 each | 4 together | 5 together |
-| all but the faults | | 765 | 816 |
+| seq_check | 1 | 5 | 4 |
+| corehold (`signoff/core.toml`) | 3 | 3 | 2 |
+| seq_flow, retention, hold | 1 each | 5 together | 4 together |
+| all but the faults | | 807 | 765 |
 
 The bias rows at every corner will add about 24 CPU-minutes of biashold samples (four more
 corners at about 6 CPU-minutes each, from the sim run above).
@@ -292,7 +297,9 @@ make build
 `make build` types out the core netlist, synthesizes the sequencer to sg13g2_stdcell and turns
 it into a SPICE subcircuit of the kit's cells, writes the stimulus, and draws the core's layout
 into `build/gds/core.gds`. It stops at once with a message when `PDK_ROOT` does not hold
-`ihp-sg13g2`.
+`ihp-sg13g2`, and when the sequencer or the macro uses a kit cell that `signoff/lorgate.toml`
+does not simulate from its layout or does not give to the model and seq_check benches
+(`lorgate/kitcells.py`), as happens when synthesis picks a new cell.
 
 A new user starts with the unit tests of the measurements, the generators and the model's
 parsers. They take about a minute and run no transistor simulation:
@@ -359,7 +366,7 @@ signoff sim signoff/lorgate.toml model --corner slow
 | flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow |
 | benches/ | ngspice decks, one a bench, and the testbenches of the model and the sequencer; hold, corehold, rowhold, energy and retention are typed out by `gen_benches.py`, the crossings configuration by `gen_crossings.py` |
 | layout/ | the core's layout, drawn by `core.py` with gdstk (`make layout` writes build/gds/core.gds), `plot.py` for the pictures in doc/, and `rules.py`, our own check of LU.b and the wide-metal spacing |
-| lorgate/ | measurements, stimulus generator, the sequencer netlist converter, and the model, seq_check and seq_flow benches |
+| lorgate/ | measurements, stimulus generator, the sequencer netlist converter, the check of the kit-cell list, and the model, seq_check and seq_flow benches |
 | sizing/ | sizing sweeps; `make leakage` and `make gmid` write the tables in doc/ |
 | doc/ | datasheet and its plots, cell sizing, design review, design notes, range crossings, leakage and gm/ID tables, layout pictures |
 | signoff/ | sign-off configuration, the locked limits, and the open items |
